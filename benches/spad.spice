@@ -1,0 +1,25 @@
+* SPAD bench model
+
+* CONSTANTS
+*   cj       0.2 pF    junction capacitance
+*   vbr      20 V      breakdown voltage
+*   rs       500 ohm   avalanche series resistance
+*   ilatch   50 uA     latch current, the avalanche stops below it
+*   width    5 mV      smoothing of the state switches
+.subckt spad CATHODE ANODE TRIG cj=0.2p vbr=20 rs=500 ilatch=50u width=5m
+
+cj CATHODE ANODE {cj}
+
+* Avalanche state: 1 while the avalanche runs. A trigger sets it only above breakdown,
+* and it clears once the current it would carry falls below the latch current.
+* The reset waits for the trigger to go low, so one trigger fires at most once.
+bstate 0 state i = 1m * (
++   0.5*(1+tanh((v(TRIG)-0.5)/0.05)) * 0.5*(1+tanh((v(CATHODE,ANODE)-vbr-2*width)/width)) * (1-v(state))
++ - 0.5*(1-tanh((v(TRIG)-0.5)/0.05)) * 0.5*(1+tanh((ilatch*rs-(v(CATHODE,ANODE)-vbr))/width)) * v(state) )
+cstate state 0 10f
+rstate state 0 1e12
+
+* Avalanche branch
+baval CATHODE ANODE i = v(state) * max(v(CATHODE,ANODE)-vbr, 0) / rs
+
+.ends spad

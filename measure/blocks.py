@@ -1,0 +1,187 @@
+"""Block runs that command benches make at their own corner before the run they judge."""
+
+from measure import spice
+
+PERIOD = 1.0 / 240e6
+
+TAPS = " ".join(f"p{k}" for k in range(1, 16))
+
+
+def tap_loads(taps, per_tap=3):
+    return "\n".join(f"xtl{tap}_{index} {tap} tl{tap}_{index} vdd 0 tap_buffer"
+                     for tap in taps for index in range(per_tap))
+
+
+def lock_deck():
+    """Line delay of one REF edge at a forced VCN. A regula falsi search on 1/delay, bracketed by a
+    VCN too low to pass the edge and VCN = VDD, finds the VCN that delays REF by one period."""
+    half = float(spice.environment()["SIGNOFF_VDD"]) / 2
+    vdd = float(spice.environment()["SIGNOFF_VDD"])
+    trial = f"""tran 20p 14n
+meas tran tclk when v(clk)={half} rise=1
+meas tran tref when v(ref)={half} rise=1
+meas tran top max v(p16) from=1n to=14n
+let delay = 40n
+if top > {half}
+  meas tran tout when v(p16)={half} rise=1
+  let delay = tout - tref
+end
+let skew = tref - tclk
+set delay_s = "$&delay"
+set skew_s = "$&skew"
+setplot const"""
+    return f"""line delay against VCN
+{spice.head(["dll"])}
+vdd vdd 0 {{vdd}}
+vclk clk_src 0 pwl(0 0 1n 0 1.05n {{vdd}})
+rclk clk_src clk 50
+xclk clk ref vdd 0 clk_rx
+xbias vdd 0 ib ibfe bias
+xdll ref {TAPS} p16 vcn vcp rst ib vdd 0 dll
+vrst rst 0 0
+vforce vcn 0 {vdd}
+{tap_loads(["ref"] + [f"p{k}" for k in range(1, 16)])}
+.save v(clk) v(ref) v(p16)
+.control
+* Vectors that outlive each run are kept in the const plot. With no edge at P16 in the run
+* the delay reads 40 ns, which keeps the low end of the bracket valid.
+setplot const
+let target = 1/{PERIOD}
+let vlow = 0.3
+let vhigh = {vdd}
+set v_s = "$&vlow"
+alter vforce dc = $v_s
+{trial}
+let flow = 1/$delay_s - target
+set v_s = "$&vhigh"
+alter vforce dc = $v_s
+{trial}
+let fhigh = 1/$delay_s - target
+let side = 0
+let count = 0
+while count < 12
+  let vnew = vhigh - fhigh*(vhigh - vlow)/(fhigh - flow)
+  set v_s = "$&vnew"
+  alter vforce dc = $v_s
+  {trial}
+  let fnew = 1/$delay_s - target
+  if fnew > 0
+    let vhigh = vnew
+    let fhigh = fnew
+    if side > 0
+      let flow = flow/2
+    end
+    let side = 1
+  else
+    let vlow = vnew
+    let flow = fnew
+    if side < 0
+      let fhigh = fhigh/2
+    end
+    let side = -1
+  end
+  let count = count + 1
+end
+let skew_ps = $skew_s * 1e12
+let delay_ps = $delay_s * 1e12
+echo "vcn_lock_v = $&vnew"
+echo "line_delay_ps = $&delay_ps"
+echo "clock_to_ref_ps = $&skew_ps"
+.endc
+.end
+"""
+
+
+def locked_start(prefix, vcn):
+    """Initial conditions of a locked line: VCN, and the detector waiting for its first FB edge,
+    so that the first REF edge after the operating point pumps nothing."""
+    vdd = float(spice.environment()["SIGNOFF_VDD"])
+    return f".ic v({prefix}.vcn)={vcn:.5f} v({prefix}.xdll.xpfd.idle)={vdd} v({prefix}.xdll.xpfd.armed)=0"
+
+
+def lock_vcn():
+    found = spice.run(lock_deck(), "line_lock", ["vcn_lock_v", "line_delay_ps", "clock_to_ref_ps"])
+    if abs(found["line_delay_ps"] * 1e-12 - PERIOD) > 5e-12:
+        raise spice.SimulationError(f"line search ended at {found['line_delay_ps']:.1f} ps, not one period")
+    return found
+
+
+def ideal_taps(start, names=None):
+    """Sixteen taps from sources through 100 ohm, in the steady state of a locked line from t = 0."""
+    tau = PERIOD / 16
+    lines = []
+    for k in range(16):
+        name = names[k] if names else f"p{k}"
+        if k < 8:
+            shape = f"0 {{vdd}} {start + k * tau} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD}"
+        else:
+            shape = f"{{vdd}} 0 {start + (k - 8) * tau} 40p 40p {PERIOD / 2 - 40e-12} {PERIOD}"
+        lines.append(f"vtap{k} tap{k} 0 pulse({shape})")
+        lines.append(f"rtap{k} tap{k} {name} 100")
+    return "\n".join(lines)
+
+
+def bank_deck(vcn, trigger, start=1e-9):
+    """Front end, fold, replica, delay bank and coarse arbiters on ideal taps, with the bank at a locked VCN."""
+    hit_time = trigger
+    half = float(spice.environment()["SIGNOFF_VDD"]) / 2
+    taps = [f"p{k}" for k in range(16)]
+    arbf = " ".join(f"arbf{i}" for i in range(32))
+    coarse = "\n".join(f"xca{k} cck r{(k + 8) % 16} r{k} arbc{k} vdd 0 arbiter" for k in range(16))
+    fine = "\n".join(f"meas tran tk{i} when v(xbank.k{i})={half} rise=1 td=$&hit" for i in range(32))
+    settle = "\n".join(f"meas tran ta{i} when v(arbf{i})={half} cross=1 td=$&hit" for i in range(32))
+    return f"""delay bank, fold and replica on ideal taps
+{spice.head(["fold", "fine_bank"])}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvcn vcn 0 {vcn}
+{ideal_taps(start)}
+{tap_loads(taps, 1)}
+xfold {" ".join(taps)} en fold_p fold_n vdd 0 fold
+xrep {" ".join(taps)} en {" ".join(f"r{k}" for k in range(16))} vdd 0 fold_replica
+{coarse}
+.include {spice.Path.cwd()}/benches/spad.spice
+vfe vdd_fe 0 {{vdd_fe}}
+vspad spad_bias 0 23
+rspad spad_bias cathode 50
+xspad cathode anode trig spad
+vtrig trig 0 pwl(0 0 {hit_time} 0 {hit_time + 20e-12} 1 {hit_time + 120e-12} 1 {hit_time + 140e-12} 0)
+vhold hold_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
+rhold hold_src hold 100
+xbias vdd 0 ib_cp ib_fe bias
+xfe anode hold det ib_fe vdd_fe vdd 0 frontend
+varm arm 0 {{vdd}}
+vclear clear 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
+xhit det arm clear hit vdd 0 hit_latch
+xbank hit fold_p fold_n vcn {arbf} cck vdd 0 fine_bank
+.tran 10p {hit_time + 3.5e-9}
+.save v(p0) v(det) v(hit) v(cck) v(fold_p) v(fold_n) v(r0) v(r8) {" ".join(f"v(xbank.k{i})" for i in range(32))} {" ".join(f"v(arbf{i})" for i in range(32))} {" ".join(f"v(arbc{k})" for k in range(16))}
+.control
+run
+meas tran t0 when v(p0)={half} rise=1
+meas tran tfold when v(fold_p)=v(fold_n) cross=1 td=$&t0
+meas tran trep when v(r8)=v(r0) cross=1 td=$&t0
+meas tran thit when v(hit)={half} rise=1
+let hit = thit
+{fine}
+meas tran tcck when v(cck)={half} rise=1 td=$&hit
+let d0_ps = (tk0 - thit)*1e12
+let hit_delay_ps = (thit - {trigger})*1e12
+let cck_delay_ps = (tcck - thit)*1e12
+let fold_delay_ps = (tfold - t0)*1e12
+let replica_delay_ps = (trep - t0)*1e12
+let c = ((tcck - trep) - (tk0 - tfold))/({PERIOD}/16)
+{chr(10).join(f'echo "element{i}_s = $&tk{i}"' for i in range(32))}
+echo "d0_ps = $&d0_ps"
+echo "hit_delay_ps = $&hit_delay_ps"
+echo "cck_delay_ps = $&cck_delay_ps"
+echo "fold_delay_ps = $&fold_delay_ps"
+echo "replica_delay_ps = $&replica_delay_ps"
+echo "window_offset_c = $&c"
+{chr(10).join(f"meas tran q{i} find v(arbf{i}) at={hit_time + 3.4e-9}" for i in range(32))}
+{chr(10).join(f"meas tran c{k} find v(arbc{k}) at={hit_time + 3.4e-9}" for k in range(16))}
+{chr(10).join(f'echo "arbf{i}_v = $&q{i}"' for i in range(32))}
+{chr(10).join(f'echo "arbc{k}_v = $&c{k}"' for k in range(16))}
+.endc
+.end
+"""

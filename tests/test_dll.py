@@ -1,0 +1,179 @@
+import numpy as np
+import pytest
+
+from measure import dll
+
+T = dll.PERIOD
+STEP = 1e-12
+
+
+def square(time, delay, high=1.0, duty=0.5, edge=20e-12):
+    """Clock of period T delayed by delay, with linear edges."""
+    phase = np.mod(time - delay, T)
+    rise = np.clip(phase / edge, 0, 1)
+    fall = np.clip((phase - duty * T) / edge, 0, 1)
+    return high * (rise - fall)
+
+
+def edge_list(delays):
+    """Waveform with one rising edge per period, each delayed by its own amount."""
+    time = np.arange(0, len(delays) * T, STEP)
+    value = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        start = index * T + delay
+        value += np.clip((time - start) / 20e-12, 0, 1) - np.clip((time - start - T / 2) / 20e-12, 0, 1)
+    return time, value
+
+
+# EDGES
+
+def test_crossings_rising_and_falling():
+    time = np.arange(0, 3 * T, STEP)
+    wave = square(time, 100e-12)
+    rises = dll.crossings(time, wave, 0.5)
+    falls = dll.crossings(time, wave, 0.5, rising=False)
+    assert rises[0] == pytest.approx(110e-12, abs=0.01e-12)
+    assert falls[0] == pytest.approx(110e-12 + T / 2, abs=0.01e-12)
+
+
+def test_crossings_rejects_garbled_input():
+    with pytest.raises(dll.MeasureError):
+        dll.crossings([0.0], [1.0], 0.5)
+    with pytest.raises(dll.MeasureError):
+        dll.crossings([0.0, 1.0, 2.0], [0.0, 1.0], 0.5)
+
+
+def test_phase_error_sign_and_size():
+    time = np.arange(0, 6 * T, STEP)
+    ref = square(time, 0.0)
+    late = square(time, T + 40e-12)
+    early = square(time, T - 40e-12)
+    _, errors = dll.phase_errors(time, ref, late, 0.5, T)
+    assert np.all(np.abs(errors - 40e-12) < 0.05e-12)
+    _, errors = dll.phase_errors(time, ref, early, 0.5, T)
+    assert np.all(np.abs(errors + 40e-12) < 0.05e-12)
+
+
+def test_phase_error_without_feedback_fails():
+    time = np.arange(0, 4 * T, STEP)
+    with pytest.raises(dll.MeasureError):
+        dll.phase_errors(time, square(time, 0.0), np.zeros_like(time), 0.5, 0.0)
+
+
+# LOCK
+
+def test_lock_time_is_first_edge_of_final_run():
+    edges = np.arange(30) * T
+    errors = np.full(30, 5e-12)
+    errors[:12] = -300e-12
+    errors[14] = 20e-12
+    assert dll.lock_time(edges, errors) == pytest.approx(15 * T)
+
+
+def test_lock_time_fails_when_not_settled():
+    edges = np.arange(30) * T
+    errors = np.full(30, 5e-12)
+    errors[25] = -16e-12
+    with pytest.raises(dll.MeasureError):
+        dll.lock_time(edges, errors)
+
+
+def test_line_delay_follows_one_edge():
+    time = np.arange(0, 4 * T, STEP)
+    taps = [square(time, k * 0.3 * T) for k in range(5)]
+    assert dll.line_delay(time, taps, 0.5, 0.5 * T) / T == pytest.approx(1.2, abs=1e-3)
+
+
+def test_line_delay_of_two_periods_is_not_folded():
+    time = np.arange(0, 6 * T, STEP)
+    taps = [square(time, k * 0.5 * T) for k in range(5)]
+    assert dll.line_delay(time, taps, 0.5, 0.5 * T) / T == pytest.approx(2.0, abs=1e-3)
+
+
+def test_fall_errors_and_worst_in_both_orders():
+    time = np.arange(0, 4 * T, STEP)
+    short = square(time, 0.0, duty=0.5 - 3e-12 / T)
+    long = square(time, 0.0, duty=0.5 + 1e-12 / T)
+    errors = dll.fall_errors(time, [short, long], 0.5, 0.5 * T)
+    assert errors == pytest.approx([-3e-12, 1e-12], abs=0.05e-12)
+    assert dll.worst(errors) == pytest.approx(-3e-12, abs=0.05e-12)
+    assert dll.worst(errors[::-1]) == pytest.approx(-3e-12, abs=0.05e-12)
+    with pytest.raises(dll.MeasureError):
+        dll.worst([])
+
+
+# STEP
+
+def first_order(count, step_at, gain, ring=0.0):
+    """Phase errors of a loop after a REF step of 30 ps, with optional ringing."""
+    errors = np.zeros(count)
+    errors[step_at] = -30e-12
+    value = gain * 30e-12
+    for index in range(step_at + 1, count):
+        errors[index] = value
+        value *= (1 - gain)
+    if ring:
+        errors[step_at + 4] = -ring * 30e-12
+    return errors
+
+
+def test_step_detected_from_ref_spacing():
+    edges = np.arange(40) * T
+    edges[20:] += 30e-12
+    errors = first_order(40, 20, 0.2)
+    step, baseline, index = dll.step_response(edges, errors)
+    assert step == pytest.approx(30e-12)
+    assert index == 20
+    assert baseline == pytest.approx(0.0)
+
+
+def test_first_order_loop_has_no_overshoot():
+    errors = first_order(60, 19, 0.2) + 2e-12
+    percent, gain = dll.overshoot(errors, 30e-12, 2e-12, 19)
+    assert percent == pytest.approx(0.0)
+    assert gain == pytest.approx(0.2)
+
+
+def test_ringing_counts_as_overshoot():
+    errors = first_order(60, 19, 0.3, ring=0.12)
+    percent, gain = dll.overshoot(errors, 30e-12, 0.0, 19)
+    assert percent == pytest.approx(12.0)
+    assert gain == pytest.approx(0.3)
+
+
+def test_step_missing_or_doubled_fails():
+    edges = np.arange(40) * T
+    with pytest.raises(dll.MeasureError):
+        dll.step_response(edges, np.zeros(40))
+    edges[20:] += 30e-12
+    edges[30:] += 30e-12
+    with pytest.raises(dll.MeasureError):
+        dll.step_response(edges, np.zeros(40))
+
+
+def test_step_absent_from_phase_error_fails():
+    with pytest.raises(dll.MeasureError):
+        dll.overshoot(np.zeros(60), 30e-12, 0.0, 19)
+
+
+# RAW FILE
+
+def test_read_raw_round_trip(tmp_path):
+    path = tmp_path / "x.raw"
+    values = np.array([[0.0, 1.0, 2.0], [1e-9, 1.5, 2.5]])
+    header = ("Title: t\nPlotname: Transient Analysis\nFlags: real\nNo. Variables: 3\nNo. Points: 2\n"
+              "Variables:\n\t0\ttime\ttime\n\t1\tv(ref)\tvoltage\n\t2\tv(vdd)\tvoltage\nBinary:\n")
+    path.write_bytes(header.encode() + values.astype(np.float64).tobytes())
+    signals = dll.read_raw(path)
+    assert signals["ref"][1] == 1.5
+    assert dll.half_supply(signals) == pytest.approx(1.25)
+
+
+def test_read_raw_truncated_fails(tmp_path):
+    path = tmp_path / "x.raw"
+    header = ("No. Variables: 2\nNo. Points: 4\nVariables:\n\t0\ttime\ttime\n\t1\tv(ref)\tvoltage\nBinary:\n")
+    path.write_bytes(header.encode() + np.zeros(3).tobytes())
+    with pytest.raises(dll.MeasureError):
+        dll.read_raw(path)
+    with pytest.raises(dll.MeasureError):
+        dll.signal({"time": np.zeros(2)}, "p16")
