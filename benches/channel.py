@@ -14,38 +14,35 @@ VDD = float(ENV["SIGNOFF_VDD"])
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
 lock = blocks.lock_vcn()
 delays = spice.run(blocks.bank_deck(lock["vcn_lock_v"], 1e-9 + 1.37 * PERIOD), "bank",
-                   ["hit_delay_ps", "cck_delay_ps", "replica_delay_ps"])
+                   ["hit_delay_ps", "cck_delay_ps", "replica_delay_ps", "window_offset_c"])
 wrap = 1e-12 * (lock["clock_to_ref_ps"] + delays["replica_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"])
 
 # STOPS
-# Fire edge on clock edge 10. Stops lie 12 periods (50 ns) apart at eight fine phases,
+# Fire edge on clock edge 9. Stops lie 12 periods (50 ns) apart at eight fine phases,
 # the first in period 0, and the last at the wrap.
-FIRE_EDGE = 10
+FIRE_EDGE = 9
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
 stops = [(FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(min(count, 8))]
 if count > 8:
     stops.append((FIRE_EDGE + 96) * PERIOD + wrap)
 end = stops[-1] + 30e-9
+# SHOT a quarter period after clock edge 1. The logic takes it on edge 2 and raises LASER
+# on the eighth edge from there.
+shot = (FIRE_EDGE - 8 + 0.25) * PERIOD
 
 arbc = [f"arbc{k}" for k in range(16)]
 arbf = [f"arbf{i}" for i in range(32)]
 word = [f"word{bit}" for bit in range(16)]
 logic_in = ["det_d", "hit_d", "shot_d", "rst_n_d", "clk_d"] + [f"{name}_d" for name in arbc[::-1] + arbf[::-1]]
 logic_out = ["dll_rst_d", "hold_d", "fold_en_d", "clear_d", "arm_d", "laser_d", "valid_d"] + [f"{name}_d" for name in word[::-1]]
-trigger = " ".join(f"{t:.6e} 0 {t + 20e-12:.6e} 1 {t + 120e-12:.6e} 1 {t + 140e-12:.6e} 0" for t in stops)
 root = spice.Path.cwd()
 
 deck = f"""whole channel, nine stops
 {spice.head(["dll", "fold", "fine_bank", "cunal"])}
-.include {root}/benches/spad.spice
 
 * SUPPLIES AND SPAD
 vdd vdd 0 {{vdd}}
-vfe vdd_fe 0 {{vdd_fe}}
-vspad spad_bias 0 23
-rspad spad_bias cathode 50
-xspad cathode anode trig spad
-vtrig trig 0 pwl(0 0 {trigger})
+{blocks.spad(stops)}
 
 * CLOCK, RESET AND SHOT
 vclk clk_src 0 pulse(0 {{vdd}} 0 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
@@ -53,7 +50,7 @@ rclk clk_src clk 50
 * A reset of a few ps starts the logic and leaves VCN where it was.
 vrst rst_src 0 pwl(0 0 2p 0 4p {{vdd}})
 rrst rst_src rst_n 50
-vshot shot_src 0 pwl(0 0 {FIRE_EDGE - 9 + 0.25}e0 0)
+vshot shot_src 0 pwl(0 0 {shot:.6e} 0 {shot + 30e-12:.6e} {{vdd}})
 rshot shot_src shot 50
 
 * CHANNEL
@@ -92,8 +89,6 @@ echo "vcn_end_v = $&vcn_end"
 .endc
 .end
 """
-deck = deck.replace(f"pwl(0 0 {FIRE_EDGE - 9 + 0.25}e0 0)",
-                    f"pwl(0 0 {(FIRE_EDGE - 9 + 0.25) * PERIOD:.6e} 0 {(FIRE_EDGE - 9 + 0.25) * PERIOD + 30e-12:.6e} {{vdd}})")
 spice.run(deck, "channel", ["vcn_end_v"])
 
 table = channel.read_table(spice.Path(ENV["SIGNOFF_DIR"]) / "words.txt")
@@ -102,6 +97,8 @@ per_stop, stray = channel.assign(stops, found)
 fire = channel.rising_edges(table["time"], table["laser"], VDD / 2)
 if fire.size != 1:
     raise SystemExit(f"expected one fire edge, found {fire.size}")
+if abs(fire[0] - FIRE_EDGE * PERIOD) > PERIOD / 2:
+    raise SystemExit(f"LASER rose at {fire[0] * 1e9:.3f} ns, not on clock edge {FIRE_EDGE}")
 
 arbiters = channel.read_table(spice.Path(ENV["SIGNOFF_DIR"]) / "arbiters.txt")
 codes = []
@@ -121,6 +118,7 @@ print(f"vcn_lock_v = {lock['vcn_lock_v']:.4f}")
 print(f"wrap_after_edge_ps = {wrap * 1e12:.1f}")
 for name in ["hit_delay_ps", "cck_delay_ps", "replica_delay_ps"]:
     print(f"{name} = {delays[name]:.1f}")
+print(f"window_offset_c = {delays['window_offset_c']:.3f}")
 if len(good) == len(stops):
     relative = [stops[i] - fire[0] for i in good]
     print(f"code_error_lsb = {channel.code_error(relative, [codes[i] for i in good]):.3f}")

@@ -76,15 +76,10 @@ def analog_deck(vcn, loads):
     trigger = at(ANALOG_TRIGGER)
     return f"""channel supply current, idle, open window and one conversion
 {spice.head(["dll", "fold", "fine_bank", "cunal"])}
-.include {ROOT}/benches/spad.spice
 
 * SUPPLIES AND SPAD
 vdd vdd 0 {{vdd}}
-vfe vdd_fe 0 {{vdd_fe}}
-vspad spad_bias 0 23
-rspad spad_bias cathode 50
-xspad cathode anode trig spad
-vtrig trig 0 pwl(0 0 {trigger:.6e} 0 {trigger + 20e-12:.6e} 1 {trigger + 120e-12:.6e} 1 {trigger + 140e-12:.6e} 0)
+{blocks.spad([trigger])}
 vclk clk_src 0 pulse(0 {{vdd}} 0 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
 rclk clk_src clk 50
 

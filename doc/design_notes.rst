@@ -26,6 +26,23 @@ Delay-locked line and bias
   mirror devices and a 1/0.6 um gate capacitor on the NMOS source node even the tails. The
   net charge offset left is still worth -13 ps at tt and -57 ps at ss_cold, so the
   replica-amplifier pump of the plan's fallback is the fix still to come.
+- **Detector charge sharing after reset.** In the whole channel the detector raised DEC about
+  0.5 ns after each reset while REF and FB were both high, and VCN ran away by 0.3 V in 120 ns.
+  The precharge stacks had the clocked device at the supply end, so when the reset ended the
+  inner stack nodes dumped their charge into the floating output node. The clocked device now
+  sits next to the output node in both stacks, and VCN holds its lock in the channel.
+- **Start of the loop from a locked VCN.** Released from the operating point, the detector saw
+  REF before its first FB edge and pumped DEC for a whole period, a kick of 13 to 25 mV that
+  took 20 periods to recover at 32 ps of line delay per mV. Benches that start from a locked
+  state now also start the detector waiting for its first FB edge, and the logic's reset lasts a
+  few ps, because an 80 ps DLL_RST pulse alone moved VCN by 10 mV.
+- **Line delay at reset above 0.6 T at ss_cold.** The lock bench finds 0.64 T at -20 C and
+  0.61 T at 85 C, against 0.54 T for the stage taken alone, because the tap loads and the first
+  edge after reset both slow the line. Not fixed yet.
+- **Line gain of about 30 ps per mV near lock.** The starving devices sit close to their
+  threshold at lock, so 1 mV on VCN moves the line by 30 ps, and the control nodes are the
+  largest jitter term. Narrower starving devices would raise VCN at lock but lengthen the
+  delay at reset at ss, so the two bounds have to be traded in the next pass.
 - **Detector reset pulse of 212 ps.** Minimum devices on the dynamic nodes and a 2 um series
   pull-up on the reset NOR made the reset path slow. Wider restore and reset devices bring the
   coincident pulse to 122 ps at tt and 161 ps at ss_cold.
@@ -94,12 +111,38 @@ Benches and simulation
 ----------------------
 
 - **Line-delay search diverged.** A secant search on the delay itself overshot to a VCN with
-  no delayed edge in the run, because delay goes as the inverse of the starving current. The
-  search runs on 1/delay and converges in four steps.
+  no delayed edge in the run, because delay goes as the inverse of the starving current. A
+  secant on 1/delay then still left its range at ss_cold, where a trial line longer than 1.3 T
+  was read against the wrong REF edge. The search now times one REF edge through the line and
+  runs a regula falsi on 1/delay from a bracket of 0.3 V to VDD, where a trial with no edge at
+  P16 reads as 40 ns.
+- **Fold outputs stuck at ss_cold.** With the line locked at ss_cold, FOLD_P and FOLD_N meet at
+  a rail, so the jitter estimate has no figure there. The AOI22 levels are too slow for the
+  260 ps pulses at that corner. Not fixed yet.
+- **Jitter estimate too slow as one deck.** All stage copies in one run took 420 s, most of it
+  in 48 bisection operating points. Each copy now runs as its own small deck (55 s in all).
+- **Arbiter noise read 5 to 10 ps.** Biased at its static evaluating point the StrongARM's input
+  pair sits in triode. The estimate now holds the outputs at the supply, the integration phase
+  where the pair is saturated, which gives 0.03 ps.
+- **Loop mirror noise counted below the loop bandwidth.** The loop removes what VCP does below
+  its bandwidth (5.6 MHz at tt), so the line mirror's noise is high-passed there. It is still the
+  largest term, 1.9 ps, because the mirror's devices are at L = 0.15 um.
+- **Logic idle power far over its line.** The ungated clock into 150 flops draws 0.90 mW at tt
+  against 0.15 mW for gated logic. An integrated clock gate enabled from SHOT until the
+  conversion ends is the fix still to come.
 - **Control vectors lost between runs.** Vectors made with ``let`` belong to the plot of the
   last run. Values that outlive a run are kept in the ``const`` plot.
 - **REF pulse width that stalls the time step.** A pulse width of 2.053 ns stopped one bench
   with "timestep too small" at a 2 ps step limit. 2.0533 ns runs.
 - **CPU time.** A sky130 MOS costs about 6.5 us an iteration whether it switches or not, so
   the 48 idle arbiters cost as much as the running fold. The whole channel holds about 2,600
-  devices.
+  devices. With the default solver 125 ns of the channel took 40 minutes; KLU factors these
+  netlists three to four times faster and brought it to 17 minutes. The nine-stop run still
+  took about 75 minutes a corner in the sign-off run, three times the plan's 25.
+- **First stop off at tt.** The channel starts from the VCN that the open-loop search finds,
+  and the closed loop settles some 5 mV away over the first few hundred ns. The first stop, 6 ns
+  after the fire edge, read 17 LSB from the others. A start from the closed-loop lock, found by
+  a short run of the line alone, is the fix still to come.
+- **Fold stuck at ss_cold in the channel.** At ss_cold the fine arbiters read all 0 or all 1
+  for most stops, so the nine words carry the coarse interval only and the code error is
+  19.8 LSB.

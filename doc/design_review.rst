@@ -24,7 +24,8 @@ the schematic; the run that made each is named in the datasheet in the README.
      - Coarse arbiters sample the taps through a replica of the fold path, clocked by a
        mid-window coarse_clock element, so k is m or m+1. Signed fine time with carry and
        borrow.
-     - ``fine_bank`` prints ``window_offset_c`` at every corner (temperature ends not run yet).
+     - ``fine_bank`` and the ``channel`` bench's block run print ``window_offset_c``: 0.50 at
+       tt, 0.58 at ss_cold, 0.50 at ff_hot (temperature ends not run yet).
        ``tests/logic/tb_decode.sv`` (run by ``tests/test_logic.py``) checks stops at 0.1 to 0.9
        tau and at 5 ps either side of every coarse crossing with the coarse bits forced both
        ways, for c of 0.15, 0.5 and 0.85. The ``channel`` boundary stop is placed from delays
@@ -52,7 +53,8 @@ the schematic; the run that made each is named in the datasheet in the README.
      - Serious
      - No floor. Minimum delay at most 0.6 T at ss, maximum above 1.25 T at ff, VCN at lock
        0.5 V from either rail.
-     - ``dll_lock`` prints ``delay_reset_periods`` and ``vcn_lock_v``. The charge-pump sweep of
+     - ``dll_lock`` prints ``delay_reset_periods`` and ``vcn_lock_v`` (0.64 T at ss_cold, over
+       the bound). The charge-pump sweep of
        up and down current against VCN and the run with the reset delay forced to 1.02 T are
        not built yet.
    * - R5
@@ -102,7 +104,8 @@ the schematic; the run that made each is named in the datasheet in the README.
      - The whole-channel run needs 20 to 30 minutes on one thread.
      - Minor
      - Channel runs start first; the budget is 25 minutes.
-     - The ``channel`` bench's run time is recorded in the design notes.
+     - Not met. The nine-stop ``channel`` run took about 75 minutes a corner on one thread
+       in the sign-off run, and the whole sign-off run 80 minutes on 8 cores.
    * - R12
      - The fold runs 138 periods and ungated logic costs 0.3 to 0.4 mW; the front end had no
        line.
@@ -125,3 +128,57 @@ the schematic; the run that made each is named in the datasheet in the README.
      - Stops at eight different fine phases.
      - ``channel`` stop list (phases 0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83 and 0.21 of a
        period).
+
+Cases from a second reading
+---------------------------
+
+The plan and the specification were read once more for cases that every row could pass while
+the channel is wrong. Nothing was simulated in that reading. Each case below held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 32 33
+
+   * - Case
+     - Failing case
+     - Fix
+     - Covered by, or state
+   * - C1
+     - A dark count 3.5 ns before the fire edge is decoded with a counter that still holds its
+       start value, passes the range check and reads as a target at 0.1 m. A borrow from count 0
+       modulo 128 reads 80 m.
+     - Both counters are 8-bit Gray counts that run from before ARM rises, with period 0 at
+       the fire edge. Carry and borrow stay in 8 bits, and words outside periods 0 to 127 are
+       dropped.
+     - Fixed. ``tests/logic/tb_decode.sv`` checks the hit 3.5 ns before the fire edge (no
+       VALID) and the borrow out of period 0.
+   * - C2
+     - The fold and replica start at each shot, three of each tap's loads change from static
+       to switching, and the line has not settled eight periods later, so near targets miss
+       the 4 LSB limit against later ones.
+     - The fold and replica are stopped after their tap buffers (``fold_gate``), so every tap
+       carries the same load in and out of a shot. The channel bench starts from the idle
+       lock and places its first stop in period 0.
+     - Fixed in the structure. The ``channel`` bench's first stop lies 0.55 of a period
+       after the fire edge.
+   * - C3
+     - The jitter bench runs on the schematic bank and the bank_jitter row judges the extracted
+       bank alone, so both rows pass while the total with the extracted bank is 6.6 ps.
+     - The jitter bench must take the bank element and arbiters from the extracted fine_bank
+       netlist once the core is drawn.
+     - Not built yet, because the core is not drawn. Listed in ``signoff/pending``.
+   * - C4
+     - The linearity bench leaves the fold out, although each tap reaches the fine arbiters
+       through its own path in the fold, so 15 ps of fold mismatch goes unseen.
+     - The linearity bench must simulate the fold at each seed, pass its delay for every tap
+       and edge to the model, and take the bank's delays from the extracted netlist.
+     - Not built yet. Listed in ``signoff/pending``.
+   * - C5
+     - The boundary stop sits beside a clock edge, while the decoder's wrap from m = 15 to 0 is
+       displaced by the front-end, hit tree and bank delays, so m = 15 and its falling-count
+       correction may never be exercised.
+     - The ``channel`` bench measures trigger to HIT, HIT to the coarse clock, the replica
+       delay and clock to REF at its own corner, and places the ninth stop where the coarse
+       interval wraps.
+     - Fixed. How close the stop lands to the wrap is not measured yet; the bench prints the
+       arbiter decisions of every stop.

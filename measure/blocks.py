@@ -92,6 +92,17 @@ echo "clock_to_ref_ps = $&skew_ps"
 """
 
 
+def spad(triggers):
+    """Front-end supply and the SPAD bench model, fired at each trigger time by a 100 ps pulse."""
+    pulses = " ".join(f"{t:.6e} 0 {t + 20e-12:.6e} 1 {t + 120e-12:.6e} 1 {t + 140e-12:.6e} 0" for t in triggers)
+    return f""".include {spice.Path.cwd()}/benches/spad.spice
+vfe vdd_fe 0 {{vdd_fe}}
+vspad spad_bias 0 23
+rspad spad_bias cathode 50
+xspad cathode anode trig spad
+vtrig trig 0 pwl(0 0 {pulses})"""
+
+
 def locked_start(prefix, vcn):
     """Initial conditions of a locked line: VCN, and the detector waiting for its first FB edge,
     so that the first REF edge after the operating point pumps nothing."""
@@ -140,12 +151,7 @@ vvcn vcn 0 {vcn}
 xfold {" ".join(taps)} en fold_p fold_n vdd 0 fold
 xrep {" ".join(taps)} en {" ".join(f"r{k}" for k in range(16))} vdd 0 fold_replica
 {coarse}
-.include {spice.Path.cwd()}/benches/spad.spice
-vfe vdd_fe 0 {{vdd_fe}}
-vspad spad_bias 0 23
-rspad spad_bias cathode 50
-xspad cathode anode trig spad
-vtrig trig 0 pwl(0 0 {hit_time} 0 {hit_time + 20e-12} 1 {hit_time + 120e-12} 1 {hit_time + 140e-12} 0)
+{spad([hit_time])}
 vhold hold_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
 rhold hold_src hold 100
 xbias vdd 0 ib_cp ib_fe bias
