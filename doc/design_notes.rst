@@ -62,6 +62,9 @@ Fold and delay bank
 - **Step 4% long.** The unit load of a 0.42 um n gate and a 0.42 um p gate gives 8.48 ps
   against T/512 = 8.14 ps. A 0.40 um unit has no model bin in the kit (the smallest width is
   0.42 um), so the step stays 4% long until the line nodes carry their wire estimate.
+- **Unit loads drawn with m.** Element i carries one unit_load instance with m = i, so its i
+  units share one mismatch draw. That is enough at typical, but the linearity runs need the
+  units as separate devices, and the drawn core will have them so.
 - **Bank bench never saw HIT rise.** The hit latch can power up set, and nothing cleared it.
   The benches now hold CLEAR for the first 0.5 ns, as the logic does from reset.
 
