@@ -49,17 +49,34 @@ module cunal_logic #(
   logic closing;    // window and fold over, waiting for the last conversion
   logic shot_start, shot_end;
   logic [7:0] rise_gray, fall_gray;
+  logic [2:0] hit_sync;
 
   // SHOT is taken by a single flop, so it must be launched from the CLK_BUF
   // domain.
   assign shot_start = SHOT & ~running;
-  assign shot_end   = closing & (conversion == READY);
 
-  // CLK_BUF runs freely. Gating it while no shot runs, no SHOT is pending and
-  // no conversion is in progress is a power measure not done yet. Both
-  // counters reload on the first edges of a shot, so they need no edge after
-  // a shot ends.
-  always_ff @(posedge CLK_BUF or negedge RST_N)
+  // The shot ends only once no hit is left in the synchroniser. HIT can rise
+  // only while ARM is high, and ARM falls a period before closing is set, so
+  // every hit of the shot has reached hit_sync by then.
+  assign shot_end = closing & (conversion == READY) & (hit_sync[1:0] == 2'b00);
+
+  // CLOCK GATE
+  // Every flop on CLK_BUF runs from gated_clock. The kit's gate latches its
+  // enable while CLK_BUF is low, so SHOT opens it for the first edge of a
+  // shot. VALID and CLEAR are both high only while the conversion is away
+  // from READY, so the enable holds them too. Both counters reload on the
+  // first edges of a shot, so they need no edge after a shot ends.
+  logic gate_enable, gated_clock;
+
+  assign gate_enable = SHOT | running | (conversion != READY);
+
+  sky130_fd_sc_hd__dlclkp_1 clock_gate (
+    .CLK  (CLK_BUF),
+    .GATE (gate_enable),
+    .GCLK (gated_clock)
+  );
+
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) begin
       running <= 1'b0;
       closing <= 1'b0;
@@ -92,7 +109,7 @@ module cunal_logic #(
   // The falling register takes the rising count plus one at each falling
   // edge, so it reads n + 1 after the falling edge of period n and changes
   // one bit at a time like the rising counter.
-  always_ff @(posedge CLK_BUF or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N)
       rise_gray <= COUNT_START;
     else if (!running)
@@ -100,7 +117,7 @@ module cunal_logic #(
     else
       rise_gray <= gray_increment(rise_gray);
 
-  always_ff @(negedge CLK_BUF or negedge RST_N)
+  always_ff @(negedge gated_clock or negedge RST_N)
     if (!RST_N)
       fall_gray <= COUNT_START;
     else if (!running)
@@ -123,11 +140,11 @@ module cunal_logic #(
     end
 
   // SYNCHRONISERS
-  logic [2:0] hit_sync;   // two stages, then one for the edge
+  // hit_sync has two stages, then one for the edge.
   logic [1:0] det_sync;
   logic       hit_seen;
 
-  always_ff @(posedge CLK_BUF or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) begin
       hit_sync <= '0;
       det_sync <= '0;
@@ -147,7 +164,7 @@ module cunal_logic #(
   logic [31:0] arbf_held;
   logic [7:0]  rise_held, fall_held;
 
-  always_ff @(posedge CLK_BUF or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) begin
       conversion <= CLEARING;
       CLEAR      <= 1'b1;
@@ -168,7 +185,7 @@ module cunal_logic #(
         default:  conversion <= CLEARING;
       endcase
 
-  always_ff @(posedge CLK_BUF or negedge RST_N)
+  always_ff @(posedge gated_clock or negedge RST_N)
     if (!RST_N) begin
       arbc_held <= '0;
       arbf_held <= '0;
@@ -186,7 +203,7 @@ module cunal_logic #(
     .X_RISE      (X_RISE),
     .FINE_OFFSET (FINE_OFFSET)
   ) decode (
-    .clk       (CLK_BUF),
+    .clk       (gated_clock),
     .rst_n     (RST_N),
     .locate    (conversion == LOCATE),
     .assemble  (conversion == ASSEMBLE),

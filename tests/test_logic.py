@@ -1,16 +1,21 @@
+import json
+import os
 import re
 import shutil
 import subprocess
+from collections import Counter
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "tests" / "logic"
-PACKAGE = ROOT / "rtl" / "cunal_pkg.sv"
-DECODE = ROOT / "rtl" / "cunal_decode.sv"
-LOGIC = ROOT / "rtl" / "cunal_logic.sv"
-MODEL = BENCHES / "fold_model.sv"
+CASES = ROOT / "tests" / "cases"
+PACKAGE = Path("rtl/cunal_pkg.sv")
+DECODE = Path("rtl/cunal_decode.sv")
+LOGIC = Path("rtl/cunal_logic.sv")
+COSIM = Path("rtl/cosim/cunal_cosim.sv")
+MODEL = Path("tests/logic/fold_model.sv")
 
 
 class BenchError(Exception):
@@ -19,13 +24,25 @@ class BenchError(Exception):
 
 # BUILD AND RUN
 
-def build(sources, top, target, defines=(), parameters=()):
+def kit_models():
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    models = [folder / "primitives.v", folder / "sky130_fd_sc_hd.v"]
+    for path in models:
+        if not path.is_file():
+            raise BenchError(f"{path} is missing")
+    return models
+
+
+def build(sources, top, target, parameters=(), root=ROOT):
+    """Compile with the kit's functional models ahead of the sources, which are relative to root."""
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is not on PATH")
-    command = ["iverilog", "-g2012", "-o", str(target), "-s", top]
-    command += [f"-D{name}" for name in defines]
+    command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(target), "-s", top]
     command += [f"-P{top}.{name}={value}" for name, value in parameters]
-    result = subprocess.run(command + [str(source) for source in sources], capture_output=True, text=True)
+    command += [str(path) for path in kit_models()] + [str(root / source) for source in sources]
+    result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or re.search(r"(?im)^.*\berror\b", result.stderr):
         raise BenchError(f"build of {top} failed:\n{result.stdout}{result.stderr}")
 
@@ -47,23 +64,31 @@ def tally(output):
     return int(checks[0]), int(failures[0])
 
 
-def mutant(source, target, old, new, reason):
-    text = source.read_text()
-    if text.count(old) != 1:
-        raise BenchError(f"the text to change is not in {source.name} exactly once: {old}")
-    target.write_text(f"// Deliberate test bug: {reason}.\n" + text.replace(old, new))
-    return target
+def patched_copy(tmp_path, case, cases=CASES):
+    """Copy of the RTL and the benches with one deliberate test bug from tests/cases applied."""
+    patch = cases / f"{case}.patch"
+    if not patch.read_text().lower().startswith("deliberate test bug"):
+        raise BenchError(f"{patch.name} does not say that it is a deliberate test bug")
+    copy = tmp_path / "copy"
+    for folder in ("rtl", "tests/logic"):
+        shutil.copytree(ROOT / folder, copy / folder)
+    result = subprocess.run(["patch", "-p1", "--forward", "-i", str(patch)], cwd=copy, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"{patch.name} does not apply:\n{result.stdout}{result.stderr}")
+    return copy
 
 
-def decode_run(tmp_path, decode=DECODE, defines=(), offset=100, quick=False):
+def decode_run(tmp_path, offset=100, quick=False, root=ROOT):
     target = tmp_path / "tb_decode.vvp"
-    build([PACKAGE, decode, MODEL, BENCHES / "tb_decode.sv"], "tb_decode", target, defines, [("OFFSET", offset)])
+    build([PACKAGE, DECODE, MODEL, BENCHES.relative_to(ROOT) / "tb_decode.sv"], "tb_decode", target,
+          [("OFFSET", offset)], root)
     return tally(run(target, ["quick"] if quick else []))
 
 
-def shot_run(tmp_path, logic=LOGIC, x_rise=0):
+def shot_run(tmp_path, x_rise=0, root=ROOT):
     target = tmp_path / "tb_shot.vvp"
-    build([PACKAGE, DECODE, logic, MODEL, BENCHES / "tb_shot.sv"], "tb_shot", target, parameters=[("X_RISE", x_rise)])
+    build([PACKAGE, DECODE, LOGIC, MODEL, BENCHES.relative_to(ROOT) / "tb_shot.sv"], "tb_shot", target,
+          [("X_RISE", x_rise)], root)
     return tally(run(target))
 
 
@@ -79,39 +104,56 @@ def test_decode_known_answers(tmp_path, offset):
 @pytest.mark.parametrize("x_rise", [0, 5, 11])
 def test_shot_sequence(tmp_path, x_rise):
     checks, failures = shot_run(tmp_path, x_rise=x_rise)
-    assert checks > 1300
+    assert checks > 1500
     assert failures == 0
 
 
-# GARBLED CASES
+def test_cosim_wrapper_word(tmp_path):
+    target = tmp_path / "tb_cosim.vvp"
+    build([PACKAGE, DECODE, LOGIC, COSIM, BENCHES.relative_to(ROOT) / "tb_cosim.sv"], "tb_cosim", target)
+    output = run(target)
+    assert tally(output) == (9, 0), output
+    assert "word = 3045" in output.splitlines()
+
+
+# DELIBERATE TEST BUGS
 
 def test_swapped_fine_order_fails(tmp_path):
-    checks, failures = decode_run(tmp_path, defines=["SWAP_ARBF"], quick=True)
+    checks, failures = decode_run(tmp_path, quick=True, root=patched_copy(tmp_path, "swapped_fine_order"))
     assert failures > checks // 2
 
 
-def test_wrong_expected_value_fails(tmp_path):
-    checks, failures = decode_run(tmp_path, defines=["WRONG_EXPECT"], quick=True)
-    assert failures > 0
+def test_wrong_expected_word_fails(tmp_path):
+    checks, failures = decode_run(tmp_path, quick=True, root=patched_copy(tmp_path, "wrong_expected_word"))
+    assert failures > checks // 2
 
 
 def test_missing_borrow_fails(tmp_path):
-    broken = mutant(DECODE, tmp_path / "cunal_decode.sv",
-                    "period_held + {{3{period_step[4]}}, period_step}",
-                    "period_held + {3'b0, period_step[4] ? 5'd0 : period_step}",
-                    "the borrow into the period is dropped")
-    checks, failures = decode_run(tmp_path, decode=broken, quick=True)
+    checks, failures = decode_run(tmp_path, quick=True, root=patched_copy(tmp_path, "missing_borrow"))
     assert failures > 0
 
 
 def test_late_laser_fails(tmp_path):
-    broken = mutant(LOGIC, tmp_path / "cunal_logic.sv",
-                    "BEFORE_FIRE    = binary_to_gray(8'(-1))",
-                    "BEFORE_FIRE    = binary_to_gray(8'(0))",
-                    "LASER rises one edge late")
-    checks, failures = shot_run(tmp_path, logic=broken)
+    checks, failures = shot_run(tmp_path, root=patched_copy(tmp_path, "late_laser"))
     assert failures > 0
 
+
+def test_shot_end_with_hit_pending_fails(tmp_path):
+    checks, failures = shot_run(tmp_path, root=patched_copy(tmp_path, "shot_end_ignores_hit"))
+    assert failures > 0
+
+
+def test_ungated_clock_fails(tmp_path):
+    checks, failures = shot_run(tmp_path, root=patched_copy(tmp_path, "clock_never_gated"))
+    assert failures > 0
+
+
+def test_every_case_is_used():
+    used = set(re.findall(r'patched_copy\(tmp_path, "(\w+)"\)', Path(__file__).read_text()))
+    assert used == {path.stem for path in CASES.glob("*.patch")}
+
+
+# BENCH PLUMBING
 
 def test_tally_rejects_truncated_output():
     with pytest.raises(BenchError):
@@ -130,19 +172,64 @@ def test_build_error_is_reported(tmp_path):
         build([broken], "broken", tmp_path / "broken.vvp")
 
 
-# SYNTHESIS AND WRAPPER
+def test_patch_that_does_not_apply_fails(tmp_path):
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    text = (CASES / "late_laser.patch").read_text().replace("binary_to_gray(8'(-1))", "binary_to_gray(8'(-3))")
+    (cases / "stale.patch").write_text(text)
+    (cases / "unmarked.patch").write_text(text.split("\n", 1)[1])
+    with pytest.raises(BenchError):
+        patched_copy(tmp_path / "first", "stale", cases)
+    with pytest.raises(BenchError):
+        patched_copy(tmp_path / "second", "unmarked", cases)
 
-def test_logic_synthesises():
+
+# SYNTHESIS
+
+def synthesised(tmp_path):
+    """The logic as mk/power.mk synthesises it, into a folder of this test."""
     if shutil.which("yosys") is None:
         raise BenchError("yosys is not on PATH")
-    sources = " ".join(str(path) for path in (PACKAGE, DECODE, LOGIC))
-    result = subprocess.run(["yosys", "-p", f"read_slang {sources}; synth -top cunal_logic; stat"],
-                            capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stderr
-    statistics = result.stdout.split("Printing statistics")[-1]
-    flops = sum(int(count) for count in re.findall(r"(?m)^\s+(\d+)\s+\$_DFFE?_\w+$", statistics))
-    assert flops > 100
+    result = subprocess.run(["make", "-s", "-C", str(ROOT), f"POWER_DIR={tmp_path}", f"{tmp_path}/cunal_logic.json"],
+                            capture_output=True, text=True, timeout=600)
+    if result.returncode != 0:
+        raise BenchError(f"synthesis failed:\n{result.stdout}{result.stderr}")
+    return json.loads((tmp_path / "cunal_logic.json").read_text())["modules"]["cunal_logic"]
 
 
-def test_cosim_wrapper_builds(tmp_path):
-    build([PACKAGE, DECODE, LOGIC, ROOT / "rtl" / "cosim" / "cunal_cosim.sv"], "cunal_cosim", tmp_path / "cunal_cosim.vvp")
+def test_synthesis_counts(tmp_path):
+    module = synthesised(tmp_path)
+    kinds = Counter(cell["type"] for cell in module["cells"].values())
+    flops = {kind: count for kind, count in kinds.items() if re.match(r"sky130_fd_sc_hd__df", kind)}
+    assert flops == {"sky130_fd_sc_hd__dfrtp_1": 126, "sky130_fd_sc_hd__dfrtn_1": 5, "sky130_fd_sc_hd__dfstp_1": 16}
+    assert kinds["sky130_fd_sc_hd__dlclkp_1"] == 1
+    assert sum(kinds.values()) == 695
+    assert not any(kind.startswith("$") for kind in kinds)
+
+
+def test_synthesis_gates_every_clock_flop(tmp_path):
+    module = synthesised(tmp_path)
+    ports = {name: port["bits"] for name, port in module["ports"].items()}
+    gates = [cell for cell in module["cells"].values() if cell["type"] == "sky130_fd_sc_hd__dlclkp_1"]
+    assert len(gates) == 1
+    assert gates[0]["connections"]["CLK"] == ports["CLK_BUF"]
+    gated = gates[0]["connections"]["GCLK"]
+
+    # The falling count's preset flops are rising-edge flops behind a clock inverter.
+    inverted = {tuple(cell["connections"]["Y"]): cell["connections"]["A"]
+                for cell in module["cells"].values() if cell["type"] == "sky130_fd_sc_hd__clkinv_1"}
+    clocks = Counter()
+    for cell in module["cells"].values():
+        for pin in ("CLK", "CLK_N"):
+            if cell["type"].startswith("sky130_fd_sc_hd__df") and pin in cell["connections"]:
+                bits = cell["connections"][pin]
+                if bits == gated:
+                    clocks["gated"] += 1
+                elif inverted.get(tuple(bits)) == gated:
+                    clocks["gated, inverted"] += 1
+                elif bits == ports["HIT"]:
+                    clocks["HIT"] += 1
+                else:
+                    clocks["other"] += 1
+    # Only the two captured counts are clocked by HIT.
+    assert clocks == {"gated": 128, "gated, inverted": 3, "HIT": 16}

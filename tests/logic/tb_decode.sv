@@ -27,17 +27,9 @@ module tb_decode;
 
   // DEVICES UNDER TEST
   for (genvar i = 0; i < INSTANCES; i++) begin : dut
-    wire [31:0] arbf_seen;
-    for (genvar b = 0; b < 32; b++) begin : fine_bit
-`ifdef SWAP_ARBF
-      assign arbf_seen[b] = arbf[31 - b];
-`else
-      assign arbf_seen[b] = arbf[b];
-`endif
-    end
     cunal_decode #(.X_RISE(3 * i), .FINE_OFFSET(OFFSET)) decode (
       .clk, .rst_n, .locate, .assemble,
-      .arbc, .arbf(arbf_seen),
+      .arbc, .arbf,
       .rise_gray(rise_gray[i]), .fall_gray(fall_gray[i]),
       .word(word[i]), .valid(valid[i])
     );
@@ -59,9 +51,6 @@ module tb_decode;
     bit  in_range = expected >= 0 && expected < WORDS;
     bit  edge_case = expected > -tolerance - 1 && expected < tolerance + 1
                      || expected > WORDS - tolerance - 2 && expected < WORDS + tolerance + 1;
-`ifdef WRONG_EXPECT
-    expected += 2;
-`endif
     arbf = fine_samples(start, span, bubbles);
     arbc = forced >= 0 ? coarse_code(forced) : coarse_samples(coarse, bubbles);
     for (int i = 0; i < INSTANCES; i++) begin

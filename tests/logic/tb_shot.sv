@@ -30,6 +30,7 @@ module tb_shot;
   real planned_fire = -1.0;   // E0 expected from SHOT
   real c_value = C_NOMINAL;
   real det_width = DET_NS;
+  real hit_delay = 0.0;       // DET to HIT in the hit latch
 
   task automatic check(input bit ok, input string what);
     checks++;
@@ -48,16 +49,30 @@ module tb_shot;
 
   // FRONT END AND HIT LATCH
   // A photon is detected unless HOLD keeps the SPAD off or DET is still
-  // high. HIT is a flop on DET's rising edge with ARM as data, cleared by CLEAR.
+  // high. HIT is a flop on DET's rising edge with ARM as data, cleared by
+  // CLEAR, and rises hit_delay after DET.
   real hit_time = -1.0;
+
+  task automatic latch_hit;
+    if (!CLEAR) begin
+      HIT = 1'b1;
+      hit_time = $realtime;
+    end
+  endtask
 
   task automatic photon;
     if (HOLD || DET)
       return;
     DET = 1'b1;
     if (ARM && !CLEAR) begin
-      HIT = 1'b1;
-      hit_time = $realtime;
+      if (hit_delay == 0.0)
+        latch_hit();
+      else
+        fork
+          begin
+            #(hit_delay) latch_hit();
+          end
+        join_none
     end
     fork
       begin
@@ -127,10 +142,12 @@ module tb_shot;
     #(planned_fire + t - $realtime);
     ready = ARM && !CLEAR && !HIT && !DET && !HOLD;
     photon();
+    if (hit_delay > 0.0)
+      #(hit_delay + 0.0005);
     check(ready && HIT && near(hit_time, $realtime),
           $sformatf("%s: photon at t=%.3f ns latched=%b, channel ready=%b", label, t, HIT, ready));
     if (ready)
-      expect_hit(t, label);
+      expect_hit(t + hit_delay, label);
   endtask
 
   // SEQUENCE CHECKS
@@ -176,9 +193,10 @@ module tb_shot;
 
   // CLEAR is released only after DET has been low for a whole period, and
   // within 40 ns of the hit when DET is short.
-  real det_fall = -1.0, slowest_release = 0.0;
+  real det_fall = -1.0, clear_fall = -1.0, slowest_release = 0.0;
   always @(negedge DET) det_fall = $realtime;
   always @(negedge CLEAR) begin
+    clear_fall = $realtime;
     if (RST_N && hit_time >= 0.0) begin
       check(!DET && $realtime - det_fall > PERIOD_NS - 0.001,
             $sformatf("CLEAR released %.3f ns after DET fell", $realtime - det_fall));
@@ -189,6 +207,33 @@ module tb_shot;
       end
     end
   end
+
+  // GATED CLOCK
+  // Without a conversion the shot ends at E131. A conversion keeps the gate
+  // open until two edges after CLEAR is released, when the synchroniser
+  // has emptied.
+  int  gated_edges = 0;
+  real gated_last = -1.0;
+
+  always @(posedge dut.gated_clock) begin
+    gated_edges++;
+    gated_last = $realtime;
+  end
+
+  task automatic gate_closed(input string label);
+    int edges_before;
+    real last_allowed = fire_time + 131.0 * PERIOD_NS;
+    if (clear_fall + 2.0 * PERIOD_NS > last_allowed)
+      last_allowed = clear_fall + 2.0 * PERIOD_NS;
+    #(4.0 * PERIOD_NS);
+    edges_before = gated_edges;
+    #(8.0 * PERIOD_NS);
+    check(gated_edges == edges_before, $sformatf("%s: %0d gated edges between shots", label, gated_edges - edges_before));
+    check(gated_last > fire_time + 131.0 * PERIOD_NS - 0.001 && gated_last < last_allowed + 0.001,
+          $sformatf("%s: last gated edge at E%.3f", label, (gated_last - fire_time) / PERIOD_NS));
+    check(!HIT && !CLEAR && !VALID && dut.conversion == dut.READY,
+          $sformatf("%s: channel not idle between shots (HIT=%b CLEAR=%b)", label, HIT, CLEAR));
+  endtask
 
   // ONE SHOT
   // SHOT is raised 1 ns after a rising edge and held for one period. The
@@ -222,6 +267,7 @@ module tb_shot;
     check(near(arm_fall, fire_time + 129 * PERIOD_NS), $sformatf("%s: ARM fell at E%.3f", label, (arm_fall - fire_time) / PERIOD_NS));
     check(near(fold_fall, fire_time + 130 * PERIOD_NS), $sformatf("%s: FOLD_EN fell at E%.3f", label, (fold_fall - fire_time) / PERIOD_NS));
     check(hold_rise > arm_fall && near(hold_rise, fold_fall), $sformatf("%s: HOLD rose at E%.3f", label, (hold_rise - fire_time) / PERIOD_NS));
+    gate_closed(label);
   endtask
 
   // SCENARIOS
@@ -232,6 +278,13 @@ module tb_shot;
         stop_at(first + 50.0 * i + 0.4631 * i, label);
     join
     end_shot(label);
+  endtask
+
+  task automatic report;
+    $display("slowest_release_ns = %.3f", slowest_release);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
   endtask
 
   real SPREAD_FROM [3] = '{0.3, 64.0 * PERIOD_NS - 180.0, 128.0 * PERIOD_NS - 413.0};
@@ -277,6 +330,25 @@ module tb_shot;
       end_shot("window ends");
     end
 
+    // A hit late in period 127 keeps the clock running past the window, and
+    // the next shot starts as usual.
+    start_shot();
+    stop_at(127.9 * PERIOD_NS, "period 127.9");
+    end_shot("late hit");
+    start_shot();
+    stop_at(10.0, "after a late hit");
+    end_shot("after a late hit");
+
+    // DET just before ARM falls and HIT one nanosecond after it.
+    hit_delay = 1.0;
+    start_shot();
+    stop_at(129.0 * PERIOD_NS - 0.2, "HIT after ARM fell");
+    end_shot("HIT after ARM fell");
+    hit_delay = 0.0;
+    start_shot();
+    stop_at(10.0, "after a dropped hit");
+    end_shot("after a dropped hit");
+
     // Ready 40 ns after a hit, and CLEAR held through a long detection.
     start_shot();
     fork
@@ -317,10 +389,16 @@ module tb_shot;
       end_shot("random");
     end
 
-    $display("slowest_release_ns = %.3f", slowest_release);
-    $display("checks = %0d", checks);
-    $display("failures = %0d", failures);
-    $finish;
+    report();
+  end
+
+  // WATCHDOG
+  // A channel that never returns to idle stalls the sequence, so the bench
+  // stops itself and counts the stall as a failure.
+  initial begin
+    #(40000.0);
+    check(1'b0, "the sequence stalled");
+    report();
   end
 
 endmodule
