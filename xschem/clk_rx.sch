@@ -4,91 +4,157 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=CLK}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=c1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {PMOS four times NMOS, evens the duty} 40 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MN1 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 -30 0 1 {name=l5 lab=c1}
-C {lab_pin.sym} 400 0 0 0 {name=l6 lab=CLK}
-C {lab_pin.sym} 440 30 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VSS}
-T {PMOS four times NMOS, evens the duty} 460 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 0 0 0 {name=MP2 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 -30 0 1 {name=l9 lab=VDD}
-C {lab_pin.sym} 820 0 0 0 {name=l10 lab=c1}
-C {lab_pin.sym} 860 30 0 1 {name=l11 lab=c2}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VDD}
-T {PMOS four times NMOS, evens the duty} 880 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 -30 0 1 {name=l13 lab=c2}
-C {lab_pin.sym} 1240 0 0 0 {name=l14 lab=c1}
-C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=VSS}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VSS}
-T {PMOS four times NMOS, evens the duty} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 0 0 0 {name=MP3 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1660 0 0 0 {name=l18 lab=c2}
-C {lab_pin.sym} 1700 30 0 1 {name=l19 lab=c3}
-C {lab_pin.sym} 1700 0 0 1 {name=l20 lab=VDD}
-T {PMOS four times NMOS, evens the duty} 1720 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 0 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 -30 0 1 {name=l21 lab=c3}
-C {lab_pin.sym} 2080 0 0 0 {name=l22 lab=c2}
-C {lab_pin.sym} 2120 30 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 2120 0 0 1 {name=l24 lab=VSS}
-T {PMOS four times NMOS, evens the duty} 2140 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MP4 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 190 0 1 {name=l25 lab=VDD}
-C {lab_pin.sym} -20 220 0 0 {name=l26 lab=c3}
-C {lab_pin.sym} 20 250 0 1 {name=l27 lab=REF}
-C {lab_pin.sym} 20 220 0 1 {name=l28 lab=VDD}
-T {PMOS four times NMOS, evens the duty} 40 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 220 0 0 {name=MN4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 190 0 1 {name=l29 lab=REF}
-C {lab_pin.sym} 400 220 0 0 {name=l30 lab=c3}
-C {lab_pin.sym} 440 250 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 440 220 0 1 {name=l32 lab=VSS}
-T {PMOS four times NMOS, evens the duty} 460 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 220 0 0 {name=MPD1 W=10.8 L=0.15 nf=1 mult=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 nrd=0.0269 nrs=0.0269 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 860 190 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 820 220 0 0 {name=l34 lab=c1}
-C {lab_pin.sym} 860 250 0 1 {name=l35 lab=dummy1}
-C {lab_pin.sym} 860 220 0 1 {name=l36 lab=VDD}
-T {dummy, inner load equals REF load} 880 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 220 0 0 {name=MND1 W=2.7 L=0.15 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1280 190 0 1 {name=l37 lab=dummy1}
-C {lab_pin.sym} 1240 220 0 0 {name=l38 lab=c1}
-C {lab_pin.sym} 1280 250 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 1280 220 0 1 {name=l40 lab=VSS}
-T {dummy, inner load equals REF load} 1300 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 220 0 0 {name=MPD2 W=10.8 L=0.15 nf=1 mult=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 nrd=0.0269 nrs=0.0269 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1700 190 0 1 {name=l41 lab=VDD}
-C {lab_pin.sym} 1660 220 0 0 {name=l42 lab=c2}
-C {lab_pin.sym} 1700 250 0 1 {name=l43 lab=dummy2}
-C {lab_pin.sym} 1700 220 0 1 {name=l44 lab=VDD}
-T {dummy, inner load equals REF load} 1720 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 220 0 0 {name=MND2 W=2.7 L=0.15 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2120 190 0 1 {name=l45 lab=dummy2}
-C {lab_pin.sym} 2080 220 0 0 {name=l46 lab=c2}
-C {lab_pin.sym} 2120 250 0 1 {name=l47 lab=VSS}
-C {lab_pin.sym} 2120 220 0 1 {name=l48 lab=VSS}
-T {dummy, inner load equals REF load} 2140 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=MPD3 W=10.8 L=0.15 nf=1 mult=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 nrd=0.0269 nrs=0.0269 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 410 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} -20 440 0 0 {name=l50 lab=c3}
-C {lab_pin.sym} 20 470 0 1 {name=l51 lab=dummy3}
-C {lab_pin.sym} 20 440 0 1 {name=l52 lab=VDD}
-T {dummy, inner load equals REF load} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 440 0 0 {name=MND3 W=2.7 L=0.15 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 440 410 0 1 {name=l53 lab=dummy3}
-C {lab_pin.sym} 400 440 0 0 {name=l54 lab=c3}
-C {lab_pin.sym} 440 470 0 1 {name=l55 lab=VSS}
-C {lab_pin.sym} 440 440 0 1 {name=l56 lab=VSS}
-T {dummy, inner load equals REF load} 460 480 0 0 0.2 0.2 {}
-C {ipin.sym} -600 -200 0 0 {name=q1 lab=CLK}
-C {opin.sym} -600 -160 0 0 {name=q2 lab=REF}
-C {iopin.sym} -600 -120 0 0 {name=q3 lab=VDD}
-C {iopin.sym} -600 -80 0 0 {name=q4 lab=VSS}
+T {PMOS four times NMOS,
+evens the duty} 405 -45 0 0 0.2 0.2 {}
+T {PMOS four times NMOS,
+evens the duty} 735 -45 0 0 0.2 0.2 {}
+T {PMOS four times NMOS,
+evens the duty} 1065 -45 0 0 0.2 0.2 {}
+T {PMOS four times NMOS,
+evens the duty} 1395 -45 0 0 0.2 0.2 {}
+T {dummy, inner load
+equals REF load} 735 275 0 0 0.2 0.2 {}
+T {dummy, inner load
+equals REF load} 1065 275 0 0 0.2 0.2 {}
+T {dummy, inner load
+equals REF load} 1395 275 0 0 0.2 0.2 {}
+N 240 -60 280 -60 {}
+N 240 60 280 60 {}
+N 240 -60 240 0 {}
+N 240 0 240 60 {}
+N 320 -30 320 0 {}
+N 320 0 320 30 {}
+N 320 -130 320 -90 {}
+N 320 -60 390 -60 {}
+N 390 -130 390 -60 {}
+N 320 90 320 130 {}
+N 320 60 390 60 {}
+N 390 60 390 130 {}
+N 570 -60 610 -60 {}
+N 570 60 610 60 {}
+N 570 -60 570 0 {}
+N 570 0 570 60 {}
+N 650 -30 650 0 {}
+N 650 0 650 30 {}
+N 650 -130 650 -90 {}
+N 650 -60 720 -60 {}
+N 720 -130 720 -60 {}
+N 650 90 650 130 {}
+N 650 60 720 60 {}
+N 720 60 720 130 {}
+N 900 -60 940 -60 {}
+N 900 60 940 60 {}
+N 900 -60 900 0 {}
+N 900 0 900 60 {}
+N 980 -30 980 0 {}
+N 980 0 980 30 {}
+N 980 -130 980 -90 {}
+N 980 -60 1050 -60 {}
+N 1050 -130 1050 -60 {}
+N 980 90 980 130 {}
+N 980 60 1050 60 {}
+N 1050 60 1050 130 {}
+N 1230 -60 1270 -60 {}
+N 1230 60 1270 60 {}
+N 1230 -60 1230 0 {}
+N 1230 0 1230 60 {}
+N 1310 -30 1310 0 {}
+N 1310 0 1310 30 {}
+N 1310 -130 1310 -90 {}
+N 1310 -60 1380 -60 {}
+N 1380 -130 1380 -60 {}
+N 1310 90 1310 130 {}
+N 1310 60 1380 60 {}
+N 1380 60 1380 130 {}
+N 570 260 610 260 {}
+N 570 380 610 380 {}
+N 570 260 570 320 {}
+N 570 320 570 380 {}
+N 650 290 650 320 {}
+N 650 320 650 350 {}
+N 650 190 650 230 {}
+N 650 260 720 260 {}
+N 720 190 720 260 {}
+N 650 410 650 450 {}
+N 650 380 720 380 {}
+N 720 380 720 450 {}
+N 570 60 570 260 {}
+N 900 260 940 260 {}
+N 900 380 940 380 {}
+N 900 260 900 320 {}
+N 900 320 900 380 {}
+N 980 290 980 320 {}
+N 980 320 980 350 {}
+N 980 190 980 230 {}
+N 980 260 1050 260 {}
+N 1050 190 1050 260 {}
+N 980 410 980 450 {}
+N 980 380 1050 380 {}
+N 1050 380 1050 450 {}
+N 900 60 900 260 {}
+N 1230 260 1270 260 {}
+N 1230 380 1270 380 {}
+N 1230 260 1230 320 {}
+N 1230 320 1230 380 {}
+N 1310 290 1310 320 {}
+N 1310 320 1310 350 {}
+N 1310 190 1310 230 {}
+N 1310 260 1380 260 {}
+N 1380 190 1380 260 {}
+N 1310 410 1310 450 {}
+N 1310 380 1380 380 {}
+N 1380 380 1380 450 {}
+N 1230 60 1230 260 {}
+N 100 0 240 0 {}
+N 320 0 570 0 {}
+N 650 0 900 0 {}
+N 980 0 1230 0 {}
+N 1310 0 1560 0 {}
+N 320 -130 390 -130 {}
+N 390 -130 650 -130 {}
+N 650 -130 720 -130 {}
+N 720 -130 980 -130 {}
+N 980 -130 1050 -130 {}
+N 1050 -130 1310 -130 {}
+N 1310 -130 1380 -130 {}
+N 1380 -130 1560 -130 {}
+N 320 130 390 130 {}
+N 390 130 650 130 {}
+N 650 130 720 130 {}
+N 720 130 980 130 {}
+N 980 130 1050 130 {}
+N 1050 130 1310 130 {}
+N 1310 130 1380 130 {}
+N 1380 130 1560 130 {}
+N 650 190 720 190 {}
+N 720 190 980 190 {}
+N 980 190 1050 190 {}
+N 1050 190 1310 190 {}
+N 1310 190 1380 190 {}
+N 1380 190 1400 190 {}
+N 650 450 720 450 {}
+N 720 450 980 450 {}
+N 980 450 1050 450 {}
+N 1050 450 1310 450 {}
+N 1310 450 1380 450 {}
+N 1380 450 1400 450 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -60 0 0 {name=MP1 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 60 0 0 {name=MN1 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 630 -60 0 0 {name=MP2 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 60 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 -60 0 0 {name=MP3 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 60 0 0 {name=MN3 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1290 -60 0 0 {name=MP4 W=8 L=0.15 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1290 60 0 0 {name=MN4 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 630 260 0 0 {name=MPD1 W=10.8 L=0.15 nf=1 mult=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 nrd=0.0269 nrs=0.0269 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 630 380 0 0 {name=MND1 W=2.7 L=0.15 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 960 260 0 0 {name=MPD2 W=10.8 L=0.15 nf=1 mult=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 nrd=0.0269 nrs=0.0269 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 380 0 0 {name=MND2 W=2.7 L=0.15 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1290 260 0 0 {name=MPD3 W=10.8 L=0.15 nf=1 mult=1 ad=3.132 as=3.132 pd=22.18 ps=22.18 nrd=0.0269 nrs=0.0269 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1290 380 0 0 {name=MND3 W=2.7 L=0.15 nf=1 mult=1 ad=0.783 as=0.783 pd=5.98 ps=5.98 nrd=0.1074 nrs=0.1074 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {ipin.sym} 100 0 0 0 {name=q1 lab=CLK}
+C {opin.sym} 1560 0 0 0 {name=q2 lab=REF}
+C {iopin.sym} 1560 -130 0 0 {name=q3 lab=VDD}
+C {iopin.sym} 1560 130 0 0 {name=q4 lab=VSS}
+C {lab_pin.sym} 1400 190 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 1400 450 0 1 {name=l2 lab=VSS}
