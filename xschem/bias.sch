@@ -13,7 +13,8 @@ T {unit mirror diode} 1045 -215 0 0 0.2 0.2 {}
 T {four units, sets constant gm} 1045 -75 0 0 0.2 0.2 {}
 T {sets 3.5 uA core current} 905 45 0 1 0.2 0.2 {}
 T {three units, 10 uA to the pump} 1445 -75 0 0 0.2 0.2 {}
-T {0.6 unit, 2 uA to the front end} 1745 -75 0 0 0.2 0.2 {}
+T {0.57 unit by length, 2 uA to the front end;
+unit width, because a 1.2 um device read 23% low at ss_cold} 1745 -75 0 0 0.2 0.2 {}
 N -150 -260 20 -260 {}
 N 20 -260 80 -260 {}
 N 80 -260 670 -260 {}
@@ -96,7 +97,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 950 -200 0 0 {name=MP2 W=4 L=2 nf=1 mult=1 ad=1.1
 C {sky130_fd_pr/nfet_01v8.sym} 950 -60 0 0 {name=MN2 W=8 L=2 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po_0p35.sym} 970 40 0 0 {name=R1 L=25 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1350 -60 0 0 {name=MNO1 W=6 L=2 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1650 -60 0 0 {name=MNO2 W=1.2 L=2 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1650 -60 0 0 {name=MNO2 W=2 L=3.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -60 -200 0 0 {name=l1 lab=VSS}
 C {lab_pin.sym} -60 -60 0 0 {name=l2 lab=vbn}
 C {lab_pin.sym} 320 -140 0 1 {name=l3 lab=vbp}
