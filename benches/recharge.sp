@@ -1,6 +1,7 @@
 Front end recharge after one avalanche
 * KLU factors these netlists several times faster than the default solver.
 .option klu
+.option trtol=1
 
 .include benches/spad.spice
 
@@ -10,8 +11,12 @@ vfe vdd_fe 0 {vdd_fe}
 vspad spad_bias 0 23
 rspad spad_bias cathode 50
 
-* BIAS CELL STAND-IN
-ibias ib_fe 0 2u
+* BIAS
+* The bias cell and the pump on IB_CP have their own supply source, so the
+* supply figures below are the front end's alone.
+vbias vdd_bias 0 {vdd}
+xbias vdd_bias 0 ib_cp ib_fe bias
+xcp 0 0 vcn ib_cp 0 vdd_bias 0 cp
 
 * CONTROLS
 * HOLD is released at 10 ns and asserted again at 55 ns, the trigger fires at 40 ns.
