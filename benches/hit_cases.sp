@@ -1,6 +1,7 @@
 Front end and hit latch against review finding R5
 * KLU factors these netlists several times faster than the default solver.
 .option klu
+.option trtol=1
 
 .include benches/spad.spice
 
