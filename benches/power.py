@@ -37,8 +37,9 @@ ANALOG_CLOSING = (14, 2)
 ANALOG_END = 16
 
 # LOGIC SCHEDULE
-# Rising clock edges at k + 0.25 periods. The clock also runs in idle, because the logic does
-# not gate it yet. The conversion takes eight edges from HIT to READY.
+# Rising clock edges at k + 0.25 periods. The logic gates its own clock once reset has cleared,
+# so the idle average is that of the gated logic. The conversion takes eight edges from HIT to
+# READY.
 # HIT comes before the fire edge, so the word is dropped by range and VALID stays low. An
 # in-window hit would need six more periods of transistor run.
 LOGIC_RESET = 0.6
@@ -211,8 +212,14 @@ for name, column, supply in [("vdd", "vdd#branch", VDD), ("vdd_fe", "vfe#branch"
                    + interval(table, column, ANALOG_CLOSING, idle[name], supply))
 spread = {span: power.period_spread(table["time"], power.supply_power(VDD, table["vdd#branch"]), at(span[0]), span[1])
           for span in (ANALOG_IDLE, ANALOG_WINDOW)}
-fold_edges = min(power.crossings(table["time"], table["xc.fold_p"], VDD / 2, at(period), at(period + 1))
-                 for period in range(ANALOG_WINDOW[0], ANALOG_WINDOW[0] + ANALOG_WINDOW[1]))
+
+# LOCK
+# Checked before anything is printed, because an unlocked line voids every window figure.
+try:
+    fold_edges = power.locked_window(power.crossings(table["time"], table["xc.fold_p"], VDD / 2, at(period), at(period + 1))
+                                     for period in range(ANALOG_WINDOW[0], ANALOG_WINDOW[0] + ANALOG_WINDOW[1]))
+except power.PowerError as error:
+    raise SystemExit(str(error))
 
 # LOGIC RUN
 # Control outputs carry the charge their channel inputs took in the analog run.
@@ -272,7 +279,3 @@ for name, farads in outputs.items():
 print(f"shot_energy_pj = {1e12 * energy:.4f}")
 print(f"shot_mw = {1e3 * energy * SHOT_RATE:.4f}")
 print(f"total_mw = {1e3 * total:.4f}")
-
-# A fold that has not settled to its sixteen edges a period makes the window figures meaningless.
-if fold_edges != 16:
-    raise SystemExit(f"FOLD_P crosses {fold_edges} times in a window period, not 16; the line is not locked")

@@ -74,6 +74,18 @@ def crossings(time, value, threshold, start, stop):
     return int(np.count_nonzero(inside[1:] != inside[:-1]))
 
 
+def locked_window(edge_counts, expected=16):
+    """Check that FOLD_P crossed mid-supply the expected number of times in every window period.
+
+    A line that is not locked moves the fold edges, which makes every window figure meaningless."""
+    counts = [int(count) for count in edge_counts]
+    if not counts:
+        raise PowerError("no window periods to check")
+    if any(count != expected for count in counts):
+        raise PowerError(f"FOLD_P crosses {counts} times in the window periods, not {expected}; the line is not locked")
+    return expected
+
+
 def supply_power(voltage, current):
     """Power a supply source delivers; ngspice counts the current into its positive terminal."""
     return -np.asarray(voltage, dtype=float) * np.asarray(current, dtype=float)

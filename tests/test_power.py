@@ -110,6 +110,27 @@ def test_crossings_of_a_square_wave():
         power.crossings(time, fold, 0.9, PERIOD, 5 * PERIOD)
 
 
+def test_locked_window_needs_sixteen_in_every_period():
+    assert power.locked_window([16, 16]) == 16
+    assert power.locked_window(iter([16, 16, 16])) == 16
+    for counts in ([16, 15], [15, 16], [16, 32], [32, 16], [0, 0]):
+        with pytest.raises(PowerError):
+            power.locked_window(counts)
+    with pytest.raises(PowerError):
+        power.locked_window([])
+
+
+def test_locked_window_on_a_fold_that_stops():
+    # Sixteen crossings in the first period, then the fold sticks at one rail.
+    time = np.linspace(0, 2 * PERIOD, 16001)
+    fold = np.where(((time + PERIOD / 32) // (PERIOD / 16)) % 2 == 0, 0.0, 1.8)
+    fold[time >= PERIOD] = 1.8
+    counts = [power.crossings(time, fold, 0.9, k * PERIOD, (k + 1) * PERIOD) for k in range(2)]
+    assert counts[0] == 16
+    with pytest.raises(PowerError):
+        power.locked_window(counts)
+
+
 def test_supply_power_sign():
     # A source that delivers 2 mA shows -2 mA in ngspice.
     assert power.supply_power(1.8, np.array([-2e-3]))[0] == pytest.approx(3.6e-3)
