@@ -1,7 +1,44 @@
+import shutil
+
 import pytest
 
+from measure import blocks, spice
 from measure.spice import SimulationError, figures
 
+DIVIDER = """divider
+v1 a 0 1.8
+r1 a b 3k
+r2 b 0 1k
+.control
+op
+let out = v(b)
+echo "out_v = $&out"
+.endc
+.end
+"""
+
+
+@pytest.fixture
+def signoff_environment(tmp_path, monkeypatch):
+    """The variables that signoff sets for a command bench, with an empty header and netlist."""
+    header = tmp_path / "header.spice"
+    netlist = tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    run_folder = tmp_path / "run"
+    run_folder.mkdir()
+    for name, value in [("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", run_folder),
+                        ("SIGNOFF_VDD", "1.62"), ("SIGNOFF_VDD_FE", "4.5")]:
+        monkeypatch.setenv(name, str(value))
+    return run_folder
+
+
+def ngspice():
+    if shutil.which("ngspice") is None:
+        raise SimulationError("ngspice is not on PATH")
+
+
+# FIGURES
 
 def test_figures_known():
     text = "Circuit: x\nstep_ps = 8.14\nnoise\n  vcn_v =  0.75 \ntpd = 1.2e-10 targ= 3e-9\n"
@@ -12,10 +49,122 @@ def test_figures_known():
 def test_figures_missing_fails():
     with pytest.raises(SimulationError):
         figures("step_ps = 8.14\n", ["step_ps", "vcn_v"])
+    with pytest.raises(SimulationError):
+        figures("", ["step_ps"])
 
 
 def test_figures_garbled_fails():
+    for text in ("step_ps = eight\n", "step_ps = 8.1.4\n", "step_ps 8.14\n", "step_ps =\n", "step_ps = 8.14 ps\n",
+                 "\x00\x7fstep_ps\x00= 8.14\n"):
+        with pytest.raises(SimulationError):
+            figures(text, ["step_ps"])
+
+
+def test_figures_not_finite_fail():
+    for value in ("nan", "inf", "-inf", "NaN", "1e999"):
+        with pytest.raises(SimulationError):
+            figures(f"step_ps = {value}\n", ["step_ps"])
+
+
+# DECK HEAD
+
+def test_head_includes_corner_and_levels(signoff_environment, tmp_path):
+    lines = spice.head(["dll", "fold"]).splitlines()
+    assert lines[0] == f".include {tmp_path / 'header.spice'}"
+    assert lines[1] == f".include {tmp_path / 'cells.spice'}"
+    assert lines[2].endswith("spice/dll.spice") and lines[3].endswith("spice/fold.spice")
+    assert ".param vdd=1.62" in lines and ".param vdd_fe=4.5" in lines
+
+
+def test_head_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError):
-        figures("step_ps = eight\n", ["step_ps"])
+        spice.head()
+
+
+# DECK BUILDERS
+
+def test_spad_pulses_at_each_trigger(signoff_environment):
+    text = blocks.spad([10e-9, 60e-9])
+    assert "pwl(0 0 1.000000e-08 0 1.002000e-08 1 1.012000e-08 1 1.014000e-08 0 6.000000e-08 0" in text
+    assert "xspad cathode anode trig spad" in text
+
+
+def test_ideal_taps_in_order_and_complementary(signoff_environment):
+    lines = blocks.ideal_taps(1e-9).splitlines()
+    sources = [line for line in lines if line.startswith("vtap")]
+    assert len(sources) == 16
+    tau = blocks.PERIOD / 16
+    # Taps 0 to 7 rise a tau apart; tap k + 8 falls when tap k rises.
+    assert sources[1].split("pulse(")[1].split()[:3] == ["0", "{vdd}", str(1e-9 + tau)]
+    assert sources[9].split("pulse(")[1].split()[:3] == ["{vdd}", "0", str(1e-9 + tau)]
+
+
+def test_locked_start_names_the_detector_nodes(signoff_environment):
+    assert blocks.locked_start("xc", 0.81234) == ".ic v(xc.vcn)=0.81234 v(xc.xdll.xpfd.idle)=1.62 v(xc.xdll.xpfd.armed)=0"
+
+
+# SIMULATION RUNNER
+
+def test_run_known_divider(signoff_environment):
+    ngspice()
+    found = spice.run(DIVIDER, "divider", ["out_v"])
+    assert found["out_v"] == pytest.approx(0.45, abs=1e-6)
+    assert (signoff_environment / "divider.log").is_file()
+
+
+def test_run_missing_figure_fails(signoff_environment):
+    ngspice()
+    with pytest.raises(SimulationError, match="not printed: gain_db"):
+        spice.run(DIVIDER, "divider", ["out_v", "gain_db"])
+
+
+def test_run_not_finite_figure_fails(signoff_environment):
+    ngspice()
+    for value in ("nan", "inf"):
+        with pytest.raises(SimulationError, match="not finite"):
+            spice.run(DIVIDER.replace('echo "out_v = $&out"', f'echo "out_v = {value}"'), "divider", ["out_v"])
+
+
+def test_run_garbled_figure_fails(signoff_environment):
+    ngspice()
+    with pytest.raises(SimulationError, match="not printed"):
+        spice.run(DIVIDER.replace('echo "out_v = $&out"', 'echo "out_v = 0.45.1"'), "divider", ["out_v"])
+
+
+def test_run_division_error_fails(signoff_environment):
+    ngspice()
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        spice.run(DIVIDER.replace("let out = v(b)", "let out = v(b) / 0"), "divider", ["out_v"])
+
+
+def test_run_ngspice_error_fails(signoff_environment):
+    ngspice()
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        spice.run(DIVIDER.replace("r2 b 0 1k", "r2 b 0 1k\nm1 b b 0 0 no_such_model"), "divider", ["out_v"])
+
+
+def test_run_failed_measure_fails(signoff_environment):
+    # The measure fails and the figure keeps the value it was given before.
+    ngspice()
+    deck = """failed measure
+v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.tran 10p 20n
+.control
+run
+let crossing = -1
+meas tran crossing when v(b)=5 rise=1
+echo "crossing_s = $&crossing"
+.endc
+.end
+"""
+    with pytest.raises(SimulationError, match="ngspice failed"):
+        spice.run(deck, "measure", ["crossing_s"])
+
+
+def test_run_outside_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SimulationError):
-        figures("step_ps = nan\n", ["step_ps"])
+        spice.run(DIVIDER, "divider", ["out_v"])
