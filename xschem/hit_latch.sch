@@ -4,201 +4,313 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l1 lab=DET}
-C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=clock_b}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VSS}
-T {first clock stage, small DET load} 60 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP1 W=1.28 L=0.15 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 0 0 0 {name=l5 lab=DET}
-C {lab_pin.sym} 440 -30 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 440 30 0 1 {name=l7 lab=clock_b}
-C {lab_pin.sym} 440 0 0 1 {name=l8 lab=VDD}
-T {first clock stage, small DET load} 480 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MN2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 0 0 0 {name=l9 lab=clock_b}
-C {lab_pin.sym} 860 -30 0 1 {name=l10 lab=clock}
-C {lab_pin.sym} 860 30 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 860 0 0 1 {name=l12 lab=VSS}
-T {drives four gates} 900 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MP2 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 0 0 0 {name=l13 lab=clock_b}
-C {lab_pin.sym} 1280 -30 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 1280 30 0 1 {name=l15 lab=clock}
-C {lab_pin.sym} 1280 0 0 1 {name=l16 lab=VDD}
-T {drives four gates} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l17 lab=CLEAR}
-C {lab_pin.sym} 20 170 0 1 {name=l18 lab=clear_b}
-C {lab_pin.sym} 20 230 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 20 200 0 1 {name=l20 lab=VSS}
-T {minimum, clear is slow} 60 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 200 0 0 {name=MP3 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 200 0 0 {name=l21 lab=CLEAR}
-C {lab_pin.sym} 440 170 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 440 230 0 1 {name=l23 lab=clear_b}
-C {lab_pin.sym} 440 200 0 1 {name=l24 lab=VDD}
-T {minimum, clear is slow} 480 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 200 0 0 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 200 0 0 {name=l25 lab=clock_b}
-C {lab_pin.sym} 860 170 0 1 {name=l26 lab=master_a}
-C {lab_pin.sym} 860 230 0 1 {name=l27 lab=ARM}
-C {lab_pin.sym} 860 200 0 1 {name=l28 lab=VSS}
-T {input gate} 900 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 200 0 0 {name=MP4 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 200 0 0 {name=l29 lab=clock}
-C {lab_pin.sym} 1280 170 0 1 {name=l30 lab=ARM}
-C {lab_pin.sym} 1280 230 0 1 {name=l31 lab=master_a}
-C {lab_pin.sym} 1280 200 0 1 {name=l32 lab=VDD}
-T {input gate} 1320 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MN5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 400 0 0 {name=l33 lab=master_a}
-C {lab_pin.sym} 20 370 0 1 {name=l34 lab=master_b}
-C {lab_pin.sym} 20 430 0 1 {name=l35 lab=nand_x}
-C {lab_pin.sym} 20 400 0 1 {name=l36 lab=VSS}
-T {minimum storage} 60 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 400 0 0 {name=MN6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 400 0 0 {name=l37 lab=clear_b}
-C {lab_pin.sym} 440 370 0 1 {name=l38 lab=nand_x}
-C {lab_pin.sym} 440 430 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 440 400 0 1 {name=l40 lab=VSS}
-T {minimum storage} 480 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 400 0 0 {name=MP5 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 400 0 0 {name=l41 lab=master_a}
-C {lab_pin.sym} 860 370 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 860 430 0 1 {name=l43 lab=master_b}
-C {lab_pin.sym} 860 400 0 1 {name=l44 lab=VDD}
-T {minimum storage} 900 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 400 0 0 {name=MP6 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 400 0 0 {name=l45 lab=clear_b}
-C {lab_pin.sym} 1280 370 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 1280 430 0 1 {name=l47 lab=master_b}
-C {lab_pin.sym} 1280 400 0 1 {name=l48 lab=VDD}
-T {minimum storage} 1320 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MN7 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 600 0 0 {name=l49 lab=master_b}
-C {lab_pin.sym} 20 570 0 1 {name=l50 lab=master_f}
-C {lab_pin.sym} 20 630 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l52 lab=VSS}
-T {feedback and slave drive} 60 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 600 0 0 {name=MP7 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 600 0 0 {name=l53 lab=master_b}
-C {lab_pin.sym} 440 570 0 1 {name=l54 lab=VDD}
-C {lab_pin.sym} 440 630 0 1 {name=l55 lab=master_f}
-C {lab_pin.sym} 440 600 0 1 {name=l56 lab=VDD}
-T {feedback and slave drive} 480 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 600 0 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 600 0 0 {name=l57 lab=clock}
-C {lab_pin.sym} 860 570 0 1 {name=l58 lab=master_a}
-C {lab_pin.sym} 860 630 0 1 {name=l59 lab=master_f}
-C {lab_pin.sym} 860 600 0 1 {name=l60 lab=VSS}
-T {feedback gate} 900 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 600 0 0 {name=MP8 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 600 0 0 {name=l61 lab=clock_b}
-C {lab_pin.sym} 1280 570 0 1 {name=l62 lab=master_f}
-C {lab_pin.sym} 1280 630 0 1 {name=l63 lab=master_a}
-C {lab_pin.sym} 1280 600 0 1 {name=l64 lab=VDD}
-T {feedback gate} 1320 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN9 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 800 0 0 {name=l65 lab=clock}
-C {lab_pin.sym} 20 770 0 1 {name=l66 lab=slave_a}
-C {lab_pin.sym} 20 830 0 1 {name=l67 lab=master_f}
-C {lab_pin.sym} 20 800 0 1 {name=l68 lab=VSS}
-T {input gate, falling side unused} 60 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 800 0 0 {name=MP9 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 800 0 0 {name=l69 lab=clock_b}
-C {lab_pin.sym} 440 770 0 1 {name=l70 lab=master_f}
-C {lab_pin.sym} 440 830 0 1 {name=l71 lab=slave_a}
-C {lab_pin.sym} 440 800 0 1 {name=l72 lab=VDD}
-T {input gate on the hit path} 480 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 800 0 0 {name=MN10 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 800 0 0 {name=l73 lab=slave_a}
-C {lab_pin.sym} 860 770 0 1 {name=l74 lab=q_b}
-C {lab_pin.sym} 860 830 0 1 {name=l75 lab=q_x}
-C {lab_pin.sym} 860 800 0 1 {name=l76 lab=VSS}
-T {fast fall on the hit path} 900 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 800 0 0 {name=MN11 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 800 0 0 {name=l77 lab=clear_b}
-C {lab_pin.sym} 1280 770 0 1 {name=l78 lab=q_x}
-C {lab_pin.sym} 1280 830 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 1280 800 0 1 {name=l80 lab=VSS}
-T {series clear device} 1320 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MP10 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1000 0 0 {name=l81 lab=slave_a}
-C {lab_pin.sym} 20 970 0 1 {name=l82 lab=VDD}
-C {lab_pin.sym} 20 1030 0 1 {name=l83 lab=q_b}
-C {lab_pin.sym} 20 1000 0 1 {name=l84 lab=VDD}
-T {minimum, clear side} 60 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1000 0 0 {name=MP11 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 1000 0 0 {name=l85 lab=clear_b}
-C {lab_pin.sym} 440 970 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 440 1030 0 1 {name=l87 lab=q_b}
-C {lab_pin.sym} 440 1000 0 1 {name=l88 lab=VDD}
-T {minimum, clear side} 480 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1000 0 0 {name=MN12 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1000 0 0 {name=l89 lab=q_b}
-C {lab_pin.sym} 860 970 0 1 {name=l90 lab=slave_f}
-C {lab_pin.sym} 860 1030 0 1 {name=l91 lab=VSS}
-C {lab_pin.sym} 860 1000 0 1 {name=l92 lab=VSS}
-T {weak feedback} 900 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1000 0 0 {name=MP12 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 1000 0 0 {name=l93 lab=q_b}
-C {lab_pin.sym} 1280 970 0 1 {name=l94 lab=VDD}
-C {lab_pin.sym} 1280 1030 0 1 {name=l95 lab=slave_f}
-C {lab_pin.sym} 1280 1000 0 1 {name=l96 lab=VDD}
-T {weak feedback} 1320 1040 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MN13 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1200 0 0 {name=l97 lab=clock_b}
-C {lab_pin.sym} 20 1170 0 1 {name=l98 lab=slave_a}
-C {lab_pin.sym} 20 1230 0 1 {name=l99 lab=slave_f}
-C {lab_pin.sym} 20 1200 0 1 {name=l100 lab=VSS}
-T {feedback gate} 60 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1200 0 0 {name=MP13 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 1200 0 0 {name=l101 lab=clock}
-C {lab_pin.sym} 440 1170 0 1 {name=l102 lab=slave_f}
-C {lab_pin.sym} 440 1230 0 1 {name=l103 lab=slave_a}
-C {lab_pin.sym} 440 1200 0 1 {name=l104 lab=VDD}
-T {feedback gate} 480 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1200 0 0 {name=MN14 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1200 0 0 {name=l105 lab=q_b}
-C {lab_pin.sym} 860 1170 0 1 {name=l106 lab=tree_a}
-C {lab_pin.sym} 860 1230 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 860 1200 0 1 {name=l108 lab=VSS}
-T {fanout 3.5 a stage} 900 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1200 0 0 {name=MP14 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 1200 0 0 {name=l109 lab=q_b}
-C {lab_pin.sym} 1280 1170 0 1 {name=l110 lab=VDD}
-C {lab_pin.sym} 1280 1230 0 1 {name=l111 lab=tree_a}
-C {lab_pin.sym} 1280 1200 0 1 {name=l112 lab=VDD}
-T {fanout 3.5 a stage} 1320 1240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=MN15 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1400 0 0 {name=l113 lab=tree_a}
-C {lab_pin.sym} 20 1370 0 1 {name=l114 lab=tree_b}
-C {lab_pin.sym} 20 1430 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 20 1400 0 1 {name=l116 lab=VSS}
-T {fanout 3.5 a stage} 60 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1400 0 0 {name=MP15 W=10 L=0.15 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 400 1400 0 0 {name=l117 lab=tree_a}
-C {lab_pin.sym} 440 1370 0 1 {name=l118 lab=VDD}
-C {lab_pin.sym} 440 1430 0 1 {name=l119 lab=tree_b}
-C {lab_pin.sym} 440 1400 0 1 {name=l120 lab=VDD}
-T {fanout 3.5 a stage} 480 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1400 0 0 {name=MN16 W=18 L=0.15 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1400 0 0 {name=l121 lab=tree_b}
-C {lab_pin.sym} 860 1370 0 1 {name=l122 lab=HIT}
-C {lab_pin.sym} 860 1430 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 860 1400 0 1 {name=l124 lab=VSS}
-T {drives 33 bank inputs and the logic} 900 1440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1400 0 0 {name=MP16 W=36 L=0.15 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1240 1400 0 0 {name=l125 lab=tree_b}
-C {lab_pin.sym} 1280 1370 0 1 {name=l126 lab=VDD}
-C {lab_pin.sym} 1280 1430 0 1 {name=l127 lab=HIT}
-C {lab_pin.sym} 1280 1400 0 1 {name=l128 lab=VDD}
-T {drives 33 bank inputs and the logic} 1320 1440 0 0 0.2 0.2 {}
-C {ipin.sym} -400 0 0 0 {name=p1 lab=DET}
-C {ipin.sym} -400 40 0 0 {name=p2 lab=ARM}
-C {ipin.sym} -400 80 0 0 {name=p3 lab=CLEAR}
-C {opin.sym} -400 120 0 0 {name=p4 lab=HIT}
-C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
+T {first clock stage,
+small DET load} 215 -465 0 0 0.2 0.2 {}
+T {drives four gates} 515 -465 0 0 0.2 0.2 {}
+T {minimum, clear is slow} 915 -465 0 0 0.2 0.2 {}
+T {input gate} 60 290 0 0 0.2 0.2 {}
+T {minimum storage} 415 -125 0 0 0.2 0.2 {}
+T {minimum storage} 415 75 0 0 0.2 0.2 {}
+T {feedback and
+slave drive} 755 -45 0 0 0.2 0.2 {}
+T {feedback gate} 340 850 0 0 0.2 0.2 {}
+T {MN9: input gate, falling side unused
+MP9: input gate on the hit path} 830 290 0 0 0.2 0.2 {}
+T {minimum, clear side} 1175 -125 0 0 0.2 0.2 {}
+T {MN10: fast fall on the hit path
+MN11: series clear device} 1175 75 0 0 0.2 0.2 {}
+T {feedback gate} 1040 850 0 0 0.2 0.2 {}
+T {weak feedback} 1375 485 0 0 0.2 0.2 {}
+T {fanout 3.5 a stage} 1715 -45 0 0 0.2 0.2 {}
+T {fanout 3.5 a stage} 1975 -45 0 0 0.2 0.2 {}
+T {drives 33 bank inputs
+and the logic} 2235 -45 0 0 0.2 0.2 {}
+N 60 -480 100 -480 {}
+N 60 -480 60 -420 {}
+N 60 -420 60 -360 {}
+N 60 -360 100 -360 {}
+N 140 -450 140 -420 {}
+N 140 -420 140 -390 {}
+N 140 -510 140 -550 {}
+N 140 -480 200 -480 {}
+N 200 -480 200 -550 {}
+N 140 -330 140 -290 {}
+N 140 -360 200 -360 {}
+N 200 -360 200 -290 {}
+N 360 -480 400 -480 {}
+N 360 -480 360 -420 {}
+N 360 -420 360 -360 {}
+N 360 -360 400 -360 {}
+N 440 -450 440 -420 {}
+N 440 -420 440 -390 {}
+N 440 -510 440 -550 {}
+N 440 -480 500 -480 {}
+N 500 -480 500 -550 {}
+N 440 -330 440 -290 {}
+N 440 -360 500 -360 {}
+N 500 -360 500 -290 {}
+N 760 -480 800 -480 {}
+N 760 -480 760 -420 {}
+N 760 -420 760 -360 {}
+N 760 -360 800 -360 {}
+N 840 -450 840 -420 {}
+N 840 -420 840 -390 {}
+N 840 -510 840 -550 {}
+N 840 -480 900 -480 {}
+N 900 -480 900 -550 {}
+N 840 -330 840 -290 {}
+N 840 -360 900 -360 {}
+N 900 -360 900 -290 {}
+N 0 -420 60 -420 {}
+N 140 -420 280 -420 {}
+N 280 -420 360 -420 {}
+N 440 -420 560 -420 {}
+N 700 -420 760 -420 {}
+N 840 -420 960 -420 {}
+N 90 0 90 220 {}
+N 150 0 150 220 {}
+N 120 0 120 60 {}
+N 120 220 120 160 {}
+N 280 -70 320 -70 {}
+N 280 -70 280 0 {}
+N 280 0 280 30 {}
+N 280 30 320 30 {}
+N 360 -40 360 -20 {}
+N 520 -40 520 -20 {}
+N 360 -20 520 -20 {}
+N 360 -20 360 0 {}
+N 360 60 360 90 {}
+N 360 150 360 380 {}
+N 360 -100 360 -130 {}
+N 520 -100 520 -130 {}
+N 360 -70 400 -70 {}
+N 400 -70 400 -130 {}
+N 520 -70 560 -70 {}
+N 560 -70 560 -130 {}
+N 360 30 400 30 {}
+N 400 30 400 120 {}
+N 360 120 400 120 {}
+N 400 120 400 380 {}
+N 600 -60 640 -60 {}
+N 600 -60 600 0 {}
+N 600 0 600 60 {}
+N 600 60 640 60 {}
+N 680 -30 680 0 {}
+N 680 0 680 30 {}
+N 680 -90 680 -130 {}
+N 680 -60 740 -60 {}
+N 740 -60 740 -130 {}
+N 680 90 680 380 {}
+N 680 60 740 60 {}
+N 740 60 740 380 {}
+N 370 560 370 780 {}
+N 430 560 430 780 {}
+N 400 560 400 620 {}
+N 400 780 400 720 {}
+N 0 0 90 0 {}
+N 150 0 210 0 {}
+N 210 0 280 0 {}
+N 210 0 210 560 {}
+N 210 560 370 560 {}
+N 360 0 600 0 {}
+N 680 0 790 0 {}
+N 790 0 860 0 {}
+N 790 0 790 560 {}
+N 430 560 790 560 {}
+N 860 0 860 220 {}
+N 920 0 920 220 {}
+N 890 0 890 60 {}
+N 890 220 890 160 {}
+N 1040 -70 1080 -70 {}
+N 1040 -70 1040 0 {}
+N 1040 0 1040 30 {}
+N 1040 30 1080 30 {}
+N 1120 -40 1120 -20 {}
+N 1280 -40 1280 -20 {}
+N 1120 -20 1280 -20 {}
+N 1120 -20 1120 0 {}
+N 1120 60 1120 90 {}
+N 1120 150 1120 380 {}
+N 1120 -100 1120 -130 {}
+N 1280 -100 1280 -130 {}
+N 1120 -70 1160 -70 {}
+N 1160 -70 1160 -130 {}
+N 1280 -70 1320 -70 {}
+N 1320 -70 1320 -130 {}
+N 1120 30 1160 30 {}
+N 1160 30 1160 120 {}
+N 1120 120 1160 120 {}
+N 1160 120 1160 380 {}
+N 1070 560 1070 780 {}
+N 1130 560 1130 780 {}
+N 1100 560 1100 620 {}
+N 1100 780 1100 720 {}
+N 920 0 980 0 {}
+N 980 0 1040 0 {}
+N 980 0 980 560 {}
+N 980 560 1070 560 {}
+N 1280 530 1280 560 {}
+N 1280 560 1280 590 {}
+N 1130 560 1280 560 {}
+N 1320 500 1360 500 {}
+N 1360 500 1360 560 {}
+N 1360 560 1360 620 {}
+N 1320 620 1360 620 {}
+N 1280 470 1280 440 {}
+N 1240 500 1280 500 {}
+N 1240 470 1240 500 {}
+N 1240 470 1280 470 {}
+N 1280 650 1280 680 {}
+N 1240 620 1280 620 {}
+N 1240 620 1240 650 {}
+N 1240 650 1280 650 {}
+N 1120 0 1480 0 {}
+N 1480 0 1560 0 {}
+N 1480 0 1480 560 {}
+N 1360 560 1480 560 {}
+N 1560 -60 1600 -60 {}
+N 1560 -60 1560 0 {}
+N 1560 0 1560 60 {}
+N 1560 60 1600 60 {}
+N 1640 -30 1640 0 {}
+N 1640 0 1640 30 {}
+N 1640 -90 1640 -130 {}
+N 1640 -60 1700 -60 {}
+N 1700 -60 1700 -130 {}
+N 1640 90 1640 380 {}
+N 1640 60 1700 60 {}
+N 1700 60 1700 380 {}
+N 1820 -60 1860 -60 {}
+N 1820 -60 1820 0 {}
+N 1820 0 1820 60 {}
+N 1820 60 1860 60 {}
+N 1900 -30 1900 0 {}
+N 1900 0 1900 30 {}
+N 1900 -90 1900 -130 {}
+N 1900 -60 1960 -60 {}
+N 1960 -60 1960 -130 {}
+N 1900 90 1900 380 {}
+N 1900 60 1960 60 {}
+N 1960 60 1960 380 {}
+N 2080 -60 2120 -60 {}
+N 2080 -60 2080 0 {}
+N 2080 0 2080 60 {}
+N 2080 60 2120 60 {}
+N 2160 -30 2160 0 {}
+N 2160 0 2160 30 {}
+N 2160 -90 2160 -130 {}
+N 2160 -60 2220 -60 {}
+N 2220 -60 2220 -130 {}
+N 2160 90 2160 380 {}
+N 2160 60 2220 60 {}
+N 2220 60 2220 380 {}
+N 1640 0 1820 0 {}
+N 1900 0 2080 0 {}
+N 2160 0 2400 0 {}
+N -100 -550 140 -550 {}
+N 140 -550 200 -550 {}
+N 200 -550 440 -550 {}
+N 440 -550 500 -550 {}
+N 500 -550 840 -550 {}
+N 840 -550 900 -550 {}
+N -100 -130 360 -130 {}
+N 360 -130 400 -130 {}
+N 400 -130 520 -130 {}
+N 520 -130 560 -130 {}
+N 560 -130 680 -130 {}
+N 680 -130 740 -130 {}
+N 740 -130 1120 -130 {}
+N 1120 -130 1160 -130 {}
+N 1160 -130 1280 -130 {}
+N 1280 -130 1320 -130 {}
+N 1320 -130 1640 -130 {}
+N 1640 -130 1700 -130 {}
+N 1700 -130 1900 -130 {}
+N 1900 -130 1960 -130 {}
+N 1960 -130 2160 -130 {}
+N 2160 -130 2220 -130 {}
+N -100 -290 140 -290 {}
+N 140 -290 200 -290 {}
+N 200 -290 440 -290 {}
+N 440 -290 500 -290 {}
+N 500 -290 840 -290 {}
+N 840 -290 900 -290 {}
+N -100 380 360 380 {}
+N 360 380 400 380 {}
+N 400 380 680 380 {}
+N 680 380 740 380 {}
+N 740 380 1120 380 {}
+N 1120 380 1160 380 {}
+N 1160 380 1640 380 {}
+N 1640 380 1700 380 {}
+N 1700 380 1900 380 {}
+N 1900 380 1960 380 {}
+N 1960 380 2160 380 {}
+N 2160 380 2220 380 {}
+C {sky130_fd_pr/pfet_01v8.sym} 120 -480 0 0 {name=MP1 W=1.28 L=0.15 nf=1 mult=1 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 nrd=0.2266 nrs=0.2266 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -360 0 0 {name=MN1 W=0.64 L=0.15 nf=1 mult=1 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 nrd=0.4531 nrs=0.4531 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 420 -480 0 0 {name=MP2 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 420 -360 0 0 {name=MN2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -480 0 0 {name=MP3 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 820 -360 0 0 {name=MN3 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 120 -20 1 0 {name=MN4 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 120 240 3 0 {name=MP4 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -70 0 0 {name=MP5 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 -70 0 0 {name=MP6 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 30 0 0 {name=MN5 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 340 120 0 0 {name=MN6 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 660 -60 0 0 {name=MP7 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 660 60 0 0 {name=MN7 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 540 1 0 {name=MP8 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 800 3 0 {name=MN8 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 890 -20 1 0 {name=MN9 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 890 240 3 0 {name=MP9 W=1.68 L=0.15 nf=1 mult=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0.1726 nrs=0.1726 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 -70 0 0 {name=MP10 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1260 -70 0 0 {name=MP11 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 30 0 0 {name=MN10 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 120 0 0 {name=MN11 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 540 1 0 {name=MP13 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 800 3 0 {name=MN13 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 500 0 1 {name=MP12 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 620 0 1 {name=MN12 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1620 -60 0 0 {name=MP14 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1620 60 0 0 {name=MN14 W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 -60 0 0 {name=MP15 W=10 L=0.15 nf=1 mult=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 60 0 0 {name=MN15 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2140 -60 0 0 {name=MP16 W=36 L=0.15 nf=1 mult=1 ad=10.44 as=10.44 pd=72.58 ps=72.58 nrd=0.0081 nrs=0.0081 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2140 60 0 0 {name=MN16 W=18 L=0.15 nf=1 mult=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 nrd=0.0161 nrs=0.0161 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 280 -420 0 1 {name=l1 lab=clock_b}
+C {lab_pin.sym} 560 -420 0 1 {name=l2 lab=clock}
+C {lab_pin.sym} 960 -420 0 1 {name=l3 lab=clear_b}
+C {lab_pin.sym} 120 60 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 120 160 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 120 -40 0 0 {name=l6 lab=clock_b}
+C {lab_pin.sym} 120 260 0 0 {name=l7 lab=clock}
+C {lab_pin.sym} 480 -70 0 0 {name=l8 lab=clear_b}
+C {lab_pin.sym} 320 120 0 0 {name=l9 lab=clear_b}
+C {lab_pin.sym} 400 620 0 1 {name=l10 lab=VDD}
+C {lab_pin.sym} 400 720 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 400 520 0 0 {name=l12 lab=clock_b}
+C {lab_pin.sym} 400 820 0 0 {name=l13 lab=clock}
+C {lab_pin.sym} 890 60 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 890 160 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 890 -40 0 0 {name=l16 lab=clock}
+C {lab_pin.sym} 890 260 0 0 {name=l17 lab=clock_b}
+C {lab_pin.sym} 1240 -70 0 0 {name=l18 lab=clear_b}
+C {lab_pin.sym} 1080 120 0 0 {name=l19 lab=clear_b}
+C {lab_pin.sym} 1100 620 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 1100 720 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 1100 520 0 0 {name=l22 lab=clock}
+C {lab_pin.sym} 1100 820 0 0 {name=l23 lab=clock_b}
+C {lab_pin.sym} 1280 440 0 1 {name=l24 lab=VDD}
+C {lab_pin.sym} 1280 680 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} -100 -550 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} -100 -130 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} -100 -290 0 0 {name=l28 lab=VSS}
+C {lab_pin.sym} -100 380 0 0 {name=l29 lab=VSS}
+C {ipin.sym} 0 -420 0 0 {name=p1 lab=DET}
+C {ipin.sym} 0 0 0 0 {name=p2 lab=ARM}
+C {ipin.sym} 700 -420 0 0 {name=p3 lab=CLEAR}
+C {opin.sym} 2400 0 0 0 {name=p4 lab=HIT}
+C {iopin.sym} -100 -620 0 1 {name=p5 lab=VDD}
+C {iopin.sym} -100 -660 0 1 {name=p6 lab=VSS}
