@@ -61,11 +61,11 @@ module cunal_logic #(
   assign shot_end = closing & (conversion == READY) & (hit_sync[1:0] == 2'b00);
 
   // CLOCK GATE
-  // Every flop on CLK_BUF runs from gated_clock. The kit's gate latches its
-  // enable while CLK_BUF is low, so SHOT opens it for the first edge of a
-  // shot. VALID and CLEAR are both high only while the conversion is away
-  // from READY, so the enable holds them too. Both counters reload on the
-  // first edges of a shot, so they need no edge after a shot ends.
+  // All flops but the HIT capture run from gated_clock. The kit's gate
+  // latches its enable while CLK_BUF is low, so SHOT opens it for the first
+  // edge of a shot. VALID and CLEAR are both high only while the conversion
+  // is away from READY, so the enable holds them too. Both counters reload
+  // on the first edges of a shot, so they need no edge after a shot ends.
   logic gate_enable, gated_clock;
 
   assign gate_enable = SHOT | running | (conversion != READY);
