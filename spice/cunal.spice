@@ -55,5 +55,8 @@ xca14 CCK C6 C14 ARBC14 VDD VSS arbiter
 xca15 CCK C7 C15 ARBC15 VDD VSS arbiter
 
 * WIRE ESTIMATES
+* HIT_F and CCK are the bank's own nets, estimated here until the bank is simulated extracted.
 cwref REF VSS 20f
+cwhit HIT_F VSS 100f
+cwck CCK VSS 60f
 .ends cunal
