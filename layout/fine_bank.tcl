@@ -19,7 +19,7 @@ set leaf(arbiter_core) {
     {{MN2 nfet 2 0.15 drain_p INP tail} {MN1 nfet 2 0.15 tail CK VSS} {MN3 nfet 2 0.15 tail INN drain_n}
      {MN4 nfet 1 0.15 drain_p out_p out_n} {MN5 nfet 1 0.15 out_p out_n drain_n}}
     {{MP9 pfet 0.42 0.15 VDD CK drain_p} {MP6 pfet 0.84 0.15 VDD CK out_n} {MP4 pfet 1 0.15 out_n out_p VDD}
-     {MP5 pfet 1 0.15 VDD out_n out_p} {MP7 pfet 0.84 0.15 out_p CK VDD} {MP8 pfet 0.42 0.15 drain_n CK VDD}}
+     {MP5 pfet 1 0.15 out_p out_n VDD} {MP7 pfet 0.84 0.15 out_p CK VDD} {MP8 pfet 0.42 0.15 drain_n CK VDD}}
 }
 set leaf(arbiter_latch) {
     {{MN14 nfet 0.42 0.15 VSS out_n set} {MN12 nfet 0.42 0.15 q_b set VSS} {MN13 nfet 0.42 0.15 VSS Q q_b}
@@ -109,7 +109,7 @@ proc device {type w l side} {
 # every terminal reaches the channel on its own m1 leg.
 set rail 480
 set tap_space 335
-set track_step 440
+set track_step 460
 
 proc pad_half {l} { return [expr {max(145, $l / 2 - 20)}] }
 proc device_half {l} { return [expr {max([pad_half $l] + 400, $l / 2 + 425)}] }
@@ -119,7 +119,6 @@ proc device_half {l} { return [expr {max([pad_half $l] + 400, $l / 2 + 425)}] }
 proc track_order {nets below} {
     set order {}
     while {[llength $nets]} {
-        set free [lsearch -all -inline -not -regexp $nets {^$}]
         set next ""
         foreach net $nets {
             set blocked 0
@@ -129,7 +128,7 @@ proc track_order {nets below} {
             }
             if {!$blocked} { set next $net ; break }
         }
-        if {$next eq ""} { error "no track order without crossing legs among: $nets" }
+        if {$next eq ""} { error "no track order without crossing legs among $nets, below: [lsort -unique $below]" }
         lappend order $next
         set nets [lsearch -all -inline -not -exact $nets $next]
     }
@@ -277,9 +276,9 @@ proc tier {name nrow prow {extra {}}} {
         set tracks($name,$net) [list $track($net) $x0 $x1]
     }
 
-    # rails, taps and well
-    rail_strip psd 0 $cell_width 0
-    rail_strip nsd 0 $cell_width [expr {$height - $rail}]
+    # rails and well; the slice draws the taps under the rails
+    rect m1 0 0 $cell_width $rail
+    rect m1 0 [expr {$height - $rail}] $cell_width $height
     rect nwell 0 [expr {$p_bottom - $p_pad - 200}] $cell_width [expr {$height + 100}]
     set size($name) [list $cell_width $height]
 }
@@ -298,4 +297,106 @@ proc rail_strip {tap x0 x1 y0} {
 proc pin {name layer x y} {
     box [um [expr {$x - 50}]] [um [expr {$y - 50}]] [um [expr {$x + 50}]] [um [expr {$y + 50}]]
     label $name c $layer
+}
+
+# SLICES
+# A slice stacks tiers, every other one turned over so that neighbours share a rail. Nets that
+# two tiers share, the slice's ports and its supplies run on m3 lanes.
+set lane_pitch 700
+
+proc stack {name parts stubs} {
+    global size tracks rail lane_pitch points
+    load $name
+    set y_top 0
+    set width 0
+    set flip 0
+    set rails {}
+    foreach part $parts {
+        lassign $part tier map
+        lassign $size($tier) w h
+        set width [expr {max($width, $w)}]
+        if {$flip} {
+            set origin [expr {$y_top - $rail + $h}]
+            place $tier 0 $origin v
+            set y_top $origin
+        } else {
+            set origin [expr {$y_top == 0 ? 0 : $y_top - $rail}]
+            place $tier 0 $origin
+            lappend rails $origin
+            set y_top [expr {$origin + $h}]
+        }
+        lappend rails [expr {$y_top - $rail}]
+        foreach key [array names tracks $tier,*] {
+            set local [lindex [split $key ,] 1]
+            if {![dict exists $map $local]} { continue }
+            lassign $tracks($key) y x0 x1
+            lappend found([dict get $map $local]) [list [expr {$flip ? $origin - $y : $origin + $y}] $x0 $x1]
+        }
+        set flip [expr {!$flip}]
+    }
+    set rails [lsort -integer -unique $rails]
+    foreach y $rails kind [lrange {psd nsd psd nsd psd nsd psd nsd psd nsd} 0 [llength $rails]-1] {
+        rail_strip $kind 0 $width $y
+        if {$kind eq "nsd"} { rect nwell 0 [expr {$y - 200}] $width [expr {$y + $rail + 200}] }
+    }
+
+    # lane items: {net low high {via y kind ...}}
+    set items {}
+    foreach {net target kind} $stubs {
+        if {$target eq "here"} { set target [lindex $found($net) 0 0] }
+        if {[string match top* $target]} { set target [expr {$y_top + [string range $target 3 end]}] }
+        set ys [list $target]
+        set vias [list $target $kind]
+        if {[info exists found($net)]} {
+            foreach track $found($net) { lappend ys [lindex $track 0] ; lappend vias [lindex $track 0] track }
+        }
+        lappend items [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $vias]
+        set done($net) 1
+    }
+    foreach net [array names found] {
+        if {[info exists done($net)] || [llength $found($net)] < 2} { continue }
+        set ys [lmap track $found($net) { lindex $track 0 }]
+        set vias {}
+        foreach y $ys { lappend vias $y track }
+        lappend items [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $vias]
+    }
+    foreach supply {VSS VDD} start {0 1} {
+        set vias {}
+        for {set k $start} {$k < [llength $rails]} {incr k 2} { lappend vias [expr {[lindex $rails $k] + $rail / 2}] rail }
+        lappend items [list $supply [lindex $vias 0] [lindex $vias end-1] $vias]
+    }
+
+    # first fit, longest first
+    set lanes {}
+    foreach item [lsort -decreasing -command {apply {{a b} {
+            expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $items] {
+        lassign $item net low high vias
+        for {set lane 0} {1} {incr lane} {
+            set free 1
+            foreach taken [lsearch -all -inline -index 0 $lanes $lane] {
+                if {$low < [lindex $taken 2] + 600 && $high > [lindex $taken 1] - 600} { set free 0 ; break }
+            }
+            if {$free} { break }
+        }
+        lappend lanes [list $lane $low $high]
+        set x [expr {500 + $lane * $lane_pitch}]
+        if {$x > $width - 400} { error "$name: no lane left for $net" }
+        rect m3 [expr {$x - 170}] [expr {min($low - 170, ($low + $high) / 2 - 400)}] [expr {$x + 170}] [expr {max($high + 170, ($low + $high) / 2 + 400)}]
+        foreach {y kind} $vias {
+            switch $kind {
+                track {
+                    foreach track $found($net) {
+                        lassign $track ty x0 x1
+                        if {$ty == $y} { rect m2 [expr {min($x0, $x - 190)}] [expr {$y - 150}] [expr {max($x1, $x + 190)}] [expr {$y + 150}] }
+                    }
+                    via2 $x $y
+                }
+                rail { via1 $x $y ; centred m1 $x $y 260 360 ; centred m2 $x $y 380 260 ; via2 $x $y }
+                bus { via3 $x $y }
+                edge {}
+            }
+        }
+        set points($name,$net) [list $x [lindex $vias 0]]
+    }
+    set size($name) [list $width $y_top]
 }
