@@ -305,7 +305,7 @@ proc pin {name layer x y} {
 set lane_pitch 700
 
 proc stack {name parts stubs} {
-    global size tracks rail lane_pitch points
+    global size tracks rail lane_pitch points slice_track
     load $name
     set y_top 0
     set width 0
@@ -334,6 +334,7 @@ proc stack {name parts stubs} {
         }
         set flip [expr {!$flip}]
     }
+    set width [expr {($width + 9) / 10 * 10}]
     set rails [lsort -integer -unique $rails]
     foreach y $rails kind [lrange {psd nsd psd nsd psd nsd psd nsd psd nsd} 0 [llength $rails]-1] {
         rail_strip $kind 0 $width $y
@@ -363,7 +364,7 @@ proc stack {name parts stubs} {
     foreach supply {VSS VDD} start {0 1} {
         set vias {}
         for {set k $start} {$k < [llength $rails]} {incr k 2} { lappend vias [expr {[lindex $rails $k] + $rail / 2}] rail }
-        lappend items [list $supply [lindex $vias 0] [lindex $vias end-1] $vias]
+        lappend items [list $supply [expr {[lindex $rails 0] + $rail / 2}] [expr {[lindex $rails end] + $rail / 2}] $vias]
     }
 
     # first fit, longest first
@@ -397,6 +398,349 @@ proc stack {name parts stubs} {
             }
         }
         set points($name,$net) [list $x [lindex $vias 0]]
+        if {[info exists found($net)]} { set slice_track($name,$net) [lindex $found($net) 0 0] }
     }
     set size($name) [list $width $y_top]
 }
+
+# UNIT ARRAY
+# Every half device sits in a slot of its own: one-finger device, rail below, gate contact on
+# top. An active slot drops its gate on the column trunk through one via, a dummy ties its gate
+# to its source. Column pair k lies at x = +-(500 + 1000 k), tap rows at the bottom, the centre
+# and the top keep every device within reach of the substrate ties.
+set slot_pitch 1220
+set tap_row 430
+set half_rows 18
+set column_pairs 35
+
+proc slot {name active} {
+    global unit_w unit_l shape
+    set cell [device nfet $unit_w $unit_l top]
+    lassign $shape($cell) diff contact
+    load $name
+    place $cell 0 [expr {230 - [lindex $diff 1]}]
+    rect m1 -500 0 500 230
+    set pad [expr {230 + [nm $unit_w] + 160}]
+    rect m1 -160 [expr {$pad - 15}] 160 [expr {$pad + 245}]
+    if {$active} {
+        via1 0 [expr {$pad + 115}]
+    } else {
+        rect m1 -335 [expr {230 + [nm $unit_w] - 100}] -105 [expr {$pad + 245}]
+    }
+}
+
+# Rows counted outward from the centre: upper row j and lower row j are point images.
+proc slot_y {upper j} {
+    global slot_pitch tap_row half_rows
+    set centre [expr {$tap_row + $half_rows * $slot_pitch}]
+    if {$upper} { return [expr {$centre + $tap_row + $j * $slot_pitch}] }
+    return [expr {$centre - ($j + 1) * $slot_pitch}]
+}
+
+proc unit_array {columns} {
+    global slot_pitch tap_row half_rows column_pairs rail size
+    slot unit_on 1
+    slot unit_off 0
+    load unit_array
+    set height [expr {3 * $tap_row + 2 * $half_rows * $slot_pitch + 50}]
+    set edge [expr {$column_pairs * 1000}]
+    foreach side {-1 1} {
+        for {set k 0} {$k < $column_pairs} {incr k} {
+            set x [expr {$side * (500 + 1000 * $k)}]
+            set active [expr {[dict exists $columns $side,$k] ? [dict get $columns $side,$k] : {}}]
+            foreach upper {0 1} {
+                for {set j 0} {$j < $half_rows} {incr j} {
+                    place [expr {"$upper,$j" in $active ? "unit_on" : "unit_off"}] $x [slot_y $upper $j]
+                }
+            }
+            rect m2 [expr {$x - 150}] 0 [expr {$x + 150}] $height
+            if {![dict exists $columns $side,$k]} {
+                foreach y [list [expr {$rail / 2}] [expr {$height - $rail / 2}]] { via1 $x $y }
+            }
+        }
+    }
+
+    # substrate ties: three rows and the two sides
+    foreach y [list 0 [expr {$tap_row + $half_rows * $slot_pitch}] [expr {$height - $rail}]] {
+        rail_strip psd [expr {-$edge - 680}] [expr {$edge + 680}] $y
+    }
+    foreach side {-1 1} {
+        set x0 [expr {$side * ($edge + 200)}]
+        set x1 [expr {$side * ($edge + 680)}]
+        rect m1 [expr {$side * $edge}] 0 $x1 $height
+        rect psd [expr {min($x0,$x1) + 95}] 200 [expr {max($x0,$x1) - 95}] [expr {$height - 200}]
+        rect psc [expr {min($x0,$x1) + 155}] 320 [expr {max($x0,$x1) - 155}] [expr {$height - 320}]
+        rect li [expr {min($x0,$x1) + 155}] 155 [expr {max($x0,$x1) - 155}] [expr {$height - 155}]
+        rect mcon [expr {min($x0,$x1) + 155}] 320 [expr {max($x0,$x1) - 155}] [expr {$height - 320}]
+    }
+    set size(unit_array) [list [expr {2 * $edge + 1360}] $height]
+}
+
+# FLOORPLAN
+# The array sits at the origin between two bundles of first-node tracks. Bank elements 0 to 15
+# face it from above and 16 to 31 from below, each row turned towards the array, with the
+# decoupling at the end of the upper row and the coarse element at the end of the lower one.
+set bundle_base 24000
+set tree_base 41500
+set row_base 47500
+set stub_end 46500
+set ground_bus 13000
+set supply_bus 16500
+
+proc mirror {row y} { return [expr {$row eq "upper" ? $y : -$y}] }
+proc point {cell row x0 net} {
+    global points row_base
+    lassign $points($cell,$net) x y
+    return [list [expr {$x0 + $x}] [mirror $row [expr {$row_base + $y}]]]
+}
+proc track_y {row t} {
+    global bundle_base track_pitch
+    return [mirror $row [expr {$bundle_base + ($t + 1) * $track_pitch}]]
+}
+proc column_x {side k} { return [expr {$side * (500 + 1000 * $k)}] }
+
+# Element e: its row, slice, bundle track and column pair.
+proc element {e} {
+    global elements
+    if {$e == $elements} { return [list lower 16 16 [expr {2 * 16}]] }
+    if {$e < 16} { return [list upper $e $e [expr {2 * $e + 1}]] }
+    set j [expr {$e - 16}]
+    return [list lower $j $j [expr {2 * $j}]]
+}
+
+proc halves {e} {
+    global elements coarse_halves
+    return [expr {$e == $elements ? $coarse_halves : 2 * $e}]
+}
+
+# BUILD
+foreach cell {starved_pair ck_driver arbiter_core arbiter_latch fold_driver decap} { tier $cell {*}$leaf($cell) }
+
+stack bank_slice {
+    {starved_pair {IN IN OUT e MID MID VCN VBN_B VCP VBP_B}}
+    {ck_driver {A e Y k}}
+    {arbiter_core {CK k INP FOLD_P INN FOLD_N out_p out_p out_n out_n}}
+    {arbiter_latch {out_p out_p out_n out_n Q ARBF}}
+} {IN -1000 edge MID -1000 edge VBN_B here bus VBP_B here bus FOLD_P top+1500 bus FOLD_N top+2700 bus
+   ARBF top+5000 edge}
+set bias_n [lindex $points(bank_slice,VBN_B) 1]
+set bias_p [lindex $points(bank_slice,VBP_B) 1]
+stack coarse_slice {
+    {starved_pair {IN HIT OUT e MID MID VCN VBN_B VCP VBP_B}}
+    {fold_driver {A e Y CCK}}
+} {HIT top+1500 edge MID -1000 edge VBN_B here bus VBP_B here bus CCK top+1500 edge}
+stack decap_slice {{decap {VBN_B VBN_B VBP_B VBP_B}}} [list VBN_B $bias_n bus VBP_B $bias_p bus]
+
+# unit columns: the four groups of element e split its 2i halves as a + b = i in each column
+set columns {}
+for {set e 0} {$e <= $elements} {incr e} {
+    lassign [element $e] row slice track k
+    set count [halves $e]
+    if {$count % 2} { error "element $e: an odd count of half devices has no point image" }
+    set a [expr {($count / 2 + 1) / 2}]
+    set b [expr {$count / 2 - $a}]
+    set left {}
+    set right {}
+    for {set j 0} {$j < $a} {incr j} { lappend left 1,$j ; lappend right 0,$j }
+    for {set j 0} {$j < $b} {incr j} { lappend left 0,$j ; lappend right 1,$j }
+    dict set columns -1,$k $left
+    dict set columns 1,$k $right
+}
+unit_array $columns
+set array_half [expr {[lindex $size(unit_array) 1] / 2}]
+
+load fine_bank
+place unit_array 0 [expr {-$array_half}]
+set slice_width [lindex $size(bank_slice) 0]
+set slice_height [lindex $size(bank_slice) 1]
+set row_left [expr {-8 * $slice_width}]
+set row_end [expr {$row_left + 16 * $slice_width}]
+for {set j 0} {$j < 16} {incr j} {
+    place bank_slice [expr {$row_left + $j * $slice_width}] $row_base
+    place bank_slice [expr {$row_left + $j * $slice_width}] [expr {-$row_base}] v
+}
+place decap_slice $row_end $row_base
+place coarse_slice $row_end [expr {-$row_base}] v
+set right_end(upper) [expr {$row_end + [lindex $size(decap_slice) 0]}]
+set right_end(lower) [expr {$row_end + [lindex $size(coarse_slice) 0]}]
+
+# FIRST NODES
+# Each first-node net is a riser over the whole bundle, a track over the whole bundle width and
+# two column trunks over the whole array and bundle, so every element gets the same wire.
+set xs {}
+for {set e 0} {$e <= $elements} {incr e} {
+    lassign [element $e] row slice track k
+    set cell [expr {$e == $elements ? "coarse_slice" : "bank_slice"}]
+    set riser($e) [lindex [point $cell $row [expr {$row_left + $slice * $slice_width}] MID] 0]
+    lappend xs $riser($e) [column_x -1 $k] [column_x 1 $k]
+}
+set track_left [expr {[tcl::mathfunc::min {*}$xs] - 600}]
+set track_right [expr {[tcl::mathfunc::max {*}$xs] + 600}]
+set bundle_top [expr {$bundle_base + 18 * $track_pitch}]
+foreach row {upper lower} {
+    for {set t -1} {$t <= 17} {incr t} {
+        set y [track_y $row $t]
+        rect m3 $track_left [expr {$y - 200}] $track_right [expr {$y + 200}]
+    }
+}
+for {set k 0} {$k < $column_pairs} {incr k} {
+    set row [expr {$k % 2 ? "upper" : "lower"}]
+    foreach side {-1 1} {
+        set x [column_x $side $k]
+        rect m2 [expr {$x - 150}] [mirror $row $array_half] [expr {$x + 150}] [mirror $row [expr {$bundle_top + 300}]]
+    }
+}
+for {set e 0} {$e <= $elements} {incr e} {
+    lassign [element $e] row slice track k
+    set y [track_y $row $track]
+    foreach side {-1 1} { via2 [column_x $side $k] $y }
+    set x $riser($e)
+    rect m4 [expr {$x - 200}] [mirror $row [expr {$bundle_base - 400}]] [expr {$x + 200}] [mirror $row $stub_end]
+    via3 $x [mirror $row $stub_end]
+    via3 $x $y
+}
+
+# the outer tracks, the spare upper track and the edge trunks are tied to VSS
+foreach row {upper lower} k {33 34} {
+    foreach side {-1 1} {
+        foreach t [expr {$row eq "upper" ? {-1 16 17} : {-1 17}}] { via2 [column_x $side $k] [track_y $row $t] }
+    }
+}
+
+# HIT_F TREE
+# Binary tree over the 16 element inputs of each row, every branch level on its own m3 row.
+set split_x [expr {$track_left - 2000}]
+foreach row {upper lower} {
+    set nodes {}
+    for {set j 0} {$j < 16} {incr j} {
+        lappend nodes [lindex [point bank_slice $row [expr {$row_left + $j * $slice_width}] IN] 0]
+    }
+    set above $stub_end
+    for {set level 1} {[llength $nodes] > 1} {incr level} {
+        set y [expr {$tree_base + (5 - $level) * 1000}]
+        set next {}
+        foreach {left right} $nodes {
+            rect m3 [expr {$left - 200}] [mirror $row [expr {$y - 200}]] [expr {$right + 200}] [mirror $row [expr {$y + 200}]]
+            foreach x [list $left $right] {
+                rect m3 [expr {$x - 200}] [mirror $row $y] [expr {$x + 200}] [mirror $row $above]
+            }
+            lappend next [expr {($left + $right) / 2}]
+        }
+        set nodes $next
+        set above $y
+    }
+    set root [lindex $nodes 0]
+    rect m3 [expr {$root - 200}] [mirror $row $tree_base] [expr {$root + 200}] [mirror $row $above]
+    rect m3 [expr {$split_x - 200}] [mirror $row [expr {$tree_base - 200}]] [expr {$root + 200}] [mirror $row [expr {$tree_base + 200}]]
+}
+rect m3 [expr {$split_x - 200}] [expr {-$tree_base}] [expr {$split_x + 200}] $tree_base
+pin HIT_F m3 $split_x 0
+
+# FOLD PAIR
+# FOLD_P and FOLD_N run side by side between VSS shields along each arbiter row. The pin of
+# FOLD_P sits one loop out, and the nearer rail's stub runs on past its bus, so that both rails
+# are the same length to every arbiter.
+set fold_p_x [expr {$split_x - 2000}]
+set fold_n_x [expr {$fold_p_x - 1200}]
+set pin_p_x [expr {$fold_n_x - 1200}]
+lassign $points(bank_slice,FOLD_P) lane_p
+lassign $points(bank_slice,FOLD_N) lane_n
+lassign $points(bank_slice,VSS) lane_vss
+set fold_p [expr {$slice_height + 1500}]
+set fold_n [expr {$slice_height + 2700}]
+set overrun [expr {($fold_n - $slice_track(bank_slice,FOLD_N)) - ($fold_p - $slice_track(bank_slice,FOLD_P))}]
+set fold_right [expr {$row_left + 15 * $slice_width + max($lane_p, $lane_n) + 600}]
+foreach row {upper lower} {
+    foreach y [list $fold_p $fold_n] x0 [list $fold_p_x $fold_n_x] x1 [list [expr {$fold_right + 1200}] $fold_right] {
+        set y [mirror $row [expr {$row_base + $y}]]
+        rect m4 [expr {$x0 - 200}] [expr {$y - 200}] $x1 [expr {$y + 200}]
+        rect m4 [expr {$x0 - 200}] 0 [expr {$x0 + 200}] $y
+    }
+    foreach y [list [expr {$slice_height + 300}] [expr {$slice_height + 3900}]] {
+        set y [mirror $row [expr {$row_base + $y}]]
+        rect m4 [expr {$fold_p_x + 700}] [expr {$y - 200}] [expr {$fold_right + 1200}] [expr {$y + 200}]
+    }
+    for {set j 0} {$j < 16} {incr j} {
+        set x0 [expr {$row_left + $j * $slice_width}]
+        set x [expr {$x0 + $lane_vss}]
+        rect m3 [expr {$x - 170}] [mirror $row [expr {$row_base + $slice_height - 400}]] [expr {$x + 170}] [mirror $row [expr {$row_base + $slice_height + 4070}]]
+        foreach y [list [expr {$slice_height + 300}] [expr {$slice_height + 3900}]] { via3 $x [mirror $row [expr {$row_base + $y}]] }
+        if {$overrun > 0} {
+            set x [expr {$x0 + $lane_p}]
+            rect m3 [expr {$x - 170}] [mirror $row [expr {$row_base + $fold_p}]] [expr {$x + 170}] [mirror $row [expr {$row_base + $fold_p + $overrun}]]
+        } else {
+            set x [expr {$x0 + $lane_n}]
+            rect m3 [expr {$x - 170}] [mirror $row [expr {$row_base + $fold_n}]] [expr {$x + 170}] [mirror $row [expr {$row_base + $fold_n - $overrun}]]
+        }
+    }
+}
+rect m3 [expr {$pin_p_x - 200}] -200 [expr {$fold_p_x + 200}] 200
+via3 $fold_p_x 0
+pin FOLD_P m3 $pin_p_x 0
+pin FOLD_N m4 $fold_n_x 0
+
+# BIAS
+# VBN_B and VBP_B run along the first tier of each row to the decoupling and the coarse
+# element, and join the two rows on the right.
+set bias_right [expr {max($right_end(upper), $right_end(lower)) + 2000}]
+foreach net {VBN_B VBP_B} y [list $bias_n $bias_p] x [list $bias_right [expr {$bias_right + 1500}]] {
+    lassign $points(bank_slice,$net) lane
+    foreach row {upper lower} {
+        set yy [mirror $row [expr {$row_base + $y}]]
+        rect m4 [expr {$row_left + $lane - 400}] [expr {$yy - 200}] [expr {$x + 200}] [expr {$yy + 200}]
+        rect m4 [expr {$x - 200}] 0 [expr {$x + 200}] $yy
+    }
+    pin $net m4 $x 0
+}
+
+# SUPPLIES
+# Each slice's VSS and VDD lanes climb to m5 buses that run along the row to two m4 spines on
+# the left. The array's substrate ring joins the VSS spine on m2.
+set vdd_x [expr {$pin_p_x - 3000}]
+set vss_x [expr {$vdd_x - 3000}]
+set slices {}
+for {set j 0} {$j < 16} {incr j} {
+    foreach row {upper lower} { lappend slices [list bank_slice $row [expr {$row_left + $j * $slice_width}]] }
+}
+lappend slices [list decap_slice upper $row_end] [list coarse_slice lower $row_end]
+foreach item $slices {
+    lassign $item cell row x0
+    foreach net {VSS VDD} y [list $ground_bus $supply_bus] {
+        set x [expr {$x0 + [lindex $points($cell,$net) 0]}]
+        set y [mirror $row [expr {$row_base + $y}]]
+        via3 $x $y
+        centred m4 $x $y 1400 1400
+        centred via4 $x $y 1180 1180
+    }
+}
+foreach row {upper lower} {
+    foreach net {VSS VDD} y [list $ground_bus $supply_bus] spine [list $vss_x $vdd_x] {
+        set y [mirror $row [expr {$row_base + $y}]]
+        rect m5 [expr {$vss_x - 1000}] [expr {$y - 800}] $right_end($row) [expr {$y + 800}]
+        rect m4 [expr {$spine - 1000}] 0 [expr {$spine + 1000}] [expr {$y + ($y > 0 ? 800 : -800)}]
+        centred via4 $spine $y 1180 1180
+    }
+}
+set ring_x [expr {-[lindex $size(unit_array) 0] / 2 + 340}]
+rect m2 [expr {$vss_x - 200}] -200 $ring_x 200
+via1 $ring_x 0
+via2 $vss_x 0
+via3 $vss_x 0
+pin VSS m4 $vss_x 0
+pin VDD m4 $vdd_x 0
+
+# PORTS
+for {set e 0} {$e < $elements} {incr e} {
+    lassign [element $e] row slice
+    lassign [point bank_slice $row [expr {$row_left + $slice * $slice_width}] ARBF] x y
+    pin ARBF$e m3 $x $y
+}
+foreach net {HIT CCK} {
+    lassign [point coarse_slice lower $row_end $net] x y
+    pin $net m3 $x $y
+}
+
+set target [expr {[info exists env(FINE_BANK_GDS)] ? $env(FINE_BANK_GDS) : "build/gds/fine_bank.gds"}]
+file mkdir [file dirname $target]
+gds write $target
+quit -noprompt
