@@ -59,8 +59,8 @@ proc centred {layer x y w h} {
     rect $layer [expr {$x - $w / 2}] [expr {$y - $h / 2}] [expr {$x + $w / 2}] [expr {$y + $h / 2}]
 }
 proc via1 {x y} { centred via1 $x $y 260 260 }
-proc via2 {x y} { centred via2 $x $y 280 280 ; centred m2 $x $y 380 280 ; centred m3 $x $y 380 340 }
-proc via3 {x y} { centred via3 $x $y 320 320 ; centred m3 $x $y 420 340 ; centred m4 $x $y 340 340 }
+proc via2 {x y} { centred via2 $x $y 280 280 ; centred m2 $x $y 380 280 ; centred m3 $x $y 340 380 }
+proc via3 {x y} { centred via3 $x $y 320 320 ; centred m3 $x $y 340 400 ; centred m4 $x $y 340 340 }
 proc place {cell x y {orient 0}} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell $orient child 0 0
@@ -554,13 +554,17 @@ place unit_array 0 [expr {-$array_half}]
 set slice_width [lindex $size(bank_slice) 0]
 set slice_height [lindex $size(bank_slice) 1]
 set row_left [expr {-8 * $slice_width}]
-set row_end [expr {$row_left + 16 * $slice_width}]
+set row_end [expr {$row_left + 16 * $slice_width + 1500}]
 for {set j 0} {$j < 16} {incr j} {
     place bank_slice [expr {$row_left + $j * $slice_width}] $row_base
     place bank_slice [expr {$row_left + $j * $slice_width}] [expr {-$row_base}] v
 }
 place decap_slice $row_end $row_base
 place coarse_slice $row_end [expr {-$row_base}] v
+proc slice_x {slice} {
+    global row_left row_end slice_width
+    return [expr {$slice < 16 ? $row_left + $slice * $slice_width : $row_end}]
+}
 set right_end(upper) [expr {$row_end + [lindex $size(decap_slice) 0]}]
 set right_end(lower) [expr {$row_end + [lindex $size(coarse_slice) 0]}]
 
@@ -571,7 +575,7 @@ set xs {}
 for {set e 0} {$e <= $elements} {incr e} {
     lassign [element $e] row slice track k
     set cell [expr {$e == $elements ? "coarse_slice" : "bank_slice"}]
-    set riser($e) [lindex [point $cell $row [expr {$row_left + $slice * $slice_width}] MID] 0]
+    set riser($e) [lindex [point $cell $row [slice_x $slice] MID] 0]
     lappend xs $riser($e) [column_x -1 $k] [column_x 1 $k]
 }
 set track_left [expr {[tcl::mathfunc::min {*}$xs] - 600}]
@@ -722,17 +726,18 @@ foreach row {upper lower} {
     }
 }
 set ring_x [expr {-[lindex $size(unit_array) 0] / 2 + 340}]
-rect m2 [expr {$vss_x - 200}] -200 $ring_x 200
+rect m2 [expr {$vss_x - 200}] -200 [expr {$ring_x + 200}] 200
 via1 $ring_x 0
 via2 $vss_x 0
 via3 $vss_x 0
+centred m3 $vss_x 0 600 600
 pin VSS m4 $vss_x 0
 pin VDD m4 $vdd_x 0
 
 # PORTS
 for {set e 0} {$e < $elements} {incr e} {
     lassign [element $e] row slice
-    lassign [point bank_slice $row [expr {$row_left + $slice * $slice_width}] ARBF] x y
+    lassign [point bank_slice $row [slice_x $slice] ARBF] x y
     pin ARBF$e m3 $x $y
 }
 foreach net {HIT CCK} {
