@@ -40,10 +40,6 @@ set unit_l 0.15
 set elements 32
 set coarse_halves 6
 
-# Bundle tracks of the first-node nets, and the slice pitch of the element rows.
-set track_pitch 900
-set slice_gap 140
-
 # HELPERS
 # Coordinates are integer nm. Magic's internal grid is 5 nm.
 proc nm {um} { return [expr {int(round($um * 1000))}] }
@@ -78,13 +74,7 @@ proc bbox_of {layer} {
 proc supply {net} { return [expr {$net in {VDD VSS}}] }
 
 # DEVICES
-# One cell for each transistor size, drawn by the kit's generator with its gate contact on the
-# side that faces the channel. Returns the cell name; its diffusion and contact boxes are kept.
-proc device {type w l side} {
-    global shape
-    set name ${type}_w[nm $w]_l[nm $l]_$side
-    if {[info exists shape($name)]} { return $name }
-    load $name
+proc draw_mos {type w l side} {
     set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
     dict set params w $w
     dict set params l $l
@@ -94,6 +84,17 @@ proc device {type w l side} {
     dict set params botc [expr {$side eq "bottom"}]
     box values 0 0 0 0
     sky130::sky130_fd_pr__${type}_01v8_draw $params
+}
+
+
+# One cell for each transistor size, drawn by the kit's generator with its gate contact on the
+# side that faces the channel. Returns the cell name; its diffusion and contact boxes are kept.
+proc device {type w l side} {
+    global shape
+    set name ${type}_w[nm $w]_l[nm $l]_$side
+    if {[info exists shape($name)]} { return $name }
+    load $name
+    draw_mos $type $w $l $side
     units microns
     set diff [bbox_of [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]]
     set contact [bbox_of polycont]
@@ -280,7 +281,7 @@ proc tier {name nrow prow {extra {}}} {
     rect m1 0 0 $cell_width $rail
     rect m1 0 [expr {$height - $rail}] $cell_width $height
     rect nwell 0 [expr {$p_bottom - $p_pad - 200}] $cell_width [expr {$height + 100}]
-    set size($name) [list $cell_width $height]
+    set size($name) [list $cell_width $height [expr {$p_bottom - $p_pad - 200}]]
 }
 
 # A supply rail on m1 over a tap strip, its contacts strapped through li.
@@ -311,19 +312,22 @@ proc stack {name parts stubs} {
     set width 0
     set flip 0
     set rails {}
+    set wells {}
     foreach part $parts {
         lassign $part tier map
-        lassign $size($tier) w h
+        lassign $size($tier) w h well
         set width [expr {max($width, $w)}]
         if {$flip} {
             set origin [expr {$y_top - $rail + $h}]
             place $tier 0 $origin v
             set y_top $origin
+            lappend wells [expr {$origin - $h}] [expr {$origin - $well}]
         } else {
             set origin [expr {$y_top == 0 ? 0 : $y_top - $rail}]
             place $tier 0 $origin
             lappend rails $origin
             set y_top [expr {$origin + $h}]
+            lappend wells [expr {$origin + $well}] $y_top
         }
         lappend rails [expr {$y_top - $rail}]
         foreach key [array names tracks $tier,*] {
@@ -334,7 +338,8 @@ proc stack {name parts stubs} {
         }
         set flip [expr {!$flip}]
     }
-    set width [expr {($width + 9) / 10 * 10}]
+    set width [expr {($width + 999) / 1000 * 1000}]
+    foreach {low high} $wells { rect nwell 0 $low $width $high }
     set rails [lsort -integer -unique $rails]
     foreach y $rails kind [lrange {psd nsd psd nsd psd nsd psd nsd psd nsd} 0 [llength $rails]-1] {
         rail_strip $kind 0 $width $y
@@ -405,31 +410,53 @@ proc stack {name parts stubs} {
 
 # UNIT ARRAY
 # Every half device sits in a slot of its own: one-finger device, rail below, gate contact on
-# top. An active slot drops its gate on the column trunk through one via, a dummy ties its gate
-# to its source. Column pair k lies at x = +-(500 + 1000 k), tap rows at the bottom, the centre
-# and the top keep every device within reach of the substrate ties.
+# top. An active slot drops its gate on the column trunk through one via. Slots on the edge of
+# the array hold dummy devices with their gates tied to their sources. The other slots keep a
+# unit's poly, tied down to the rail through li, but no diffusion and no m1, so they cost
+# nothing in simulation and load the trunks as little as possible. Column pair k lies at
+# x = +-(1000 + 1000 k), and a spare column at the centre keeps pair 0 from facing itself. Tap
+# rows at the bottom, the centre and the top keep every device within reach of the substrate
+# ties.
 set slot_pitch 1220
 set tap_row 430
-set half_rows 18
-set column_pairs 35
+set half_rows 19
 
-proc slot {name active} {
+proc poly_dummy {} {
     global unit_w unit_l shape
     set cell [device nfet $unit_w $unit_l top]
+    lassign $shape($cell) diff
+    lassign $diff x0 y0 x1 y1
+    load unit_poly
+    draw_mos nfet $unit_w $unit_l top
+    box [um $x0] [um [expr {$y0 - 60}]] [um $x1] [um [expr {$y1 + 60}]]
+    foreach layer {ndiff ndc nfet li} { erase $layer }
+    box [um $x0] [um [expr {$y0 - 60}]] [um $x1] [um [expr {$y1 + 1000}]]
+    foreach layer {m1 mcon} { erase $layer }
+    rect poly -75 $y0 75 $y1
+    rect li -85 [expr {$y0 - 200}] 85 [expr {$y1 + 200}]
+    rect mcon -85 [expr {$y0 - 200}] 85 [expr {$y0 - 30}]
+    set shape(unit_poly) $shape($cell)
+    return unit_poly
+}
+
+proc slot {name kind} {
+    global unit_w unit_l shape
+    set cell [expr {$kind eq "empty" ? [poly_dummy] : [device nfet $unit_w $unit_l top]}]
     lassign $shape($cell) diff contact
     load $name
     place $cell 0 [expr {230 - [lindex $diff 1]}]
     rect m1 -500 0 500 230
+    if {$kind eq "empty"} { return }
     set pad [expr {230 + [nm $unit_w] + 160}]
     rect m1 -160 [expr {$pad - 15}] 160 [expr {$pad + 245}]
-    if {$active} {
+    if {$kind eq "active"} {
         via1 0 [expr {$pad + 115}]
     } else {
         rect m1 -335 [expr {230 + [nm $unit_w] - 100}] -105 [expr {$pad + 245}]
     }
 }
 
-# Rows counted outward from the centre: upper row j and lower row j are point images.
+# Rows counted outward from the centre.
 proc slot_y {upper j} {
     global slot_pitch tap_row half_rows
     set centre [expr {$tap_row + $half_rows * $slot_pitch}]
@@ -437,26 +464,32 @@ proc slot_y {upper j} {
     return [expr {$centre - ($j + 1) * $slot_pitch}]
 }
 
-proc unit_array {columns} {
-    global slot_pitch tap_row half_rows column_pairs rail size
-    slot unit_on 1
-    slot unit_off 0
+proc unit_array {columns pairs} {
+    global slot_pitch tap_row half_rows rail size
+    slot unit_on active
+    slot unit_edge dummy
+    slot unit_off empty
     load unit_array
     set height [expr {3 * $tap_row + 2 * $half_rows * $slot_pitch + 50}]
-    set edge [expr {$column_pairs * 1000}]
-    foreach side {-1 1} {
-        for {set k 0} {$k < $column_pairs} {incr k} {
-            set x [expr {$side * (500 + 1000 * $k)}]
-            set active [expr {[dict exists $columns $side,$k] ? [dict get $columns $side,$k] : {}}]
-            foreach upper {0 1} {
-                for {set j 0} {$j < $half_rows} {incr j} {
-                    place [expr {"$upper,$j" in $active ? "unit_on" : "unit_off"}] $x [slot_y $upper $j]
+    set edge [expr {$pairs * 1000 + 500}]
+    foreach {side k} [concat {0 -1} [concat {*}[lmap k [lsearch -all [lrepeat $pairs 0] 0] { list -1 $k 1 $k }]]] {
+        set x [column_x $side $k]
+        set active [expr {[dict exists $columns $side,$k] ? [dict get $columns $side,$k] : {}}]
+        foreach upper {0 1} {
+            for {set j 0} {$j < $half_rows} {incr j} {
+                if {"$upper,$j" in $active} {
+                    set cell unit_on
+                } elseif {$k == $pairs - 1 || $j == $half_rows - 1} {
+                    set cell unit_edge
+                } else {
+                    set cell unit_off
                 }
+                place $cell $x [slot_y $upper $j]
             }
-            rect m2 [expr {$x - 150}] 0 [expr {$x + 150}] $height
-            if {![dict exists $columns $side,$k]} {
-                foreach y [list [expr {$rail / 2}] [expr {$height - $rail / 2}]] { via1 $x $y }
-            }
+        }
+        rect m2 [expr {$x - 150}] 0 [expr {$x + 150}] $height
+        if {![dict exists $columns $side,$k]} {
+            foreach y [list [expr {$rail / 2}] [expr {$height - $rail / 2}]] { via1 $x $y }
         }
     }
 
@@ -477,13 +510,12 @@ proc unit_array {columns} {
 }
 
 # FLOORPLAN
-# The array sits at the origin between two bundles of first-node tracks. Bank elements 0 to 15
-# face it from above and 16 to 31 from below, each row turned towards the array, with the
-# decoupling at the end of the upper row and the coarse element at the end of the lower one.
-set bundle_base 24000
-set tree_base 41500
-set row_base 47500
-set stub_end 46500
+# The array sits at the origin. Bank elements 0 to 15 face it from above and 16 to 31 from
+# below, each row turned towards the array, with the decoupling at the end of the upper row and
+# the coarse element at the end of the lower one.
+set tree_base 25500
+set row_base 31500
+set stub_end 30500
 set ground_bus 13000
 set supply_bus 16500
 
@@ -493,19 +525,23 @@ proc point {cell row x0 net} {
     lassign $points($cell,$net) x y
     return [list [expr {$x0 + $x}] [mirror $row [expr {$row_base + $y}]]]
 }
-proc track_y {row t} {
-    global bundle_base track_pitch
-    return [mirror $row [expr {$bundle_base + ($t + 1) * $track_pitch}]]
-}
-proc column_x {side k} { return [expr {$side * (500 + 1000 * $k)}] }
+proc column_x {side k} { return [expr {$side * (1000 + 1000 * $k)}] }
 
-# Element e: its row, slice, bundle track and column pair.
+# First-node tracks run over the middle of slot row j, those of the upper row over the upper
+# half of the array.
+proc track_y {row j} {
+    global tap_row half_rows slot_pitch rail
+    set centre [expr {$tap_row + $half_rows * $slot_pitch + $rail / 2}]
+    return [expr {[slot_y [expr {$row eq "upper"}] $j] - $centre + 610}]
+}
+
+# Element e: its row, slice, slot row of its track, and column pair.
 proc element {e} {
     global elements
-    if {$e == $elements} { return [list lower 16 16 [expr {2 * 16}]] }
-    if {$e < 16} { return [list upper $e $e [expr {2 * $e + 1}]] }
+    if {$e == $elements} { return [list lower 16 17 32] }
+    if {$e < 16} { return [list upper $e [expr {$e + 1}] [expr {2 * $e + 1}]] }
     set j [expr {$e - 16}]
-    return [list lower $j $j [expr {2 * $j}]]
+    return [list lower $j [expr {$j + 1}] [expr {2 * $j}]]
 }
 
 proc halves {e} {
@@ -531,6 +567,24 @@ stack coarse_slice {
 } {HIT top+1500 edge MID -1000 edge VBN_B here bus VBP_B here bus CCK top+1500 edge}
 stack decap_slice {{decap {VBN_B VBN_B VBP_B VBP_B}}} [list VBN_B $bias_n bus VBP_B $bias_p bus]
 
+# Risers fall between two column trunks, so each slice's MID lane lands on the 1 um grid.
+set slice_width [lindex $size(bank_slice) 0]
+set slice_height [lindex $size(bank_slice) 1]
+set row_left [expr {-8 * $slice_width - [lindex $points(bank_slice,MID) 0] % 1000}]
+set row_end [expr {$row_left + 16 * $slice_width + 1500}]
+set row_end [expr {$row_end + (1000 - ($row_end + [lindex $points(coarse_slice,MID) 0]) % 1000) % 1000}]
+proc slice_x {slice} {
+    global row_left row_end slice_width
+    return [expr {$slice < 16 ? $row_left + $slice * $slice_width : $row_end}]
+}
+set right_end(upper) [expr {$row_end + [lindex $size(decap_slice) 0]}]
+set right_end(lower) [expr {$row_end + [lindex $size(coarse_slice) 0]}]
+for {set e 0} {$e <= $elements} {incr e} {
+    lassign [element $e] row slice
+    set cell [expr {$e == $elements ? "coarse_slice" : "bank_slice"}]
+    set riser($e) [lindex [point $cell $row [slice_x $slice] MID] 0]
+}
+
 # unit columns: the four groups of element e split its 2i halves as a + b = i in each column
 set columns {}
 for {set e 0} {$e <= $elements} {incr e} {
@@ -546,74 +600,52 @@ for {set e 0} {$e <= $elements} {incr e} {
     dict set columns -1,$k $left
     dict set columns 1,$k $right
 }
-unit_array $columns
-set array_half [expr {[lindex $size(unit_array) 1] / 2}]
+set reach [tcl::mathfunc::max {*}[lmap e [array names riser] { expr {abs($riser($e))} }]]
+set pairs [expr {max(($reach + 1500) / 1000, 2 * 16 + 3)}]
+unit_array $columns $pairs
+set array_left [expr {-[lindex $size(unit_array) 0] / 2}]
 
 load fine_bank
-place unit_array 0 [expr {-$array_half}]
-set slice_width [lindex $size(bank_slice) 0]
-set slice_height [lindex $size(bank_slice) 1]
-set row_left [expr {-8 * $slice_width}]
-set row_end [expr {$row_left + 16 * $slice_width + 1500}]
+place unit_array 0 [expr {-($tap_row + $half_rows * $slot_pitch + $rail / 2)}]
 for {set j 0} {$j < 16} {incr j} {
-    place bank_slice [expr {$row_left + $j * $slice_width}] $row_base
-    place bank_slice [expr {$row_left + $j * $slice_width}] [expr {-$row_base}] v
+    place bank_slice [slice_x $j] $row_base
+    place bank_slice [slice_x $j] [expr {-$row_base}] v
 }
 place decap_slice $row_end $row_base
 place coarse_slice $row_end [expr {-$row_base}] v
-proc slice_x {slice} {
-    global row_left row_end slice_width
-    return [expr {$slice < 16 ? $row_left + $slice * $slice_width : $row_end}]
-}
-set right_end(upper) [expr {$row_end + [lindex $size(decap_slice) 0]}]
-set right_end(lower) [expr {$row_end + [lindex $size(coarse_slice) 0]}]
 
 # FIRST NODES
-# Each first-node net is a riser over the whole bundle, a track over the whole bundle width and
-# two column trunks over the whole array and bundle, so every element gets the same wire.
-set xs {}
-for {set e 0} {$e <= $elements} {incr e} {
-    lassign [element $e] row slice track k
-    set cell [expr {$e == $elements ? "coarse_slice" : "bank_slice"}]
-    set riser($e) [lindex [point $cell $row [slice_x $slice] MID] 0]
-    lappend xs $riser($e) [column_x -1 $k] [column_x 1 $k]
-}
-set track_left [expr {[tcl::mathfunc::min {*}$xs] - 600}]
-set track_right [expr {[tcl::mathfunc::max {*}$xs] + 600}]
-set bundle_top [expr {$bundle_base + 18 * $track_pitch}]
+# Each first-node net is a riser down to the middle of the array, a track across the whole
+# array and two column trunks over its whole height, so every element gets the same wire.
 foreach row {upper lower} {
-    for {set t -1} {$t <= 17} {incr t} {
-        set y [track_y $row $t]
-        rect m3 $track_left [expr {$y - 200}] $track_right [expr {$y + 200}]
-    }
-}
-for {set k 0} {$k < $column_pairs} {incr k} {
-    set row [expr {$k % 2 ? "upper" : "lower"}]
-    foreach side {-1 1} {
-        set x [column_x $side $k]
-        rect m2 [expr {$x - 150}] [mirror $row $array_half] [expr {$x + 150}] [mirror $row [expr {$bundle_top + 300}]]
+    for {set j 0} {$j < $half_rows} {incr j} {
+        set y [track_y $row $j]
+        rect m3 [expr {$array_left + 680}] [expr {$y - 200}] [expr {-$array_left - 680}] [expr {$y + 200}]
+        set used($row,$j) 0
     }
 }
 for {set e 0} {$e <= $elements} {incr e} {
     lassign [element $e] row slice track k
     set y [track_y $row $track]
+    set used($row,$track) 1
     foreach side {-1 1} { via2 [column_x $side $k] $y }
     set x $riser($e)
-    rect m4 [expr {$x - 200}] [mirror $row [expr {$bundle_base - 400}]] [expr {$x + 200}] [mirror $row $stub_end]
+    set inner [expr {[track_y $row 0] + [mirror $row -500]}]
+    rect m4 [expr {$x - 200}] $inner [expr {$x + 200}] [mirror $row $stub_end]
     via3 $x [mirror $row $stub_end]
     via3 $x $y
 }
 
-# the outer tracks, the spare upper track and the edge trunks are tied to VSS
-foreach row {upper lower} k {33 34} {
-    foreach side {-1 1} {
-        foreach t [expr {$row eq "upper" ? {-1 16 17} : {-1 17}}] { via2 [column_x $side $k] [track_y $row $t] }
+# spare tracks are tied to the outermost trunks, which are on VSS
+foreach row {upper lower} {
+    for {set j 0} {$j < $half_rows} {incr j} {
+        if {!$used($row,$j)} { foreach side {-1 1} { via2 [column_x $side [expr {$pairs - 1}]] [track_y $row $j] } }
     }
 }
 
 # HIT_F TREE
 # Binary tree over the 16 element inputs of each row, every branch level on its own m3 row.
-set split_x [expr {$track_left - 2000}]
+set split_x [expr {$array_left - 2000}]
 foreach row {upper lower} {
     set nodes {}
     for {set j 0} {$j < 16} {incr j} {
