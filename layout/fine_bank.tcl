@@ -418,7 +418,7 @@ proc stack {name parts stubs} {
 # rows at the bottom, the centre and the top keep every device within reach of the substrate
 # ties.
 set slot_pitch 1220
-set tap_row 430
+set tap_row 500
 set half_rows 19
 
 proc poly_dummy {} {
@@ -470,7 +470,7 @@ proc unit_array {columns pairs} {
     slot unit_edge dummy
     slot unit_off empty
     load unit_array
-    set height [expr {3 * $tap_row + 2 * $half_rows * $slot_pitch + 50}]
+    set height [expr {2 * $tap_row + 2 * $half_rows * $slot_pitch + $rail}]
     set edge [expr {$pairs * 1000 + 500}]
     foreach {side k} [concat {0 -1} [concat {*}[lmap k [lsearch -all [lrepeat $pairs 0] 0] { list -1 $k 1 $k }]]] {
         set x [column_x $side $k]
@@ -496,6 +496,7 @@ proc unit_array {columns pairs} {
     # substrate ties: three rows and the two sides
     foreach y [list 0 [expr {$tap_row + $half_rows * $slot_pitch}] [expr {$height - $rail}]] {
         rail_strip psd [expr {-$edge - 680}] [expr {$edge + 680}] $y
+        rect m1 [expr {-$edge}] $y $edge [expr {min($y + $tap_row, $height)}]
     }
     foreach side {-1 1} {
         set x0 [expr {$side * ($edge + 200)}]
