@@ -57,6 +57,9 @@ proc centred {layer x y w h} {
 proc via1 {x y} { centred via1 $x $y 260 260 }
 proc via2 {x y} { centred via2 $x $y 280 280 ; centred m2 $x $y 380 280 ; centred m3 $x $y 340 380 }
 proc via3 {x y} { centred via3 $x $y 320 320 ; centred m3 $x $y 340 400 ; centred m4 $x $y 340 340 }
+proc via2_flat {x y} { centred via2 $x $y 280 280 ; centred m2 $x $y 280 380 ; centred m3 $x $y 340 340 }
+proc via3_flat {x y} { centred via3 $x $y 320 320 ; centred m3 $x $y 380 320 ; centred m4 $x $y 340 340 }
+proc via4 {x y} { centred via4 $x $y 1180 1180 ; centred m4 $x $y 1180 1180 ; centred m5 $x $y 1600 1600 }
 proc place {cell x y {orient 0}} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell $orient child 0 0
@@ -464,22 +467,22 @@ proc slot_y {upper j} {
     return [expr {$centre - ($j + 1) * $slot_pitch}]
 }
 
-proc unit_array {columns pairs} {
+proc unit_array {columns reach} {
     global slot_pitch tap_row half_rows rail size
     slot unit_on active
     slot unit_edge dummy
     slot unit_off empty
     load unit_array
     set height [expr {2 * $tap_row + 2 * $half_rows * $slot_pitch + $rail}]
-    set edge [expr {$pairs * 1000 + 500}]
-    foreach {side k} [concat {0 -1} [concat {*}[lmap k [lsearch -all [lrepeat $pairs 0] 0] { list -1 $k 1 $k }]]] {
-        set x [column_x $side $k]
-        set active [expr {[dict exists $columns $side,$k] ? [dict get $columns $side,$k] : {}}]
+    set edge [expr {$reach + 500}]
+    for {set x [expr {-$reach}]} {$x <= $reach} {incr x 1000} {
+        set key [expr {[dict exists $columns $x] ? $x : ""}]
+        set active [expr {$key ne "" ? [dict get $columns $x] : {}}]
         foreach upper {0 1} {
             for {set j 0} {$j < $half_rows} {incr j} {
                 if {"$upper,$j" in $active} {
                     set cell unit_on
-                } elseif {$k == $pairs - 1 || $j == $half_rows - 1} {
+                } elseif {abs($x) == $reach || $j == $half_rows - 1} {
                     set cell unit_edge
                 } else {
                     set cell unit_off
@@ -488,8 +491,17 @@ proc unit_array {columns pairs} {
             }
         }
         rect m2 [expr {$x - 150}] 0 [expr {$x + 150}] $height
-        if {![dict exists $columns $side,$k]} {
-            foreach y [list [expr {$rail / 2}] [expr {$height - $rail / 2}]] { via1 $x $y }
+        if {$key eq ""} {
+            foreach y [list [expr {$rail / 2}] [expr {$tap_row + $half_rows * $slot_pitch + $rail / 2}] [expr {$height - $rail / 2}]] { via1 $x $y }
+        }
+    }
+
+    # VSS shields between the columns, tied down at the tap rows
+    for {set x [expr {-$reach - 500}]} {$x <= $reach + 500} {incr x 1000} {
+        rect m2 [expr {$x - 70}] 0 [expr {$x + 70}] $height
+        foreach y [list [expr {$rail / 2}] [expr {$tap_row + $half_rows * $slot_pitch + $rail / 2}] [expr {$height - $rail / 2}]] {
+            via1 $x $y
+            centred m2 $x $y 260 360
         }
     }
 
@@ -514,7 +526,6 @@ proc unit_array {columns pairs} {
 # The array sits at the origin. Bank elements 0 to 15 face it from above and 16 to 31 from
 # below, each row turned towards the array, with the decoupling at the end of the upper row and
 # the coarse element at the end of the lower one.
-set tree_base 25500
 set row_base 31500
 set stub_end 30500
 set ground_bus 13000
@@ -528,21 +539,21 @@ proc point {cell row x0 net} {
 }
 proc column_x {side k} { return [expr {$side * (1000 + 1000 * $k)}] }
 
-# First-node tracks run over the middle of slot row j, those of the upper row over the upper
-# half of the array.
-proc track_y {row j} {
-    global tap_row half_rows slot_pitch rail
-    set centre [expr {$tap_row + $half_rows * $slot_pitch + $rail / 2}]
-    return [expr {[slot_y [expr {$row eq "upper"}] $j] - $centre + 610}]
+# The first-node tracks of each row lie over its half of the array, every track between two VSS
+# shields. Line n of a half is a shield when n is even and track n / 2 when n is odd.
+set field_base 1000
+set field_pitch 620
+proc field_y {row n} {
+    global field_base field_pitch
+    return [mirror $row [expr {$field_base + $n * $field_pitch}]]
 }
 
-# Element e: its row, slice, slot row of its track, and column pair.
+# Element e: its row, slice and track; column pairs are dealt out later.
 proc element {e} {
     global elements
-    if {$e == $elements} { return [list lower 16 17 32] }
-    if {$e < 16} { return [list upper $e [expr {$e + 1}] [expr {2 * $e + 1}]] }
-    set j [expr {$e - 16}]
-    return [list lower $j [expr {$j + 1}] [expr {2 * $j}]]
+    if {$e == $elements} { return [list lower 16 16] }
+    if {$e < 16} { return [list upper $e $e] }
+    return [list lower [expr {$e - 16}] [expr {$e - 16}]]
 }
 
 proc halves {e} {
@@ -558,7 +569,7 @@ stack bank_slice {
     {ck_driver {A e Y k}}
     {arbiter_core {CK k INP FOLD_P INN FOLD_N out_p out_p out_n out_n}}
     {arbiter_latch {out_p out_p out_n out_n Q ARBF}}
-} {IN -1000 edge MID -1000 edge VBN_B here bus VBP_B here bus FOLD_P top+1500 bus FOLD_N top+2700 bus
+} {IN top+6000 edge MID -1000 edge VBN_B here bus VBP_B here bus FOLD_P top+1500 bus FOLD_N top+2700 bus
    ARBF top+5000 edge}
 set bias_n [lindex $points(bank_slice,VBN_B) 1]
 set bias_p [lindex $points(bank_slice,VBP_B) 1]
@@ -568,12 +579,12 @@ stack coarse_slice {
 } {HIT top+1500 edge MID -1000 edge VBN_B here bus VBP_B here bus CCK top+1500 edge}
 stack decap_slice {{decap {VBN_B VBN_B VBP_B VBP_B}}} [list VBN_B $bias_n bus VBP_B $bias_p bus]
 
-# Risers fall between two column trunks, so each slice's MID lane lands on the 1 um grid.
+# Risers fall midway between two column trunks, so each slice's MID lane lands on an odd um.
 set slice_width [lindex $size(bank_slice) 0]
 set slice_height [lindex $size(bank_slice) 1]
-set row_left [expr {-8 * $slice_width - [lindex $points(bank_slice,MID) 0] % 1000}]
+set row_left [expr {-8 * $slice_width - ([lindex $points(bank_slice,MID) 0] - 1000) % 2000}]
 set row_end [expr {$row_left + 16 * $slice_width + 1500}]
-set row_end [expr {$row_end + (1000 - ($row_end + [lindex $points(coarse_slice,MID) 0]) % 1000) % 1000}]
+set row_end [expr {$row_end + (3000 - ($row_end + [lindex $points(coarse_slice,MID) 0]) % 2000) % 2000}]
 proc slice_x {slice} {
     global row_left row_end slice_width
     return [expr {$slice < 16 ? $row_left + $slice * $slice_width : $row_end}]
@@ -586,10 +597,16 @@ for {set e 0} {$e <= $elements} {incr e} {
     set riser($e) [lindex [point $cell $row [slice_x $slice] MID] 0]
 }
 
-# unit columns: the four groups of element e split its 2i halves as a + b = i in each column
+# Column pairs go to the elements in order of their distance from the centre, the farthest
+# element getting the innermost pair, which keeps the longest first-node track short. The four
+# groups of element e split its 2i halves as a + b = i in each column of its pair.
+set order [lsort -integer -decreasing -command {apply {{a b} {
+    global riser
+    expr {abs($riser($a)) - abs($riser($b))}}}} [array names riser]]
 set columns {}
-for {set e 0} {$e <= $elements} {incr e} {
-    lassign [element $e] row slice track k
+set span 0
+foreach e $order k [lsearch -all $order *] {
+    set pair($e) $k
     set count [halves $e]
     if {$count % 2} { error "element $e: an odd count of half devices has no point image" }
     set a [expr {($count / 2 + 1) / 2}]
@@ -598,12 +615,14 @@ for {set e 0} {$e <= $elements} {incr e} {
     set right {}
     for {set j 0} {$j < $a} {incr j} { lappend left 1,$j ; lappend right 0,$j }
     for {set j 0} {$j < $b} {incr j} { lappend left 0,$j ; lappend right 1,$j }
-    dict set columns -1,$k $left
-    dict set columns 1,$k $right
+    dict set columns [column_x -1 $k] $left
+    dict set columns [column_x 1 $k] $right
+    set x [column_x 1 $k]
+    set span [expr {max($span, max($riser($e), $x) - min($riser($e), -$x) + 1000)}]
 }
-set reach [tcl::mathfunc::max {*}[lmap e [array names riser] { expr {abs($riser($e))} }]]
-set pairs [expr {max(($reach + 1500) / 1000, 2 * 16 + 3)}]
-unit_array $columns $pairs
+set reach [tcl::mathfunc::max [column_x 1 $elements] {*}[lmap e [array names riser] { expr {abs($riser($e))} }]]
+set reach [expr {($reach + 1999) / 1000 * 1000}]
+unit_array $columns $reach
 set array_left [expr {-[lindex $size(unit_array) 0] / 2}]
 
 load fine_bank
@@ -616,61 +635,59 @@ place decap_slice $row_end $row_base
 place coarse_slice $row_end [expr {-$row_base}] v
 
 # FIRST NODES
-# Each first-node net is a riser down to the middle of the array, a track across the whole
-# array and two column trunks over its whole height, so every element gets the same wire.
-foreach row {upper lower} {
-    for {set j 0} {$j < $half_rows} {incr j} {
-        set y [track_y $row $j]
-        rect m3 [expr {$array_left + 680}] [expr {$y - 200}] [expr {-$array_left - 680}] [expr {$y + 200}]
-        set used($row,$j) 0
+# Each first-node net is a riser over its half of the array, a track of one common length and
+# two column trunks over the whole array height. Tracks run between VSS shields and trunks
+# between VSS shield lines, so every first node sees the same quiet neighbours.
+set field_edge [expr {$reach + 500}]
+foreach row {upper lower} count {16 17} {
+    for {set n 0} {$n <= 2 * $count} {incr n 2} {
+        set y [field_y $row $n]
+        rect m3 [expr {-$field_edge}] [expr {$y - 150}] $field_edge [expr {$y + 150}]
+        foreach x [list [expr {-$field_edge}] $field_edge] { via2_flat $x $y }
     }
 }
-for {set e 0} {$e <= $elements} {incr e} {
-    lassign [element $e] row slice track k
-    set y [track_y $row $track]
-    set used($row,$track) 1
-    foreach side {-1 1} { via2 [column_x $side $k] $y }
+foreach e [lsort -integer [array names riser]] {
+    lassign [element $e] row slice track
+    set k $pair($e)
+    set y [field_y $row [expr {2 * $track + 1}]]
     set x $riser($e)
-    set inner [expr {[track_y $row 0] + [mirror $row -500]}]
-    rect m4 [expr {$x - 200}] $inner [expr {$x + 200}] [mirror $row $stub_end]
+    set low [expr {min($x, [column_x -1 $k]) - 500}]
+    set low [expr {min($low, $field_edge - 300 - $span)}]
+    rect m3 $low [expr {$y - 170}] [expr {$low + $span}] [expr {$y + 170}]
+    foreach side {-1 1} { via2_flat [column_x $side $k] $y }
+    rect m4 [expr {$x - 200}] [field_y $row -1] [expr {$x + 200}] [mirror $row $stub_end]
     via3 $x [mirror $row $stub_end]
-    via3 $x $y
-}
-
-# spare tracks are tied to the outermost trunks, which are on VSS
-foreach row {upper lower} {
-    for {set j 0} {$j < $half_rows} {incr j} {
-        if {!$used($row,$j)} { foreach side {-1 1} { via2 [column_x $side [expr {$pairs - 1}]] [track_y $row $j] } }
-    }
+    via3_flat $x $y
 }
 
 # HIT_F TREE
-# Binary tree over the 16 element inputs of each row, every branch level on its own m3 row.
+# Binary tree over the 16 element inputs of each row, every branch level on its own m3 row out
+# beyond the arbiters, where no first-node wire crosses it.
 set split_x [expr {$array_left - 2000}]
+set tree_leaf [expr {$row_base + $slice_height + 6000}]
 foreach row {upper lower} {
     set nodes {}
-    for {set j 0} {$j < 16} {incr j} {
-        lappend nodes [lindex [point bank_slice $row [expr {$row_left + $j * $slice_width}] IN] 0]
-    }
-    set above $stub_end
+    for {set j 0} {$j < 16} {incr j} { lappend nodes [lindex [point bank_slice $row [slice_x $j] IN] 0] }
+    set below $tree_leaf
     for {set level 1} {[llength $nodes] > 1} {incr level} {
-        set y [expr {$tree_base + (5 - $level) * 1000}]
+        set y [expr {$tree_leaf + $level * 1000}]
         set next {}
         foreach {left right} $nodes {
             rect m3 [expr {$left - 200}] [mirror $row [expr {$y - 200}]] [expr {$right + 200}] [mirror $row [expr {$y + 200}]]
             foreach x [list $left $right] {
-                rect m3 [expr {$x - 200}] [mirror $row $y] [expr {$x + 200}] [mirror $row $above]
+                rect m3 [expr {$x - 200}] [mirror $row $below] [expr {$x + 200}] [mirror $row $y]
             }
             lappend next [expr {($left + $right) / 2}]
         }
         set nodes $next
-        set above $y
+        set below $y
     }
     set root [lindex $nodes 0]
-    rect m3 [expr {$root - 200}] [mirror $row $tree_base] [expr {$root + 200}] [mirror $row $above]
-    rect m3 [expr {$split_x - 200}] [mirror $row [expr {$tree_base - 200}]] [expr {$root + 200}] [mirror $row [expr {$tree_base + 200}]]
+    set y [expr {$below + 1000}]
+    rect m3 [expr {$root - 200}] [mirror $row $below] [expr {$root + 200}] [mirror $row $y]
+    rect m3 [expr {$split_x - 200}] [mirror $row [expr {$y - 200}]] [expr {$root + 200}] [mirror $row [expr {$y + 200}]]
+    rect m3 [expr {$split_x - 200}] 0 [expr {$split_x + 200}] [mirror $row $y]
 }
-rect m3 [expr {$split_x - 200}] [expr {-$tree_base}] [expr {$split_x + 200}] $tree_base
 pin HIT_F m3 $split_x 0
 
 # FOLD PAIR
@@ -758,8 +775,8 @@ foreach row {upper lower} {
         centred via4 $spine $y 1180 1180
     }
 }
-set ring_x [expr {-[lindex $size(unit_array) 0] / 2 + 340}]
-rect m2 [expr {$vss_x - 200}] -200 [expr {$ring_x + 200}] 200
+set ring_x [expr {-[lindex $size(unit_array) 0] / 2 + 180}]
+rect m2 [expr {$vss_x - 200}] -200 [expr {$ring_x + 180}] 200
 via1 $ring_x 0
 via2 $vss_x 0
 via3 $vss_x 0
