@@ -1,4 +1,5 @@
 LAYOUT_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PYTHON_EXE ?= python3
 
 .PHONY: layout layout_png
 
