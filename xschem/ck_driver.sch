@@ -4,33 +4,38 @@ K {}
 V {}
 S {}
 E {}
-T {arbiter clock driver} -300 -240 0 0 0.2 0.2 {}
-T {the same for every element, so it adds to d0 only} -300 -260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l0_0 lab=A}
-C {lab_pin.sym} 20 -30 0 1 {name=l0_1 lab=x}
-C {lab_pin.sym} 20 30 0 1 {name=l0_2 lab=VSS}
-C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VSS}
-T {light load on the bank element} 60 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=M2 W=0.84 L=0.15 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l1_0 lab=A}
-C {lab_pin.sym} 320 -30 0 1 {name=l1_1 lab=VDD}
-C {lab_pin.sym} 320 30 0 1 {name=l1_2 lab=x}
-C {lab_pin.sym} 320 0 0 1 {name=l1_3 lab=VDD}
-T {2x n} 360 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l2_0 lab=x}
-C {lab_pin.sym} 620 -30 0 1 {name=l2_1 lab=Y}
-C {lab_pin.sym} 620 30 0 1 {name=l2_2 lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l2_3 lab=VSS}
-T {sharp edge into the arbiter clock} 660 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 0 0 0 {name=M4 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 0 0 0 {name=l3_0 lab=x}
-C {lab_pin.sym} 920 -30 0 1 {name=l3_1 lab=VDD}
-C {lab_pin.sym} 920 30 0 1 {name=l3_2 lab=Y}
-C {lab_pin.sym} 920 0 0 1 {name=l3_3 lab=VDD}
-T {2x n} 960 10 0 0 0.15 0.15 {}
-C {ipin.sym} -600 -200 0 0 {name=p0 lab=A}
-C {opin.sym} -600 -160 0 0 {name=p1 lab=Y}
-C {iopin.sym} -600 -120 0 0 {name=p2 lab=VDD}
-C {iopin.sym} -600 -80 0 0 {name=p3 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MN1 W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 W=2.52 L=0.15 nf=1 mult=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0.1151 nrs=0.1151 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 0 {name=MN2 W=1.26 L=0.15 nf=1 mult=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0.2302 nrs=0.2302 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 20 -130 220 -130 {}
+C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=VDD}
+N 20 50 220 50 {}
+C {lab_pin.sym} 220 50 0 1 {name=l2 lab=VSS}
+N -20 -100 -20 -40 {}
+N -20 -40 -20 20 {}
+N -80 -40 -20 -40 {}
+C {lab_pin.sym} -80 -40 0 0 {name=l3 lab=IN}
+N 20 -70 20 -40 {}
+N 20 -40 20 -10 {}
+N 20 -40 100 -40 {}
+N 100 -40 180 -40 {}
+C {lab_pin.sym} 100 -40 0 1 {name=l4 lab=mid}
+N 180 -100 180 -40 {}
+N 180 -40 180 20 {}
+N 220 -70 220 -40 {}
+N 220 -40 220 -10 {}
+N 220 -40 300 -40 {}
+C {lab_pin.sym} 300 -40 0 1 {name=l5 lab=OUT}
+C {lab_pin.sym} 20 -100 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 20 20 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 220 -100 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} 220 20 0 1 {name=l9 lab=VSS}
+T {arbiter clock driver, the same for every element} -200 -240 0 0 0.2 0.2 {}
+T {first stage 2/0.5: at minimum size its threshold mismatch} -200 80 0 0 0.15 0.15 {}
+T {alone gave about 5 ps of element delay error} -200 100 0 0 0.15 0.15 {}
+T {second stage: sharp edge into the arbiter clock} -200 120 0 0 0.15 0.15 {}
+C {ipin.sym} -500 -300 0 0 {name=p10 lab=IN}
+C {opin.sym} -500 -260 0 0 {name=p11 lab=OUT}
+C {iopin.sym} -500 -220 0 0 {name=p12 lab=VDD}
+C {iopin.sym} -500 -180 0 0 {name=p13 lab=VSS}

@@ -1,64 +1,0 @@
-v {xschem version=3.4.5 file_version=1.2}
-G {}
-K {}
-V {}
-S {}
-E {}
-T {one half of xor_dual} -300 -240 0 0 0.2 0.2 {}
-T {replica paths tie A to C, B high and D low,} -300 -260 0 0 0.2 0.2 {}
-T {so the signal sees the fold's load and stack} -300 -280 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 0 0 0 {name=l0_0 lab=A}
-C {lab_pin.sym} 20 -30 0 1 {name=l0_1 lab=Y}
-C {lab_pin.sym} 20 30 0 1 {name=l0_2 lab=M_ab}
-C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VSS}
-T {series pair as in xor_dual} 60 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=M2 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 0 0 0 {name=l1_0 lab=B}
-C {lab_pin.sym} 320 -30 0 1 {name=l1_1 lab=M_ab}
-C {lab_pin.sym} 320 30 0 1 {name=l1_2 lab=VSS}
-C {lab_pin.sym} 320 0 0 1 {name=l1_3 lab=VSS}
-T {series pair} 360 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=M3 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 580 0 0 0 {name=l2_0 lab=C}
-C {lab_pin.sym} 620 -30 0 1 {name=l2_1 lab=Y}
-C {lab_pin.sym} 620 30 0 1 {name=l2_2 lab=M_cd}
-C {lab_pin.sym} 620 0 0 1 {name=l2_3 lab=VSS}
-T {series pair} 660 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4 W=1 L=0.15 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 880 0 0 0 {name=l3_0 lab=D}
-C {lab_pin.sym} 920 -30 0 1 {name=l3_1 lab=M_cd}
-C {lab_pin.sym} 920 30 0 1 {name=l3_2 lab=VSS}
-C {lab_pin.sym} 920 0 0 1 {name=l3_3 lab=VSS}
-T {series pair} 960 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=M5 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1180 0 0 0 {name=l4_0 lab=A}
-C {lab_pin.sym} 1220 -30 0 1 {name=l4_1 lab=VDD}
-C {lab_pin.sym} 1220 30 0 1 {name=l4_2 lab=M_up}
-C {lab_pin.sym} 1220 0 0 1 {name=l4_3 lab=VDD}
-T {2x n for equal rise and fall} 1260 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=M6 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1480 0 0 0 {name=l5_0 lab=B}
-C {lab_pin.sym} 1520 -30 0 1 {name=l5_1 lab=VDD}
-C {lab_pin.sym} 1520 30 0 1 {name=l5_2 lab=M_up}
-C {lab_pin.sym} 1520 0 0 1 {name=l5_3 lab=VDD}
-T {2x n} 1560 10 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=M7 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 200 0 0 {name=l6_0 lab=C}
-C {lab_pin.sym} 20 170 0 1 {name=l6_1 lab=M_up}
-C {lab_pin.sym} 20 230 0 1 {name=l6_2 lab=Y}
-C {lab_pin.sym} 20 200 0 1 {name=l6_3 lab=VDD}
-T {2x n} 60 210 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 200 0 0 {name=M8 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 280 200 0 0 {name=l7_0 lab=D}
-C {lab_pin.sym} 320 170 0 1 {name=l7_1 lab=M_up}
-C {lab_pin.sym} 320 230 0 1 {name=l7_2 lab=Y}
-C {lab_pin.sym} 320 200 0 1 {name=l7_3 lab=VDD}
-T {2x n} 360 210 0 0 0.15 0.15 {}
-C {ipin.sym} -600 -200 0 0 {name=p0 lab=A}
-C {ipin.sym} -600 -160 0 0 {name=p1 lab=B}
-C {ipin.sym} -600 -120 0 0 {name=p2 lab=C}
-C {ipin.sym} -600 -80 0 0 {name=p3 lab=D}
-C {opin.sym} -600 -40 0 0 {name=p4 lab=Y}
-C {iopin.sym} -600 0 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -600 40 0 0 {name=p6 lab=VSS}
