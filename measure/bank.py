@@ -30,3 +30,9 @@ def transitions(word):
     """Number of places where neighbouring bits differ."""
     word = np.asarray(word)
     return int(np.count_nonzero(word[1:] != word[:-1]))
+
+
+def span_error(times, tau, elements=32):
+    """Fitted span of the bank (element 0 to element 32, extrapolated) against tau, in steps of tau/32."""
+    slope, _ = fit_step(times)
+    return float((slope * elements - tau) / (tau / elements))

@@ -4,44 +4,51 @@ from measure import spice
 
 PERIOD = 1.0 / 240e6
 
-TAPS = " ".join(f"p{k}" for k in range(1, 16))
+TAPS = [f"p{k}" for k in range(16)]
 
 
-def tap_loads(taps, per_tap=3):
-    return "\n".join(f"xtl{tap}_{index} {tap} tl{tap}_{index} vdd 0 tap_buffer"
-                     for tap in taps for index in range(per_tap))
+def coarse_buffers(taps=TAPS):
+    """The coarse tap buffer that every tap drives, C(k) being tap k inverted."""
+    return "\n".join(f"xcb{k} {tap} c{k} vdd 0 tap_buffer" for k, tap in enumerate(taps))
 
 
 def lock_deck():
-    """Line delay of one REF edge at a forced VCN. A regula falsi search on 1/delay, bracketed by a
-    VCN too low to pass the edge and VCN = VDD, finds the VCN that delays REF by one period."""
-    half = float(spice.environment()["SIGNOFF_VDD"]) / 2
+    """Line delay of one edge from P0 to P16 at a forced VCN. A regula falsi search on 1/delay, bracketed by a
+    VCN too low to pass the edge and VCN = VDD, finds the VCN that delays the edge by one period."""
     vdd = float(spice.environment()["SIGNOFF_VDD"])
-    trial = f"""tran 20p 14n
+    half = vdd / 2
+    trial = f"""tran 20p 16n
 meas tran tclk when v(clk)={half} rise=1
-meas tran tref when v(ref)={half} rise=1
-meas tran top max v(p16) from=1n to=14n
+meas tran pzero max v(p0) from=1n to=16n
+meas tran top max v(p16) from=1n to=16n
 let delay = 40n
-if top > {half}
-  meas tran tout when v(p16)={half} rise=1
-  let delay = tout - tref
+let skew = 0
+if pzero > {half}
+  meas tran tp0 when v(p0)={half} rise=1
+  let skew = tp0 - tclk
+  if top > {half}
+    meas tran tout when v(p16)={half} rise=1 td=tp0
+    let delay = tout - tp0
+  end
 end
-let skew = tref - tclk
 set delay_s = "$&delay"
 set skew_s = "$&skew"
 setplot const"""
     return f"""line delay against VCN
-{spice.head(["dll"])}
+{spice.head(["dll", "fold"])}
 vdd vdd 0 {{vdd}}
 vclk clk_src 0 pwl(0 0 1n 0 1.05n {{vdd}})
 rclk clk_src clk 50
+ven en 0 0
 xclk clk ref vdd 0 clk_rx
 xbias vdd 0 ib ibfe bias
-xdll ref {TAPS} p16 vcn vcp rst ib vdd 0 dll
+xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b rst ib vdd 0 dll
+xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
+{coarse_buffers()}
 vrst rst 0 0
 vforce vcn 0 {vdd}
-{tap_loads(["ref"] + [f"p{k}" for k in range(1, 16)])}
-.save v(clk) v(ref) v(p16)
+.option trtol=1
+.save v(clk) v(p0) v(p16)
 .control
 * Vectors that outlive each run are kept in the const plot. With no edge at P16 in the run
 * the delay reads 40 ns, which keeps the low end of the bracket valid.
@@ -86,7 +93,7 @@ let skew_ps = $skew_s * 1e12
 let delay_ps = $delay_s * 1e12
 echo "vcn_lock_v = $&vnew"
 echo "line_delay_ps = $&delay_ps"
-echo "clock_to_ref_ps = $&skew_ps"
+echo "clock_to_p0_ps = $&skew_ps"
 .endc
 .end
 """
@@ -111,7 +118,7 @@ def locked_start(prefix, vcn):
 
 
 def lock_vcn():
-    found = spice.run(lock_deck(), "line_lock", ["vcn_lock_v", "line_delay_ps", "clock_to_ref_ps"])
+    found = spice.run(lock_deck(), "line_lock", ["vcn_lock_v", "line_delay_ps", "clock_to_p0_ps"])
     if abs(found["line_delay_ps"] * 1e-12 - PERIOD) > 5e-12:
         raise spice.SimulationError(f"line search ended at {found['line_delay_ps']:.1f} ps, not one period")
     return found
@@ -133,23 +140,21 @@ def ideal_taps(start, names=None):
 
 
 def bank_deck(vcn, trigger, start=1e-9):
-    """Front end, fold, replica, delay bank and coarse arbiters on ideal taps, with the bank at a locked VCN."""
+    """Front end, hit replica, delay bank and coarse arbiters on ideal taps through the fold, with the bank
+    biased by vtoi from a VCN held at its locked value."""
     hit_time = trigger
     half = float(spice.environment()["SIGNOFF_VDD"]) / 2
-    taps = [f"p{k}" for k in range(16)]
     arbf = " ".join(f"arbf{i}" for i in range(32))
-    coarse = "\n".join(f"xca{k} cck r{(k + 8) % 16} r{k} arbc{k} vdd 0 arbiter" for k in range(16))
+    coarse = "\n".join(f"xca{k} cck c{(k + 8) % 16} c{k} arbc{k} vdd 0 arbiter" for k in range(16))
     fine = "\n".join(f"meas tran tk{i} when v(xbank.k{i})={half} rise=1 td=$&hit" for i in range(32))
-    settle = "\n".join(f"meas tran ta{i} when v(arbf{i})={half} cross=1 td=$&hit" for i in range(32))
-    return f"""delay bank, fold and replica on ideal taps
+    return f"""delay bank, hit replica and fold on ideal taps
 {spice.head(["fold", "fine_bank"])}
 vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 vvcn vcn 0 {vcn}
 {ideal_taps(start)}
-{tap_loads(taps, 1)}
-xfold {" ".join(taps)} en fold_p fold_n vdd 0 fold
-xrep {" ".join(taps)} en {" ".join(f"r{k}" for k in range(16))} vdd 0 fold_replica
+xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
+{coarse_buffers()}
 {coarse}
 {spad([hit_time])}
 vhold hold_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
@@ -159,31 +164,47 @@ xfe anode hold det ib_fe vdd_fe vdd 0 frontend
 varm arm 0 {{vdd}}
 vclear clear 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
 xhit det arm clear hit vdd 0 hit_latch
-xbank hit fold_p fold_n vcn {arbf} cck vdd 0 fine_bank
+xrep hit en hit_f vdd 0 hit_replica
+xvtoi vcn vbn vbp vbn_b vbp_b vdd 0 vtoi
+xbank hit hit_f fold_p fold_n vbn_b vbp_b {arbf} cck vdd 0 fine_bank
+cwhit hit_f 0 100f
+cwck cck 0 60f
+.option trtol=1
 .tran 10p {hit_time + 3.5e-9}
-.save v(p0) v(det) v(hit) v(cck) v(fold_p) v(fold_n) v(r0) v(r8) {" ".join(f"v(xbank.k{i})" for i in range(32))} {" ".join(f"v(arbf{i})" for i in range(32))} {" ".join(f"v(arbc{k})" for k in range(16))}
+.save v(p0) v(c0) v(c8) v(det) v(hit) v(hit_f) v(cck) v(fold_p) v(fold_n) v(vbn_b) v(vbp_b) {" ".join(f"v(xbank.k{i})" for i in range(32))} {" ".join(f"v(arbf{i})" for i in range(32))} {" ".join(f"v(arbc{k})" for k in range(16))}
 .control
 run
-meas tran t0 when v(p0)={half} rise=1
-meas tran tfold when v(fold_p)=v(fold_n) cross=1 td=$&t0
-meas tran trep when v(r8)=v(r0) cross=1 td=$&t0
 meas tran thit when v(hit)={half} rise=1
 let hit = thit
+meas tran thitf when v(hit_f)={half} rise=1 td=$&hit
+meas tran t0 when v(p0)={half} rise=1 td=$&hit
+meas tran tfold when v(fold_p)=v(fold_n) cross=1 td=$&t0
+meas tran tcoarse when v(c8)=v(c0) cross=1 td=$&t0
 {fine}
 meas tran tcck when v(cck)={half} rise=1 td=$&hit
+meas tran vbn_rest find v(vbn_b) at=$&hit
+meas tran vbn_peak max v(vbn_b) from=$&hit to=$&tk31
+meas tran vbp_rest find v(vbp_b) at=$&hit
+meas tran vbp_dip min v(vbp_b) from=$&hit to=$&tk31
 let d0_ps = (tk0 - thit)*1e12
 let hit_delay_ps = (thit - {trigger})*1e12
+let replica_delay_ps = (thitf - thit)*1e12
 let cck_delay_ps = (tcck - thit)*1e12
 let fold_delay_ps = (tfold - t0)*1e12
-let replica_delay_ps = (trep - t0)*1e12
-let c = ((tcck - trep) - (tk0 - tfold))/({PERIOD}/16)
+let coarse_delay_ps = (tcoarse - t0)*1e12
+let c = ((tcck - tcoarse) - (tk0 - tfold))/({PERIOD}/16)
+let kick_n_mv = (vbn_peak - vbn_rest)*1e3
+let kick_p_mv = (vbp_rest - vbp_dip)*1e3
 {chr(10).join(f'echo "element{i}_s = $&tk{i}"' for i in range(32))}
 echo "d0_ps = $&d0_ps"
 echo "hit_delay_ps = $&hit_delay_ps"
+echo "replica_delay_ps = $&replica_delay_ps"
 echo "cck_delay_ps = $&cck_delay_ps"
 echo "fold_delay_ps = $&fold_delay_ps"
-echo "replica_delay_ps = $&replica_delay_ps"
+echo "coarse_delay_ps = $&coarse_delay_ps"
 echo "window_offset_c = $&c"
+echo "kick_n_mv = $&kick_n_mv"
+echo "kick_p_mv = $&kick_p_mv"
 {chr(10).join(f"meas tran q{i} find v(arbf{i}) at={hit_time + 3.4e-9}" for i in range(32))}
 {chr(10).join(f"meas tran c{k} find v(arbc{k}) at={hit_time + 3.4e-9}" for k in range(16))}
 {chr(10).join(f'echo "arbf{i}_v = $&q{i}"' for i in range(32))}

@@ -1,9 +1,10 @@
 .subckt fine_bank HIT HIT_F FOLD_P FOLD_N VBN_B VBP_B ARBF0 ARBF1 ARBF2 ARBF3 ARBF4 ARBF5 ARBF6 ARBF7 ARBF8 ARBF9 ARBF10 ARBF11 ARBF12 ARBF13 ARBF14 ARBF15 ARBF16 ARBF17 ARBF18 ARBF19 ARBF20 ARBF21 ARBF22 ARBF23 ARBF24 ARBF25 ARBF26 ARBF27 ARBF28 ARBF29 ARBF30 ARBF31 CCK VDD VSS
 * BIAS DECOUPLING
-* The 33 elements fire together and their starving devices give up channel charge to
-* VBN_B and VBP_B at once, so each node carries its own MOS capacitor.
-xdcn VSS VBN_B VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xdcp VDD VBP_B VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=10 nf=1 mult=4 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The 33 elements fire together and their starving devices give up channel charge to VBN_B and
+* VBP_B at once. MOS capacitors of the same oxide hold the kick to about 2% of the step at every
+* corner, because the kick's share of the bias is set by the ratio of gate areas.
+xdcn VSS VBN_B VSS VSS sky130_fd_pr__nfet_01v8 L=4 W=10 nf=1 mult=80 m=80 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xdcp VDD VBP_B VDD VDD sky130_fd_pr__pfet_01v8 L=4 W=10 nf=1 mult=160 m=160 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * ELEMENTS
 * Element i carries i unit loads on its first node, each unit two n gates of 0.42/0.15 um.

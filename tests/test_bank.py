@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.bank import MeasurementError, bits, fit_step, transitions
+from measure.bank import MeasurementError, bits, fit_step, span_error, transitions
 
 
 def test_fit_step_known():
@@ -36,3 +36,18 @@ def test_bits_and_transitions():
 def test_bits_unsettled_fails():
     with pytest.raises(MeasurementError):
         bits([0.0, 0.9, 1.8], 1.8)
+
+
+def test_span_error_known():
+    tau = 260e-12
+    exact = [i * tau / 32 for i in range(32)]
+    assert abs(span_error(exact, tau)) < 1e-9
+    long = [i * tau / 32 * 1.05 for i in range(32)]
+    assert abs(span_error(long, tau) - 1.6) < 1e-6
+    short = [i * tau / 32 * 0.95 for i in range(32)]
+    assert abs(span_error(short, tau) + 1.6) < 1e-6
+
+
+def test_span_error_refuses_short_input():
+    with pytest.raises(MeasurementError):
+        span_error([0.0, 1e-12], 260e-12)
