@@ -1,38 +1,43 @@
 # SIZES
-# Transistors of each leaf cell as {name type w l left gate right}, in um as the schematics give
+# Transistors of each leaf cell as {name model w l left gate right}, in um as the schematics give
 # them. The left and right nets go to the two diffusion strips of a one-finger device.
 set leaf(starved_pair) {
-    {{MN1S nfet 4.5 0.15 vn1 VCN VSS} {MN1 nfet 1.5 0.15 vn1 IN MID} {MN2 nfet 1.5 0.15 OUT MID vn2}
-     {MN2S nfet 4.5 0.15 VSS VCN vn2}}
-    {{MP1S pfet 9 0.15 vp1 VCP VDD} {MP1 pfet 3 0.15 vp1 IN MID} {MP2 pfet 3 0.15 OUT MID vp2}
-     {MP2S pfet 9 0.15 VDD VCP vp2}}
+    {{MNS1 nfet_01v8 6 0.6 net2 VBN VSS} {MN1 nfet_01v8 2 0.15 net2 IN MID} {MCN1 nfet_01v8 0.42 0.15 VSS MID VSS}
+     {MCN2 nfet_01v8 0.42 0.15 VSS OUT VSS} {MN2 nfet_01v8 2 0.15 OUT MID net4} {MNS2 nfet_01v8 6 0.6 VSS VBN net4}}
+    {{MPS1 pfet_01v8_lvt 20 0.6 net1 VBP VDD} {MP1 pfet_01v8 4 0.15 net1 IN MID} {MCP1 pfet_01v8 0.42 0.15 VDD MID VDD}
+     {MCP2 pfet_01v8 0.42 0.15 VDD OUT VDD} {MP2 pfet_01v8 4 0.15 OUT MID net3} {MPS2 pfet_01v8_lvt 20 0.6 VDD VBP net3}}
 }
 set leaf(ck_driver) {
-    {{M1 nfet 0.42 0.15 VSS A x} {M3 nfet 1.26 0.15 Y x VSS}}
-    {{M2 pfet 0.84 0.15 VDD A x} {M4 pfet 2.52 0.15 Y x VDD}}
+    {{MN1 nfet_01v8 2 0.5 VSS IN mid} {MN2 nfet_01v8 1.26 0.15 OUT mid VSS}}
+    {{MP1 pfet_01v8 2 0.5 VDD IN mid} {MP2 pfet_01v8 2.52 0.15 OUT mid VDD}}
 }
 set leaf(fold_driver) {
-    {{M1 nfet 1.5 0.15 VSS A x} {M3 nfet 6 0.15 Y x VSS}}
-    {{M2 pfet 3 0.15 VDD A x} {M4 pfet 12 0.15 Y x VDD}}
+    {{M1 nfet_01v8 1.5 0.15 VSS A x} {M3 nfet_01v8 6 0.15 Y x VSS}}
+    {{M2 pfet_01v8 3 0.15 VDD A x} {M4 pfet_01v8 12 0.15 Y x VDD}}
 }
-set leaf(arbiter_core) {
-    {{MN2 nfet 2 0.15 drain_p INP tail} {MN1 nfet 2 0.15 tail CK VSS} {MN3 nfet 2 0.15 tail INN drain_n}
-     {MN4 nfet 1 0.15 drain_p out_p out_n} {MN5 nfet 1 0.15 out_p out_n drain_n}}
-    {{MP9 pfet 0.42 0.15 VDD CK drain_p} {MP6 pfet 0.84 0.15 VDD CK out_n} {MP4 pfet 1 0.15 out_n out_p VDD}
-     {MP5 pfet 1 0.15 out_p out_n VDD} {MP7 pfet 0.84 0.15 out_p CK VDD} {MP8 pfet 0.42 0.15 drain_n CK VDD}}
+set leaf(arbiter_input) {
+    {{MN2 nfet_01v8 0.5 0.15 di_p INP net1} {MD2 nfet_01v8 0.5 0.15 CK INP CK} {MN1 nfet_01v8 0.42 0.15 net1 CK VSS}
+     {MD3 nfet_01v8 0.5 0.15 CK INN CK} {MN3 nfet_01v8 0.5 0.15 net1 INN di_n} {MNI nfet_01v8 0.84 0.15 VSS CK ck_b}
+     {MR1 nfet_01v8 0.42 0.15 out_p di_p VSS}}
+    {{MP2 pfet_01v8 0.42 0.15 VDD CK di_p} {MP3 pfet_01v8 0.42 0.15 di_n CK VDD} {MPI pfet_01v8 1.26 0.15 VDD CK ck_b}
+     {MP1 pfet_01v8 2 0.15 VDD ck_b net2} {MP4 pfet_01v8 0.84 0.15 out_p out_n net2} {MP5 pfet_01v8 0.84 0.15 net2 out_p out_n}}
 }
 set leaf(arbiter_latch) {
-    {{MN14 nfet 0.42 0.15 VSS out_n set} {MN12 nfet 0.42 0.15 q_b set VSS} {MN13 nfet 0.42 0.15 VSS Q q_b}
-     {MN11 nfet 0.42 0.15 Q q_b VSS} {MN10 nfet 0.42 0.15 VSS reset Q} {MN15 nfet 0.42 0.15 reset out_p VSS}}
-    {{MP14 pfet 0.84 0.15 VDD out_n set} {MP12 pfet 1.68 0.15 nor_y set VDD} {MP13 pfet 1.68 0.15 q_b Q nor_y}
-     {MP11 pfet 1.68 0.15 Q q_b nor_x} {MP10 pfet 1.68 0.15 nor_x reset VDD} {MP15 pfet 0.84 0.15 reset out_p VDD}}
+    {{MR2 nfet_01v8 0.42 0.15 out_n di_n VSS} {MN4 nfet_01v8 0.42 0.15 out_p out_n VSS} {MN5 nfet_01v8 0.42 0.15 VSS out_p out_n}
+     {MN12 nfet_01v8 0.42 0.15 q_b out_p VSS} {MN13 nfet_01v8 0.42 0.15 VSS Q q_b} {MN11 nfet_01v8 0.42 0.15 Q q_b VSS}
+     {MN10 nfet_01v8 0.42 0.15 VSS out_n Q}}
+    {{MP12 pfet_01v8 1.68 0.15 VDD out_p net4} {MP13 pfet_01v8 1.68 0.15 net4 Q q_b} {MP11 pfet_01v8 1.68 0.15 Q q_b net3}
+     {MP10 pfet_01v8 1.68 0.15 net3 out_n VDD}}
 }
-set leaf(decap) {
-    {{XDCN1 nfet 10 4 VSS VBN_B VSS} {XDCN2 nfet 10 4 VSS VBN_B VSS} {XDCN3 nfet 10 4 VSS VBN_B VSS}
-     {XDCN4 nfet 10 4 VSS VBN_B VSS}}
-    {{XDCP1 pfet 10 4 VDD VBP_B VDD} {XDCP2 pfet 10 4 VDD VBP_B VDD} {XDCP3 pfet 10 4 VDD VBP_B VDD}
-     {XDCP4 pfet 10 4 VDD VBP_B VDD}}
-}
+
+# Decoupling: the schematic's 80 n and 160 p capacitors of 10/4 um, drawn as tiers of wider
+# devices of the same length. The layout check merges parallel devices, so only the totals
+# have to agree.
+set decap_tiers 4
+set decap_columns 16
+set decap_n_width 12.5
+set decap_p_width 25
+set decap_length 4
 
 # Unit loads: element i holds 2i half devices, the coarse element its own count.
 set unit_w 0.42
@@ -78,7 +83,7 @@ proc supply {net} { return [expr {$net in {VDD VSS}}] }
 
 # DEVICES
 proc draw_mos {type w l side} {
-    set params [sky130::sky130_fd_pr__${type}_01v8_defaults]
+    set params [sky130::sky130_fd_pr__${type}_defaults]
     dict set params w $w
     dict set params l $l
     dict set params nf 1
@@ -86,7 +91,7 @@ proc draw_mos {type w l side} {
     dict set params topc [expr {$side eq "top"}]
     dict set params botc [expr {$side eq "bottom"}]
     box values 0 0 0 0
-    sky130::sky130_fd_pr__${type}_01v8_draw $params
+    sky130::sky130_fd_pr__${type}_draw $params
 }
 
 
@@ -99,9 +104,9 @@ proc device {type w l side} {
     load $name
     draw_mos $type $w $l $side
     units microns
-    set diff [bbox_of [expr {$type eq "nfet" ? "ndiff" : "pdiff"}]]
+    set diff [bbox_of [expr {[string match n* $type] ? "ndiff" : "pdiff"}]]
     set contact [bbox_of polycont]
-    set well [expr {$type eq "pfet" ? [bbox_of nwell] : {0 0 0 0}}]
+    set well [expr {[string match p* $type] ? [bbox_of nwell] : {0 0 0 0}}]
     units default
     set shape($name) [list $diff $contact $well [nm $l]]
     return $name
@@ -211,7 +216,8 @@ proc tier {name nrow prow {extra {}}} {
         incr y
     }
     set channel_top [expr {$first_track + ([llength $order] - 1) * $track_step + 150}]
-    set p_bottom [expr {$channel_top + 140 + $p_pad}]
+    set well_tap [expr {$channel_top + 140}]
+    set p_bottom [expr {$well_tap + 490 + $p_pad}]
     set p_top $p_bottom
     foreach item $places {
         lassign $item kind x type w l
@@ -283,8 +289,15 @@ proc tier {name nrow prow {extra {}}} {
     # rails and well; the slice draws the taps under the rails
     rect m1 0 0 $cell_width $rail
     rect m1 0 [expr {$height - $rail}] $cell_width $height
-    rect nwell 0 [expr {$p_bottom - $p_pad - 200}] $cell_width [expr {$height + 100}]
-    set size($name) [list $cell_width $height [expr {$p_bottom - $p_pad - 200}]]
+    # A second n tap under the p row keeps tall p devices within reach of a well tie. Its li
+    # climbs the left edge of the tier to the li of the VDD rail's tap.
+    rect nwell 0 [expr {$well_tap - 180}] $cell_width [expr {$height + 100}]
+    rect nsd 200 $well_tap [expr {$cell_width - 200}] [expr {$well_tap + 290}]
+    rect nsc 320 [expr {$well_tap + 60}] [expr {$cell_width - 320}] [expr {$well_tap + 230}]
+    rect li 60 [expr {$well_tap + 60}] [expr {$cell_width - 240}] [expr {$well_tap + 230}]
+    rect li 60 [expr {$well_tap + 60}] 230 [expr {$height - $rail / 2 + 85}]
+    rect li 60 [expr {$height - $rail / 2 - 85}] 400 [expr {$height - $rail / 2 + 85}]
+    set size($name) [list $cell_width $height [expr {$well_tap - 180}]]
 }
 
 # A supply rail on m1 over a tap strip, its contacts strapped through li.
@@ -349,16 +362,19 @@ proc stack {name parts stubs} {
         if {$kind eq "nsd"} { rect nwell 0 [expr {$y - 200}] $width [expr {$y + $rail + 200}] }
     }
 
-    # lane items: {net low high {via y kind ...}}
+    # lane items: {net low high {via y kind ...}}; a net may have several stub ends
     set items {}
     foreach {net target kind} $stubs {
         if {$target eq "here"} { set target [lindex $found($net) 0 0] }
         if {[string match top* $target]} { set target [expr {$y_top + [string range $target 3 end]}] }
-        set ys [list $target]
-        set vias [list $target $kind]
+        lappend ends($net) $target $kind
+    }
+    foreach net [array names ends] {
+        set vias $ends($net)
         if {[info exists found($net)]} {
-            foreach track $found($net) { lappend ys [lindex $track 0] ; lappend vias [lindex $track 0] track }
+            foreach track $found($net) { lappend vias [lindex $track 0] track }
         }
+        set ys [lmap {y kind} $vias { set y }]
         lappend items [list $net [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] $vias]
         set done($net) 1
     }
@@ -426,11 +442,11 @@ set half_rows 19
 
 proc poly_dummy {} {
     global unit_w unit_l shape
-    set cell [device nfet $unit_w $unit_l top]
+    set cell [device nfet_01v8 $unit_w $unit_l top]
     lassign $shape($cell) diff
     lassign $diff x0 y0 x1 y1
     load unit_poly
-    draw_mos nfet $unit_w $unit_l top
+    draw_mos nfet_01v8 $unit_w $unit_l top
     box [um $x0] [um [expr {$y0 - 60}]] [um $x1] [um [expr {$y1 + 60}]]
     foreach layer {ndiff ndc nfet li} { erase $layer }
     box [um $x0] [um [expr {$y0 - 60}]] [um $x1] [um [expr {$y1 + 1000}]]
@@ -444,7 +460,7 @@ proc poly_dummy {} {
 
 proc slot {name kind} {
     global unit_w unit_l shape
-    set cell [expr {$kind eq "empty" ? [poly_dummy] : [device nfet $unit_w $unit_l top]}]
+    set cell [expr {$kind eq "empty" ? [poly_dummy] : [device nfet_01v8 $unit_w $unit_l top]}]
     lassign $shape($cell) diff contact
     load $name
     place $cell 0 [expr {230 - [lindex $diff 1]}]
@@ -562,22 +578,40 @@ proc halves {e} {
 }
 
 # BUILD
-foreach cell {starved_pair ck_driver arbiter_core arbiter_latch fold_driver decap} { tier $cell {*}$leaf($cell) }
+set leaf(decap) [list \
+    [lmap j [lsearch -all [lrepeat $decap_columns 0] 0] { list XDCN$j nfet_01v8 $decap_n_width $decap_length VSS VBN_B VSS }] \
+    [lmap j [lsearch -all [lrepeat $decap_columns 0] 0] { list XDCP$j pfet_01v8 $decap_p_width $decap_length VDD VBP_B VDD }]]
+foreach cell {starved_pair ck_driver arbiter_input arbiter_latch fold_driver decap} { tier $cell {*}$leaf($cell) }
 
 stack bank_slice {
-    {starved_pair {IN IN OUT e MID MID VCN VBN_B VCP VBP_B}}
-    {ck_driver {A e Y k}}
-    {arbiter_core {CK k INP FOLD_P INN FOLD_N out_p out_p out_n out_n}}
-    {arbiter_latch {out_p out_p out_n out_n Q ARBF}}
+    {starved_pair {IN IN OUT e MID MID VBN VBN_B VBP VBP_B}}
+    {ck_driver {IN e OUT k}}
+    {arbiter_input {CK k INP FOLD_P INN FOLD_N di_n di_n out_p out_p out_n out_n}}
+    {arbiter_latch {di_n di_n out_p out_p out_n out_n Q ARBF}}
 } {IN top+6000 edge MID -1000 edge VBN_B here bus VBP_B here bus FOLD_P top+1500 bus FOLD_N top+2700 bus
    ARBF top+5000 edge}
 set bias_n [lindex $points(bank_slice,VBN_B) 1]
 set bias_p [lindex $points(bank_slice,VBP_B) 1]
 stack coarse_slice {
-    {starved_pair {IN HIT OUT e MID MID VCN VBN_B VCP VBP_B}}
+    {starved_pair {IN HIT OUT e MID MID VBN VBN_B VBP VBP_B}}
     {fold_driver {A e Y CCK}}
 } {HIT top+1500 edge MID -1000 edge VBN_B here bus VBP_B here bus CCK top+1500 edge}
-stack decap_slice {{decap {VBN_B VBN_B VBP_B VBP_B}}} [list VBN_B $bias_n bus VBP_B $bias_p bus]
+
+# The decoupling bank stands beside the rows, centred on the array, and its lanes meet both
+# rows' bias buses.
+set decap_height 0
+for {set t 0} {$t < $decap_tiers} {incr t} {
+    lappend decap_parts {decap {VBN_B VBN_B VBP_B VBP_B}}
+    set decap_height [expr {$decap_height + [lindex $size(decap) 1] - $rail}]
+}
+set decap_height [expr {$decap_height + $rail}]
+set decap_ends {}
+foreach row {upper lower} {
+    foreach net {VBN_B VBP_B} y [list $bias_n $bias_p] {
+        lappend decap_ends $net [expr {[mirror $row [expr {$row_base + $y}]] + $decap_height / 2}] bus
+    }
+}
+stack decap_bank $decap_parts $decap_ends
 
 # Risers fall midway between two column trunks, so each slice's MID lane lands on an odd um.
 set slice_width [lindex $size(bank_slice) 0]
@@ -589,7 +623,7 @@ proc slice_x {slice} {
     global row_left row_end slice_width
     return [expr {$slice < 16 ? $row_left + $slice * $slice_width : $row_end}]
 }
-set right_end(upper) [expr {$row_end + [lindex $size(decap_slice) 0]}]
+set right_end(upper) [expr {$row_left + 16 * $slice_width}]
 set right_end(lower) [expr {$row_end + [lindex $size(coarse_slice) 0]}]
 for {set e 0} {$e <= $elements} {incr e} {
     lassign [element $e] row slice
@@ -631,7 +665,6 @@ for {set j 0} {$j < 16} {incr j} {
     place bank_slice [slice_x $j] $row_base
     place bank_slice [slice_x $j] [expr {-$row_base}] v
 }
-place decap_slice $row_end $row_base
 place coarse_slice $row_end [expr {-$row_base}] v
 
 # FIRST NODES
@@ -734,29 +767,30 @@ pin FOLD_P m3 $pin_p_x 0
 pin FOLD_N m4 $fold_n_x 0
 
 # BIAS
-# VBN_B and VBP_B run along the first tier of each row to the decoupling and the coarse
-# element, and join the two rows on the right.
-set bias_right [expr {max($right_end(upper), $right_end(lower)) + 2000}]
-foreach net {VBN_B VBP_B} y [list $bias_n $bias_p] x [list $bias_right [expr {$bias_right + 1500}]] {
+# VBN_B and VBP_B run along the first tier of each row, past the coarse element, to the lanes
+# of the decoupling bank.
+set decap_x [expr {max($right_end(upper), $right_end(lower), -$array_left) + 3000}]
+place decap_bank $decap_x [expr {-$decap_height / 2}]
+foreach net {VBN_B VBP_B} y [list $bias_n $bias_p] {
     lassign $points(bank_slice,$net) lane
+    set x [expr {$decap_x + [lindex $points(decap_bank,$net) 0]}]
     foreach row {upper lower} {
         set yy [mirror $row [expr {$row_base + $y}]]
         rect m4 [expr {$row_left + $lane - 400}] [expr {$yy - 200}] [expr {$x + 200}] [expr {$yy + 200}]
-        rect m4 [expr {$x - 200}] 0 [expr {$x + 200}] $yy
     }
-    pin $net m4 $x 0
+    pin $net m4 $x [mirror upper [expr {$row_base + $y}]]
 }
 
 # SUPPLIES
-# Each slice's VSS and VDD lanes climb to m5 buses that run along the row to two m4 spines on
-# the left. The array's substrate ring joins the VSS spine on m2.
+# Each slice's VSS and VDD lanes, and those of the decoupling bank, climb to m5 buses that run
+# along the rows to two m4 spines on the left. The array's substrate ring joins the VSS spine on m2.
 set vdd_x [expr {$pin_p_x - 3000}]
 set vss_x [expr {$vdd_x - 3000}]
 set slices {}
 for {set j 0} {$j < 16} {incr j} {
     foreach row {upper lower} { lappend slices [list bank_slice $row [expr {$row_left + $j * $slice_width}]] }
 }
-lappend slices [list decap_slice upper $row_end] [list coarse_slice lower $row_end]
+lappend slices [list coarse_slice lower $row_end] [list decap_bank upper $decap_x] [list decap_bank lower $decap_x]
 foreach item $slices {
     lassign $item cell row x0
     foreach net {VSS VDD} y [list $ground_bus $supply_bus] {
@@ -770,7 +804,7 @@ foreach item $slices {
 foreach row {upper lower} {
     foreach net {VSS VDD} y [list $ground_bus $supply_bus] spine [list $vss_x $vdd_x] {
         set y [mirror $row [expr {$row_base + $y}]]
-        rect m5 [expr {$vss_x - 1000}] [expr {$y - 800}] $right_end($row) [expr {$y + 800}]
+        rect m5 [expr {$vss_x - 1000}] [expr {$y - 800}] [expr {$decap_x + [lindex $size(decap_bank) 0]}] [expr {$y + 800}]
         rect m4 [expr {$spine - 1000}] 0 [expr {$spine + 1000}] [expr {$y + ($y > 0 ? 800 : -800)}]
         centred via4 $spine $y 1180 1180
     }
