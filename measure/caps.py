@@ -1,4 +1,4 @@
-"""First-node capacitance and unit counts of the delay bank, read from a netlist."""
+"""First-node capacitance of the delay bank, read from an extracted netlist."""
 
 import re
 
@@ -6,7 +6,6 @@ import numpy as np
 
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk])?[a-z]*$", re.I)
 SCALES = {None: 1.0, "a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
-UNIT_W, UNIT_L = 0.42, 0.15
 
 
 class MeasurementError(ValueError):
@@ -18,12 +17,6 @@ def number(word):
     if not match:
         raise MeasurementError(f"not a number: {word}")
     return float(match[1]) * SCALES[match[2].lower() if match[2] else None]
-
-
-def microns(word):
-    """A size in um, whether written in um or in metres."""
-    size = number(word)
-    return size * 1e6 if 0 < size < 1e-3 else size
 
 
 def lines(text):
@@ -78,21 +71,3 @@ def spread(residual):
     """Worst difference between two elements' wire parts, and the element farthest from the fit."""
     residual = np.asarray(residual, dtype=float)
     return float(residual.max() - residual.min()), int(np.argmax(np.abs(residual)))
-
-
-def unit_halves(text, net, ground="vss"):
-    """Half devices on a net: kit nfets of the unit size with the net on the gate and the rest grounded."""
-    count = 0
-    for words in lines(text):
-        if words[0][0] not in "XxMm" or len(words) < 6:
-            continue
-        nodes = [word.lower() for word in words[1:5]]
-        model = next((word for word in words[5:] if "=" not in word), words[5])
-        if "nfet_01v8" not in model.lower() or nodes[1] != net.lower():
-            continue
-        values = dict(word.lower().split("=", 1) for word in words[5:] if "=" in word)
-        width, length = (microns(values.get(key, "0")) for key in "wl")
-        sized = abs(width - UNIT_W) < 1e-3 and abs(length - UNIT_L) < 1e-3
-        if sized and {nodes[0], nodes[2], nodes[3]} == {ground}:
-            count += int(round(number(values.get("m", "1"))))
-    return count

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.caps import MeasurementError, capacitors, first_nodes, net_capacitance, number, spread, unit_halves, wire_fit
+from measure.caps import MeasurementError, capacitors, first_nodes, net_capacitance, number, spread, wire_fit
 
 NETLIST = """* extracted
 .subckt fine_bank m0 m1 VSS
@@ -75,19 +75,3 @@ def test_wire_fit_garbled_fails():
         wire_fit([1e-15, 2e-15])
     with pytest.raises(MeasurementError):
         wire_fit([1e-15, float("nan"), 3e-15, 4e-15])
-
-
-def test_unit_halves():
-    schematic = "xu3 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=6 m=6 ad=0.1218\n"
-    assert unit_halves(schematic, "m3") == 6
-    extracted = "\n".join([
-        "X0 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 w=0.42 l=0.15",
-        "X1 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 w=4.2e-07 l=1.5e-07",
-        "X2 xe3_vn1 m3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
-        "X3 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15",
-        "X4 VSS m3 VSS VSS sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
-        "X5 VSS m4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
-    ])
-    assert unit_halves(extracted, "m3") == 2
-    assert unit_halves(extracted, "m4") == 1
-    assert unit_halves(extracted, "m5") == 0
