@@ -94,7 +94,6 @@ proc draw_mos {type w l side} {
     sky130::sky130_fd_pr__${type}_draw $params
 }
 
-
 # One cell for each transistor size, drawn by the kit's generator with its gate contact on the
 # side that faces the channel. Returns the cell name; its diffusion and contact boxes are kept.
 proc device {type w l side} {
@@ -106,9 +105,8 @@ proc device {type w l side} {
     units microns
     set diff [bbox_of [expr {[string match n* $type] ? "ndiff" : "pdiff"}]]
     set contact [bbox_of polycont]
-    set well [expr {[string match p* $type] ? [bbox_of nwell] : {0 0 0 0}}]
     units default
-    set shape($name) [list $diff $contact $well [nm $l]]
+    set shape($name) [list $diff $contact]
     return $name
 }
 
@@ -144,12 +142,11 @@ proc track_order {nets below} {
     return $order
 }
 
-proc tier {name nrow prow {extra {}}} {
+proc tier {name nrow prow} {
     global shape rail tap_space track_step tracks size
     set legs {}
 
     # device columns
-    set cursor 300
     set places {}
     foreach row [list $nrow $prow] kind {n p} {
         set cursor 300
@@ -185,12 +182,11 @@ proc tier {name nrow prow {extra {}}} {
     }
 
     # the legs and the nets that need a track
-    set nets $extra
+    set nets {}
     set below {}
     foreach item $places {
         lassign $item kind x type w l left gate right
         set half [pad_half [nm $l]]
-        set strip [expr {[nm $l] / 2 + 145}]
         foreach net [list $left $gate $right] at [list [expr {$x - $half - 270}] $x [expr {$x + $half + 270}]] {
             if {[supply $net]} { continue }
             if {$net ni $nets} { lappend nets $net }
@@ -230,7 +226,7 @@ proc tier {name nrow prow {extra {}}} {
         lassign $item kind x type w l left gate right
         set side [expr {$kind eq "n" ? "top" : "bottom"}]
         set cell [device $type $w $l $side]
-        lassign $shape($cell) diff contact well
+        lassign $shape($cell) diff contact
         set half [pad_half [nm $l]]
         set strip [expr {[nm $l] / 2 + 145}]
         set wide [nm $w]
@@ -540,8 +536,8 @@ proc unit_array {columns reach} {
 
 # FLOORPLAN
 # The array sits at the origin. Bank elements 0 to 15 face it from above and 16 to 31 from
-# below, each row turned towards the array, with the decoupling at the end of the upper row and
-# the coarse element at the end of the lower one.
+# below, each row turned towards the array, with the coarse element at the end of the lower row
+# and the decoupling bank beside both rows.
 set row_base 31500
 set stub_end 30500
 set ground_bus 13000
@@ -613,12 +609,13 @@ foreach row {upper lower} {
 }
 stack decap_bank $decap_parts $decap_ends
 
-# Risers fall midway between two column trunks, so each slice's MID lane lands on an odd um.
+# Each slice's MID lane lands on the 1 um column grid, so every riser lies over a column trunk
+# in the same way.
 set slice_width [lindex $size(bank_slice) 0]
 set slice_height [lindex $size(bank_slice) 1]
-set row_left [expr {-8 * $slice_width - ([lindex $points(bank_slice,MID) 0] - 1000) % 2000}]
+set row_left [expr {-8 * $slice_width - [lindex $points(bank_slice,MID) 0] % 1000}]
 set row_end [expr {$row_left + 16 * $slice_width + 1500}]
-set row_end [expr {$row_end + (3000 - ($row_end + [lindex $points(coarse_slice,MID) 0]) % 2000) % 2000}]
+set row_end [expr {$row_end + (1000 - ($row_end + [lindex $points(coarse_slice,MID) 0]) % 1000) % 1000}]
 proc slice_x {slice} {
     global row_left row_end slice_width
     return [expr {$slice < 16 ? $row_left + $slice * $slice_width : $row_end}]
@@ -634,7 +631,7 @@ for {set e 0} {$e <= $elements} {incr e} {
 # Column pairs go to the elements in order of their distance from the centre, the farthest
 # element getting the innermost pair, which keeps the longest first-node track short. The four
 # groups of element e split its 2i halves as a + b = i in each column of its pair.
-set order [lsort -integer -decreasing -command {apply {{a b} {
+set order [lsort -decreasing -command {apply {{a b} {
     global riser
     expr {abs($riser($a)) - abs($riser($b))}}}} [array names riser]]
 set columns {}
@@ -798,7 +795,7 @@ foreach item $slices {
         set y [mirror $row [expr {$row_base + $y}]]
         via3 $x $y
         centred m4 $x $y 1400 1400
-        centred via4 $x $y 1180 1180
+        via4 $x $y
     }
 }
 foreach row {upper lower} {
@@ -806,7 +803,7 @@ foreach row {upper lower} {
         set y [mirror $row [expr {$row_base + $y}]]
         rect m5 [expr {$vss_x - 1000}] [expr {$y - 800}] [expr {$decap_x + [lindex $size(decap_bank) 0]}] [expr {$y + 800}]
         rect m4 [expr {$spine - 1000}] 0 [expr {$spine + 1000}] [expr {$y + ($y > 0 ? 800 : -800)}]
-        centred via4 $spine $y 1180 1180
+        via4 $spine $y
     }
 }
 set ring_x [expr {-[lindex $size(unit_array) 0] / 2 + 180}]
