@@ -425,13 +425,13 @@ proc stack {name parts stubs} {
 
 # UNIT ARRAY
 # Every half device sits in a slot of its own: one-finger device, rail below, gate contact on
-# top. An active slot drops its gate on the column trunk through one via. Slots on the edge of
-# the array hold dummy devices with their gates tied to their sources. The other slots keep a
-# unit's poly, tied down to the rail through li, but no diffusion and no m1, so they cost
-# nothing in simulation and load the trunks as little as possible. Column pair k lies at
-# x = +-(1000 + 1000 k), and a spare column at the centre keeps pair 0 from facing itself. Tap
-# rows at the bottom, the centre and the top keep every device within reach of the substrate
-# ties.
+# top. An active slot drops its gate on the column trunk through one via. A ring of slots one
+# column clear of the element columns holds dummy devices with their gates tied to their
+# sources. The other slots, which run on under the first-node tracks, keep a unit's poly, tied
+# down to the rail through li, but no diffusion and no m1, so they cost nothing in simulation
+# and load the trunks as little as possible. Column pair k lies at x = +-(1000 + 1000 k), with
+# a spare column between the two columns of pair 0. Tap rows at the bottom, the centre and the
+# top keep every device within reach of the substrate ties.
 set slot_pitch 1220
 set tap_row 500
 set half_rows 19
@@ -479,7 +479,7 @@ proc slot_y {upper j} {
     return [expr {$centre - ($j + 1) * $slot_pitch}]
 }
 
-proc unit_array {columns reach} {
+proc unit_array {columns reach ring} {
     global slot_pitch tap_row half_rows rail size
     slot unit_on active
     slot unit_edge dummy
@@ -494,7 +494,7 @@ proc unit_array {columns reach} {
             for {set j 0} {$j < $half_rows} {incr j} {
                 if {"$upper,$j" in $active} {
                     set cell unit_on
-                } elseif {abs($x) == $reach || $j == $half_rows - 1} {
+                } elseif {abs($x) == $ring || (abs($x) < $ring && $j == $half_rows - 1)} {
                     set cell unit_edge
                 } else {
                     set cell unit_off
@@ -653,7 +653,7 @@ foreach e $order k [lsearch -all $order *] {
 }
 set reach [tcl::mathfunc::max [column_x 1 $elements] {*}[lmap e [array names riser] { expr {abs($riser($e))} }]]
 set reach [expr {($reach + 1999) / 1000 * 1000}]
-unit_array $columns $reach
+unit_array $columns $reach [column_x 1 [expr {$elements + 2}]]
 set array_left [expr {-[lindex $size(unit_array) 0] / 2}]
 
 load fine_bank
