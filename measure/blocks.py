@@ -212,3 +212,108 @@ echo "kick_p_mv = $&kick_p_mv"
 .endc
 .end
 """
+
+
+def line_deck(vcn, periods=4):
+    """The line, fold and coarse buffers at a forced VCN with the fold running, every tap and both fold
+    rails written out for the edge times."""
+    names = ["clk", "ref"] + TAPS + ["p16", "fold_p", "fold_n"]
+    return f"""line, fold and taps at a forced VCN
+{spice.head(["dll", "fold"])}
+vdd vdd 0 {{vdd}}
+vclk clk_src 0 pulse(0 {{vdd}} 1n 50p 50p {PERIOD / 2 - 50e-12} {PERIOD})
+rclk clk_src clk 50
+ven en 0 {{vdd}}
+xclk clk ref vdd 0 clk_rx
+xbias vdd 0 ib ibfe bias
+xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b rst ib vdd 0 dll
+xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
+{coarse_buffers()}
+vrst rst 0 0
+vforce vcn 0 {vcn}
+.option trtol=1
+.tran 2p {1e-9 + periods * PERIOD:.6e}
+.save {" ".join(f"v({name})" for name in names)}
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata line.txt {" ".join(names)}
+.endc
+.end
+"""
+
+
+def bank_timing_deck(vcn, hit_time=1e-9):
+    """The bank biased by vtoi at a forced VCN, fired once through the hit replica from a driven HIT,
+    with the fold rails held apart; writes the clock edge of every fine arbiter."""
+    half = float(spice.environment()["SIGNOFF_VDD"]) / 2
+    arbf = " ".join(f"arbf{i}" for i in range(32))
+    clocks = [f"xbank.k{i}" for i in range(32)]
+    return f"""bank element timing at a forced VCN
+{spice.head(["fold", "fine_bank"])}
+vdd vdd 0 {{vdd}}
+ven en 0 {{vdd}}
+vvcn vcn 0 {vcn}
+vhit hit_src 0 pwl(0 0 {hit_time:.6e} 0 {hit_time + 60e-12:.6e} {{vdd}})
+rhit hit_src hit 50
+vfp fold_p 0 {{vdd}}
+vfn fold_n 0 0
+xrep hit en hit_f vdd 0 hit_replica
+xvtoi vcn vbn vbp vbn_b vbp_b vdd 0 vtoi
+xbank hit hit_f fold_p fold_n vbn_b vbp_b {arbf} cck vdd 0 fine_bank
+cwhit hit_f 0 100f
+cwck cck 0 60f
+.option trtol=1
+.tran 2p {hit_time + 1.5e-9:.6e}
+.save v(hit_f) {" ".join(f"v({clock})" for clock in clocks)}
+.control
+run
+meas tran thitf when v(hit_f)={half} rise=1
+{chr(10).join(f"meas tran tk{i} when v({clock})={half} rise=1" for i, clock in enumerate(clocks))}
+{chr(10).join(f'let d{i} = tk{i} - thitf' for i in range(32))}
+{chr(10).join(f'echo "element{i}_s = $&d{i}"' for i in range(32))}
+.endc
+.end
+"""
+
+
+def arbiter_offset_deck(count=32, common=0.9, steps=10, span=20e-3):
+    """Input offset of each of count arbiters, each on its own differential source and clock driver, found by
+    a bisection that runs on all of them at once. An arbiter reads 1 when INP is above INN."""
+    vdd = float(spice.environment()["SIGNOFF_VDD"])
+    half = vdd / 2
+    lines = []
+    for i in range(count):
+        lines += [f"vp{i} inp{i} 0 {common}", f"vn{i} inn{i} 0 {common}",
+                  f"xck{i} ck ck{i} vdd 0 ck_driver", f"xa{i} ck{i} inp{i} inn{i} q{i} vdd 0 arbiter"]
+    control = ["setplot const"]
+    for i in range(count):
+        control += [f"let low{i} = {-span}", f"let high{i} = {span}"]
+    control += ["let count = 0", f"while count < {steps}"]
+    for i in range(count):
+        control += [f"  let mid{i} = (low{i} + high{i})/2",
+                    f'  let pos{i} = {common} + mid{i}/2', f'  let neg{i} = {common} - mid{i}/2',
+                    f'  set ps = "$&pos{i}"', f'  set ns = "$&neg{i}"',
+                    f"  alter vp{i} dc = $ps", f"  alter vn{i} dc = $ns"]
+    control += ["  tran 2p 1.2n"]
+    for i in range(count):
+        control += [f"  meas tran out{i} find v(q{i}) at=1.1n", f'  set out{i}_s = "$&out{i}"']
+    control += ["  setplot const"]
+    for i in range(count):
+        control += [f"  if $out{i}_s > {half}", f"    let high{i} = mid{i}", "  else", f"    let low{i} = mid{i}", "  end"]
+    control += ["  let count = count + 1", "end"]
+    for i in range(count):
+        control += [f"let offset{i} = (low{i} + high{i})/2", f'echo "offset{i}_v = $&offset{i}"']
+    return f"""arbiter input offsets by bisection
+{spice.head()}
+vdd vdd 0 {{vdd}}
+vck ck_src 0 pwl(0 0 0.5n 0 0.56n {{vdd}})
+rck ck_src ck 50
+{chr(10).join(lines)}
+.option trtol=1
+.control
+{chr(10).join(control)}
+.endc
+.end
+"""
