@@ -162,7 +162,7 @@ chit hit_f 0 100f
 .tran 2p 10.2n
 
 .control
-save v(vdd) i(vfold) v(hit) v(hit_f) v(fold_p) v(fold_n) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(xfold.t0) v(xfold.p_or2_0) v(xfold.p_or4_0) v(xfold.p_or8) v(xfold.xpout.mid) v(xfold.t1) v(xfold.n_or2_0) v(xfold.n_or4_0) v(xfold.n_or8) v(xfold.xnout.mid)
+save v(vdd) i(vfold) v(hit) v(hit_f) v(fold_p) v(fold_n) v(p0) v(p1) v(p2) v(p3) v(p4) v(p5) v(p6) v(p7) v(p8) v(p9) v(p10) v(p11) v(p12) v(p13) v(p14) v(p15) v(xfold.t0) v(xfold.p_or2_0) v(xfold.xp4_0.ai) v(xfold.p_or4_0) v(xfold.xp8.ai) v(xfold.p_or8) v(xfold.xpout.mid) v(xfold.t1) v(xfold.n_or2_0) v(xfold.xn4_0.ai) v(xfold.n_or4_0) v(xfold.xn8.ai) v(xfold.n_or8) v(xfold.xnout.mid)
 run
 set filetype=binary
 write fold.raw

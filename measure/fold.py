@@ -15,7 +15,9 @@ CROSS_HIGH = 1.1
 LEVELS = {
     "term": ["xfold.t0", "xfold.t1"],
     "or2": ["xfold.p_or2_0", "xfold.n_or2_0"],
+    "or4_input": ["xfold.xp4_0.ai", "xfold.xn4_0.ai"],
     "or4": ["xfold.p_or4_0", "xfold.n_or4_0"],
+    "or8_input": ["xfold.xp8.ai", "xfold.xn8.ai"],
     "or8": ["xfold.p_or8", "xfold.n_or8"],
     "driver": ["xfold.xpout.mid", "xfold.xnout.mid"],
     "rail": ["fold_p", "fold_n"],

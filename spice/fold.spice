@@ -42,9 +42,10 @@ xn8 n_or4_0 n_or4_1 n_or8 VDD VSS fold_or8
 xnout n_or8 FOLD_N VDD VSS fold_out
 
 * WIRE ESTIMATES
-* About 350 um of narrow metal each, along the arbiter row and back to the fold.
-cwp FOLD_P VSS 30f
-cwn FOLD_N VSS 30f
+* About 300 um of narrow metal each, along the arbiter row and back to the fold. The two rails
+* are shielded from each other, because they switch in opposite directions.
+cwp FOLD_P VSS 25f
+cwn FOLD_N VSS 25f
 .ends fold
 
 .subckt hit_replica HIT FOLD_EN HIT_F VDD VSS
@@ -54,6 +55,6 @@ cwn FOLD_N VSS 30f
 xterm HIT FOLD_EN t VDD VSS fold_term
 xor2 t VDD VDD a VDD VSS fold_or2
 xor4 a VSS b VDD VSS fold_or4
-xor8 b VDD c VDD VSS fold_or8
+xor8 b VSS c VDD VSS fold_or8
 xout c HIT_F VDD VSS hit_out
 .ends hit_replica

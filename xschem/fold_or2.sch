@@ -4,14 +4,14 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPA W=1.35 L=0.15 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -160 0 0 {name=MPB W=1.35 L=0.15 nf=1 mult=1 ad=0.3915 as=0.3915 pd=3.28 ps=3.28 nrd=0.2148 nrs=0.2148 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPA W=0.95 L=0.15 nf=2 mult=1 ad=0.1377 as=0.2755 pd=1.53 ps=3.06 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 160 -160 0 0 {name=MPB W=0.95 L=0.15 nf=2 mult=1 ad=0.1377 as=0.2755 pd=1.53 ps=3.06 nrd=0.3053 nrs=0.3053 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 320 -160 0 0 {name=MPE W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 40 -20 0 0 {name=MNA1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 40 80 0 0 {name=MNB1 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 -20 0 0 {name=MNB2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 240 80 0 0 {name=MNA2 W=0.42 L=0.15 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 140 190 0 0 {name=MNE W=1.5 L=0.15 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 140 190 0 0 {name=MNE W=1.67 L=0.15 nf=1 mult=1 ad=0.4843 as=0.4843 pd=3.92 ps=3.92 nrd=0.1737 nrs=0.1737 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -190 180 -190 {}
 N 180 -190 340 -190 {}
 C {lab_pin.sym} 340 -190 0 1 {name=l1 lab=VDD}
@@ -52,7 +52,7 @@ C {lab_pin.sym} 220 80 0 0 {name=l18 lab=A}
 C {lab_pin.sym} 120 190 0 0 {name=l19 lab=EN}
 T {two terms of one rail, gated: Y high while either term is active or while EN is low} -200 -300 0 0 0.2 0.2 {}
 T {the two stacks are mirror images, so both inputs see the same stack and the same history} -200 -280 0 0 0.2 0.2 {}
-T {rise matched to the stacks plus the foot at tt} 400 -180 0 0 0.15 0.15 {}
+T {small: the term cell must stay fast at ss_cold, two fingers} 400 -180 0 0 0.15 0.15 {}
 T {smallest width} 300 0 0 0 0.15 0.15 {}
 T {foot, wide so it adds little to the fall} 200 200 0 0 0.15 0.15 {}
 C {ipin.sym} -500 -300 0 0 {name=p20 lab=A}

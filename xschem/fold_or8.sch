@@ -4,46 +4,75 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPA W=1.8 L=0.15 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 160 -160 0 0 {name=MPB W=1.8 L=0.15 nf=1 mult=1 ad=0.522 as=0.522 pd=4.18 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 40 -20 0 0 {name=MNA1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 40 80 0 0 {name=MNB1 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 -20 0 0 {name=MNB2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 240 80 0 0 {name=MNA2 W=0.5 L=0.15 nf=1 mult=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0.58 nrs=0.58 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N 20 -190 180 -190 {}
-C {lab_pin.sym} 180 -190 0 1 {name=l1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -160 0 0 {name=MPIA W=2.3 L=0.15 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 -40 0 0 {name=MNIA W=0.85 L=0.15 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 120 0 0 {name=MPIB W=2.3 L=0.15 nf=1 mult=1 ad=0.667 as=0.667 pd=5.18 ps=5.18 nrd=0.1261 nrs=0.1261 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 240 0 0 {name=MNIB W=0.85 L=0.15 nf=1 mult=1 ad=0.2465 as=0.2465 pd=2.28 ps=2.28 nrd=0.3412 nrs=0.3412 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N -20 -160 -20 -100 {}
+N -20 -100 -20 -40 {}
+N -80 -100 -20 -100 {}
+C {lab_pin.sym} -80 -100 0 0 {name=l1 lab=A}
 N 20 -130 20 -100 {}
-N 180 -130 180 -100 {}
-N 20 -100 60 -100 {}
-N 60 -100 180 -100 {}
-N 180 -100 260 -100 {}
-N 260 -100 340 -100 {}
-N 60 -100 60 -50 {}
-N 260 -100 260 -50 {}
-C {lab_pin.sym} 340 -100 0 1 {name=l2 lab=Y}
-N 60 10 60 50 {}
-N 260 10 260 50 {}
-N 60 110 60 140 {}
-N 60 140 260 140 {}
-N 260 140 260 110 {}
-C {lab_pin.sym} 260 140 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 -160 0 1 {name=l4 lab=VDD}
-C {lab_pin.sym} 180 -160 0 1 {name=l5 lab=VDD}
-C {lab_pin.sym} 60 -20 0 1 {name=l6 lab=VSS}
-C {lab_pin.sym} 60 80 0 1 {name=l7 lab=VSS}
-C {lab_pin.sym} 260 -20 0 1 {name=l8 lab=VSS}
-C {lab_pin.sym} 260 80 0 1 {name=l9 lab=VSS}
-C {lab_pin.sym} -20 -160 0 0 {name=l10 lab=A}
-C {lab_pin.sym} 140 -160 0 0 {name=l11 lab=B}
-C {lab_pin.sym} 20 -20 0 0 {name=l12 lab=A}
-C {lab_pin.sym} 20 80 0 0 {name=l13 lab=B}
-C {lab_pin.sym} 220 -20 0 0 {name=l14 lab=B}
-C {lab_pin.sym} 220 80 0 0 {name=l15 lab=A}
-T {all eight terms of one rail: Y high while any of them is active} -200 -300 0 0 0.2 0.2 {}
-T {mirror-image n stacks, as in fold_or2} -200 -280 0 0 0.2 0.2 {}
-T {rise matched to both stacks at tt} 240 -180 0 0 0.15 0.15 {}
-C {ipin.sym} -500 -300 0 0 {name=p16 lab=A}
-C {ipin.sym} -500 -260 0 0 {name=p17 lab=B}
-C {opin.sym} -500 -220 0 0 {name=p18 lab=Y}
-C {iopin.sym} -500 -180 0 0 {name=p19 lab=VDD}
-C {iopin.sym} -500 -140 0 0 {name=p20 lab=VSS}
+N 20 -100 20 -70 {}
+N 20 -100 100 -100 {}
+C {lab_pin.sym} 100 -100 0 1 {name=l2 lab=ai}
+C {lab_pin.sym} 20 -190 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 -10 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 20 -160 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 20 -40 0 1 {name=l6 lab=VSS}
+N -20 120 -20 180 {}
+N -20 180 -20 240 {}
+N -80 180 -20 180 {}
+C {lab_pin.sym} -80 180 0 0 {name=l7 lab=B}
+N 20 150 20 180 {}
+N 20 180 20 210 {}
+N 20 180 100 180 {}
+C {lab_pin.sym} 100 180 0 1 {name=l8 lab=bi}
+C {lab_pin.sym} 20 90 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 20 270 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 20 120 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 20 240 0 1 {name=l12 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -160 0 0 {name=MPA W=3.3 L=0.15 nf=2 mult=1 ad=0.4785 as=0.957 pd=3.88 ps=7.76 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 560 -160 0 0 {name=MPB W=3.3 L=0.15 nf=2 mult=1 ad=0.4785 as=0.957 pd=3.88 ps=7.76 nrd=0.0879 nrs=0.0879 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 -20 0 0 {name=MNA1 W=0.88 L=0.15 nf=1 mult=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0.3295 nrs=0.3295 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 440 80 0 0 {name=MNB1 W=0.88 L=0.15 nf=1 mult=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0.3295 nrs=0.3295 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 -20 0 0 {name=MNB2 W=0.88 L=0.15 nf=1 mult=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0.3295 nrs=0.3295 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 80 0 0 {name=MNA2 W=0.88 L=0.15 nf=1 mult=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34 nrd=0.3295 nrs=0.3295 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+N 420 -190 580 -190 {}
+C {lab_pin.sym} 580 -190 0 1 {name=l13 lab=VDD}
+N 420 -130 420 -100 {}
+N 580 -130 580 -100 {}
+N 420 -100 460 -100 {}
+N 460 -100 580 -100 {}
+N 580 -100 660 -100 {}
+N 660 -100 740 -100 {}
+N 460 -100 460 -50 {}
+N 660 -100 660 -50 {}
+C {lab_pin.sym} 740 -100 0 1 {name=l14 lab=Y}
+N 460 10 460 50 {}
+N 660 10 660 50 {}
+N 460 110 460 140 {}
+N 460 140 660 140 {}
+N 660 140 660 110 {}
+C {lab_pin.sym} 660 140 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 420 -160 0 1 {name=l16 lab=VDD}
+C {lab_pin.sym} 580 -160 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 460 -20 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 460 80 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 660 -20 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} 660 80 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 380 -160 0 0 {name=l22 lab=ai}
+C {lab_pin.sym} 540 -160 0 0 {name=l23 lab=bi}
+C {lab_pin.sym} 420 -20 0 0 {name=l24 lab=ai}
+C {lab_pin.sym} 420 80 0 0 {name=l25 lab=bi}
+C {lab_pin.sym} 620 -20 0 0 {name=l26 lab=bi}
+C {lab_pin.sym} 620 80 0 0 {name=l27 lab=ai}
+T {all eight terms of one rail: Y high while any of them is active} -200 -320 0 0 0.2 0.2 {}
+T {the NAND stacks are mirror images, so both inputs see the same stack and the same history} -200 -300 0 0 0.2 0.2 {}
+T {sized up from fold_or4 by the load of the rail driver} -200 300 0 0 0.15 0.15 {}
+T {NAND p twice fingered to cut the drain load on Y} -200 320 0 0 0.15 0.15 {}
+C {ipin.sym} -500 -300 0 0 {name=p28 lab=A}
+C {ipin.sym} -500 -260 0 0 {name=p29 lab=B}
+C {opin.sym} -500 -220 0 0 {name=p30 lab=Y}
+C {iopin.sym} -500 -180 0 0 {name=p31 lab=VDD}
+C {iopin.sym} -500 -140 0 0 {name=p32 lab=VSS}

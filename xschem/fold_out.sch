@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 W=4.2 L=0.15 nf=1 mult=1 ad=1.218 as=1.218 pd=8.98 ps=8.98 nrd=0.069 nrs=0.069 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MN1 W=1.2 L=0.15 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 W=13.2 L=0.15 nf=1 mult=1 ad=3.828 as=3.828 pd=26.98 ps=26.98 nrd=0.022 nrs=0.022 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 0 {name=MN2 W=3.5 L=0.15 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 W=5.9 L=0.15 nf=2 mult=1 ad=0.8555 as=1.711 pd=6.48 ps=12.96 nrd=0.0492 nrs=0.0492 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MN1 W=1.65 L=0.15 nf=1 mult=1 ad=0.4785 as=0.4785 pd=3.88 ps=3.88 nrd=0.1758 nrs=0.1758 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 W=14.85 L=0.15 nf=4 mult=1 ad=2.1532 as=3.2299 pd=16.01 ps=24.015 nrd=0.0195 nrs=0.0195 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 0 {name=MN2 W=4.45 L=0.15 nf=2 mult=1 ad=0.6452 as=1.2905 pd=5.03 ps=10.06 nrd=0.0652 nrs=0.0652 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -130 220 -130 {}
 C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=VDD}
 N 20 50 220 50 {}

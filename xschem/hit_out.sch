@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 W=1.2 L=0.15 nf=1 mult=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 nrd=0.2417 nrs=0.2417 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MN1 W=3.6 L=0.15 nf=1 mult=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 W=60 L=0.15 nf=1 mult=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 0 {name=MN2 W=5 L=0.15 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 20 0 0 {name=MN1 W=3.6 L=0.15 nf=2 mult=1 ad=0.522 as=1.044 pd=4.18 ps=8.36 nrd=0.0806 nrs=0.0806 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=MP2 W=60 L=0.15 nf=8 mult=1 ad=8.7 as=10.875 pd=62.32 ps=77.9 nrd=0.0048 nrs=0.0048 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 20 0 0 {name=MN2 W=5 L=0.15 nf=2 mult=1 ad=0.725 as=1.45 pd=5.58 ps=11.16 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N 20 -130 220 -130 {}
 C {lab_pin.sym} 220 -130 0 1 {name=l1 lab=VDD}
 N 20 50 220 50 {}
