@@ -16,8 +16,8 @@ set leaf(fold_driver) {
     {{M2 pfet_01v8 3 0.15 VDD A x} {M4 pfet_01v8 12 0.15 Y x VDD}}
 }
 set leaf(arbiter_input) {
-    {{MN2 nfet_01v8 0.5 0.15 di_p INP net1} {MD2 nfet_01v8 0.5 0.15 CK INP CK} {MN1 nfet_01v8 0.42 0.15 net1 CK VSS}
-     {MD3 nfet_01v8 0.5 0.15 CK INN CK} {MN3 nfet_01v8 0.5 0.15 net1 INN di_n} {MNI nfet_01v8 0.84 0.15 VSS CK ck_b}
+    {{MN2 nfet_01v8 0.42 0.15 di_p INP net1} {MD2 nfet_01v8 0.42 0.15 CK INP CK} {MN1 nfet_01v8 0.42 0.15 net1 CK VSS}
+     {MD3 nfet_01v8 0.42 0.15 CK INN CK} {MN3 nfet_01v8 0.42 0.15 net1 INN di_n} {MNI nfet_01v8 0.84 0.15 VSS CK ck_b}
      {MR1 nfet_01v8 0.42 0.15 out_p di_p VSS}}
     {{MP2 pfet_01v8 0.42 0.15 VDD CK di_p} {MP3 pfet_01v8 0.42 0.15 di_n CK VDD} {MPI pfet_01v8 1.26 0.15 VDD CK ck_b}
      {MP1 pfet_01v8 2 0.15 VDD ck_b net2} {MP4 pfet_01v8 0.84 0.15 out_p out_n net2} {MP5 pfet_01v8 0.84 0.15 net2 out_p out_n}}

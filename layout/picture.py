@@ -40,9 +40,11 @@ def picture(gds, cell, png, width):
         view.insert_layer(view.end_layers(), node)
     view.select_cell(layout.cell(cell).cell_index(), 0)
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
-    view.save_image(png, width, int(width * box.height() / box.width()))
+    box = layout.cell(cell).dbbox()
+    height = int(width * box.height() / box.width())
+    view.resize(width, height)
+    view.zoom_box(box)
+    view.save_image(png, width, height)
 
 
 if __name__ == "__main__":
