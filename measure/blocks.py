@@ -110,11 +110,18 @@ xspad cathode anode trig spad
 vtrig trig 0 pwl(0 0 {pulses})"""
 
 
-def locked_start(prefix, vcn):
-    """Initial conditions of a locked line: VCN, and the detector waiting for its first FB edge,
-    so that the first REF edge after the operating point pumps nothing."""
-    vdd = float(spice.environment()["SIGNOFF_VDD"])
-    return f".ic v({prefix}.vcn)={vcn:.5f} v({prefix}.xdll.xpfd.idle)={vdd} v({prefix}.xdll.xpfd.armed)=0"
+def detector_locked():
+    """The detector's own nodes as they rest at lock, between two coincident edges."""
+    return {}
+
+
+def locked_start(prefix, vcn, state):
+    """Initial conditions of a locked line: VCN, and the detector's own nodes as they rest at lock
+    between two coincident edges, so that the first edges after the operating point pump nothing."""
+    path = f"{prefix}." if prefix else ""
+    inner = f"{path}xdll.xpfd." if prefix else "xdll.xpfd."
+    nodes = [f"v({path}vcn)={vcn:.5f}"] + [f"v({inner}{node})={value:.4g}" for node, value in sorted(state.items())]
+    return ".ic " + " ".join(nodes)
 
 
 def lock_vcn():
@@ -314,6 +321,100 @@ rck ck_src ck 50
 .option trtol=1
 .control
 {chr(10).join(control)}
+.endc
+.end
+"""
+
+
+def settle_deck(vcn, state, periods=50):
+    """The closed loop with the channel's tap loads, started from an open-loop VCN with the detector in the
+    state it holds at lock, run until the static phase error has settled; writes P0, P16 and VCN."""
+    end = 1e-9 + periods * PERIOD
+    return f"""closed-loop lock from a near-locked start
+{spice.head(["dll", "fold"])}
+vdd vdd 0 {{vdd}}
+vclk clk_src 0 pulse(0 {{vdd}} 1n 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
+rclk clk_src clk 50
+ven en 0 0
+vrst rst 0 0
+xbias vdd 0 ib_cp ib_fe bias
+xclk clk ref vdd 0 clk_rx
+xlb1 ref lb vdd 0 tap_buffer
+xlb2 lb clk_buf vdd 0 tap_buffer
+cwref ref 0 20f
+xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b rst ib_cp vdd 0 dll
+xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
+{coarse_buffers()}
+{locked_start("", vcn, state)}
+.option trtol=1
+.tran 5p {end:.6e}
+.save v(p0) v(p16) v(vcn) v(vdd)
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.txt p0 p16 vcn
+.endc
+.end
+"""
+
+
+def aperture_deck(steps=13, span=400e-12):
+    """Where a coarse arbiter samples after its clock edge: arbiter 0 of the sixteen on the coarse clock
+    driver, its inputs the coarse tap buffers of taps P0 and P8 from ideal sources, and a bisection on
+    the clock edge against the crossing of the buffer outputs that P0's second rising edge makes."""
+    vdd = float(spice.environment()["SIGNOFF_VDD"])
+    half = vdd / 2
+    edge = 1e-9 + PERIOD
+    others = "\n".join(f"xa{k} ck vdd 0 q{k} vdd 0 arbiter" for k in range(1, 16))
+    return f"""coarse arbiter aperture
+{spice.head(["fine_bank"])}
+vdd vdd 0 {{vdd}}
+{ideal_taps(1e-9)}
+{coarse_buffers()}
+vck ck_src 0 pwl(0 0 {edge + 1e-9:.6e} 0 {edge + 1.1e-9:.6e} {{vdd}})
+rck ck_src cin 50
+xdrive cin ck vdd 0 fold_driver
+cwck ck 0 60f
+xa0 ck c8 c0 q0 vdd 0 arbiter
+{others}
+.option trtol=1
+.control
+tran 2p {edge + 2.4e-9:.6e}
+meas tran tcross when v(c8)=v(c0) cross=1 td={edge - 0.1e-9:.6e}
+set cross_s = "$&tcross"
+setplot const
+let crossing = $cross_s
+let early = -{span}
+let late = {span}
+let count = 0
+while count < {steps}
+  let shift = (early + late)/2
+  let rise_start = crossing + shift - 50p
+  let rise_end = crossing + shift + 50p
+  set start_s = "$&rise_start"
+  set end_s = "$&rise_end"
+  alter @vck[pwl] = [ 0 0 $start_s 0 $end_s {vdd} ]
+  tran 2p {edge + 1.2e-9:.6e}
+  meas tran tck when v(ck)={half} rise=1
+  meas tran out find v(q0) at={edge + 1.1e-9:.6e}
+  set out_s = "$&out"
+  set tck_s = "$&tck"
+  setplot const
+  let clock_at = $tck_s
+  if $out_s > {half}
+    let late = shift
+    let late_clock = clock_at
+  else
+    let early = shift
+    let early_clock = clock_at
+  end
+  let count = count + 1
+end
+let aperture_ps = (crossing - (late_clock + early_clock)/2)*1e12
+let coarse_crossing_ps = (crossing - {edge})*1e12
+echo "aperture_ps = $&aperture_ps"
+echo "coarse_crossing_ps = $&coarse_crossing_ps"
 .endc
 .end
 """
