@@ -2,33 +2,56 @@ import sys
 
 import numpy as np
 
-from measure import blocks, channel, spice
+from measure import blocks, channel, dll, spice
 
 PERIOD = blocks.PERIOD
 ENV = spice.environment()
 VDD = float(ENV["SIGNOFF_VDD"])
+FOLDER = spice.Path(ENV["SIGNOFF_DIR"])
+SETTLED = 10               # periods that give the settled phase error
+START_BAND = 2e-12         # locked start against the closed-loop figure
+START_DRIFT = 1e-12
 
 # BLOCK RUNS AT THIS CORNER
-# The locked VCN starts the channel. The bank run gives the delays that place the last stop
-# where the coarse interval wraps from 15 to 0, which is where the decoder switches counters.
+# The open-loop search gives a VCN close to lock, and a closed-loop run from there with the detector
+# at rest gives the locked VCN and the static phase error that the channel must start with. The bank
+# run and the aperture of a coarse arbiter place the last stop where the coarse interval wraps from
+# 15 to 0, which is where the decoder switches counters.
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
 lock = blocks.lock_vcn()
-delays = spice.run(blocks.bank_deck(lock["vcn_lock_v"], 1e-9 + 1.37 * PERIOD), "bank",
-                   ["hit_delay_ps", "cck_delay_ps", "replica_delay_ps", "window_offset_c"])
-wrap = 1e-12 * (lock["clock_to_ref_ps"] + delays["replica_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"])
+state = blocks.detector_locked()
+spice.run(blocks.settle_deck(lock["vcn_lock_v"], state), "settle", [])
+settle = channel.read_table(FOLDER / "settle.txt")
+edges, errors = dll.phase_errors(settle["time"], settle["p0"], settle["p16"], VDD / 2, 1e-9 + 5 * PERIOD)
+if len(errors) < 2 * SETTLED:
+    raise SystemExit("settle run too short")
+settled_error = float(np.mean(errors[-SETTLED:]))
+vcn = float(np.mean(settle["vcn"][settle["time"] >= edges[-SETTLED]]))
+clock_edges = 1e-9 + PERIOD * np.arange(1, len(edges) + 2)
+p0_edges = dll.crossings(settle["time"], settle["p0"], VDD / 2)
+clock_to_p0 = float(np.median([dll.first_after(p0_edges, edge) - edge for edge in clock_edges[-SETTLED:]]))
+
+trigger = 1e-9 + 1.37 * PERIOD
+delays = spice.run(blocks.bank_deck(vcn, trigger), "bank",
+                   ["hit_delay_ps", "cck_delay_ps", "coarse_delay_ps", "replica_delay_ps", "window_offset_c"])
+aperture = spice.run(blocks.aperture_deck(), "aperture", ["aperture_ps"])["aperture_ps"]
+# The last stop's trigger lies where its coarse clock, plus the arbiter's aperture, meets the crossing
+# of the coarse buffers of P0 and P8.
+wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
 
 # STOPS
 # Fire edge on clock edge 9. Stops lie 12 periods (50 ns) apart at eight fine phases,
 # the first in period 0, and the last at the wrap.
 FIRE_EDGE = 9
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
-stops = [(FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(min(count, 8))]
+CLOCK_START = 0.0
+stops = [CLOCK_START + (FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(min(count, 8))]
 if count > 8:
-    stops.append((FIRE_EDGE + 96) * PERIOD + wrap)
+    stops.append(CLOCK_START + (FIRE_EDGE + 96) * PERIOD + wrap)
 end = stops[-1] + 30e-9
 # SHOT a quarter period after clock edge 1. The logic takes it on edge 2 and raises LASER
 # on the eighth edge from there.
-shot = (FIRE_EDGE - 8 + 0.25) * PERIOD
+shot = CLOCK_START + (FIRE_EDGE - 8 + 0.25) * PERIOD
 
 arbc = [f"arbc{k}" for k in range(16)]
 arbf = [f"arbf{i}" for i in range(32)]
@@ -45,7 +68,7 @@ vdd vdd 0 {{vdd}}
 {blocks.spad(stops)}
 
 * CLOCK, RESET AND SHOT
-vclk clk_src 0 pulse(0 {{vdd}} 0 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
+vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_START} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
 rclk clk_src clk 50
 * A reset of a few ps starts the logic and leaves VCN where it was.
 vrst rst_src 0 pwl(0 0 2p 0 4p {{vdd}})
@@ -55,7 +78,7 @@ rshot shot_src shot 50
 
 * CHANNEL
 xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" ".join(arbf)} vdd vdd_fe 0 cunal
-{blocks.locked_start("xc", lock["vcn_lock_v"])}
+{blocks.locked_start("xc", vcn, state)}
 
 * LOGIC
 .model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p)
@@ -80,10 +103,11 @@ cd5 arm 0 5f
 .control
 set wr_singlescale
 set wr_vecnames
-save laser valid hit det anode dll_rst fold_en xc.vcn {" ".join(word)} {" ".join(arbc)} {" ".join(arbf)}
+save laser valid hit det anode dll_rst fold_en xc.vcn xc.p0 xc.p16 xc.cck xc.c0 xc.c8 {" ".join(word)} {" ".join(arbc)} {" ".join(arbf)}
 run
 wrdata words.txt laser valid hit det {" ".join(word)}
 wrdata arbiters.txt hit dll_rst fold_en xc.vcn {" ".join(arbc)} {" ".join(arbf)}
+wrdata taps.txt xc.p0 xc.p16 xc.cck xc.c0 xc.c8
 meas tran vcn_end find v(xc.vcn) at={end - 1e-9:.6e}
 echo "vcn_end_v = $&vcn_end"
 .endc
@@ -91,32 +115,46 @@ echo "vcn_end_v = $&vcn_end"
 """
 spice.run(deck, "channel", ["vcn_end_v"])
 
-table = channel.read_table(spice.Path(ENV["SIGNOFF_DIR"]) / "words.txt")
+table = channel.read_table(FOLDER / "words.txt")
 found = channel.words(table, VDD)
 per_stop, stray = channel.assign(stops, found)
 fire = channel.rising_edges(table["time"], table["laser"], VDD / 2)
 if fire.size != 1:
     raise SystemExit(f"expected one fire edge, found {fire.size}")
-if abs(fire[0] - FIRE_EDGE * PERIOD) > PERIOD / 2:
+if abs(fire[0] - (CLOCK_START + FIRE_EDGE * PERIOD)) > PERIOD / 2:
     raise SystemExit(f"LASER rose at {fire[0] * 1e9:.3f} ns, not on clock edge {FIRE_EDGE}")
 
-arbiters = channel.read_table(spice.Path(ENV["SIGNOFF_DIR"]) / "arbiters.txt")
+# LOCKED START
+taps = channel.read_table(FOLDER / "taps.txt")
+start_edges, start_errors = dll.phase_errors(taps["time"], taps["xc.p0"], taps["xc.p16"], VDD / 2, PERIOD)
+before = start_errors[start_edges < fire[0]]
+start_offset, start_drift = channel.start_figures(before, settled_error)
+print(f"settled_phase_error_ps = {settled_error * 1e12:.3f}")
+print(f"start_phase_offset_ps = {start_offset * 1e12:.3f}")
+print(f"start_drift_ps = {start_drift * 1e12:.3f}")
+
+# WRAP STOP
+if count > 8:
+    distance = channel.wrap_distance(taps, stops[-1], VDD, aperture * 1e-12)
+    print(f"wrap_distance_ps = {distance * 1e12:.2f}")
+
+arbiters = channel.read_table(FOLDER / "arbiters.txt")
 codes = []
 for index, (stop, words) in enumerate(zip(stops, per_stop)):
     shown = " ".join(str(w) for w in words) or "none"
     moment = stop + 3e-9
     coarse = "".join(str(int(np.interp(moment, arbiters["time"], arbiters[name]) > VDD / 2)) for name in arbc)
     fine = "".join(str(int(np.interp(moment, arbiters["time"], arbiters[name]) > VDD / 2)) for name in arbf)
-    vcn = np.interp(stop, arbiters["time"], arbiters["xc.vcn"])
     print(f"# stop {index}: {(stop - fire[0]) * 1e9:.4f} ns after the fire edge, words {shown}, "
-          f"coarse {coarse}, fine {fine}, VCN {vcn:.4f} V")
+          f"coarse {coarse}, fine {fine}")
     codes.append(words[0] if len(words) == 1 else np.nan)
 good = [i for i, code in enumerate(codes) if code == code]
 print(f"words = {sum(len(words) == 1 for words in per_stop)}")
 print(f"stray_words = {len(stray)}")
-print(f"vcn_lock_v = {lock['vcn_lock_v']:.4f}")
-print(f"wrap_after_edge_ps = {wrap * 1e12:.1f}")
-for name in ["hit_delay_ps", "cck_delay_ps", "replica_delay_ps"]:
+print(f"vcn_lock_v = {vcn:.4f}")
+print(f"clock_to_p0_ps = {clock_to_p0 * 1e12:.1f}")
+print(f"aperture_ps = {aperture:.1f}")
+for name in ["hit_delay_ps", "cck_delay_ps", "coarse_delay_ps", "replica_delay_ps"]:
     print(f"{name} = {delays[name]:.1f}")
 print(f"window_offset_c = {delays['window_offset_c']:.3f}")
 if len(good) == len(stops):
@@ -124,3 +162,6 @@ if len(good) == len(stops):
     print(f"code_error_lsb = {channel.code_error(relative, [codes[i] for i in good]):.3f}")
 else:
     print("# code_error_lsb not printed: a stop has no single word")
+if abs(start_offset) > START_BAND or abs(start_drift) > START_DRIFT:
+    raise SystemExit("the channel did not start locked: its phase error before the fire edge is "
+                     f"{start_offset * 1e12:.2f} ps off the settled figure and drifts {start_drift * 1e12:.2f} ps")

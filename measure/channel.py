@@ -81,3 +81,30 @@ def code_error(stops, codes, lsb=LSB):
         raise MeasurementError("need two or more stops, each with one code")
     error = codes - stops / lsb
     return float(np.max(np.abs(error - error.mean())))
+
+
+def start_figures(errors, settled):
+    """Offset of the mean phase error before the fire edge from the settled figure, and its drift over
+    those periods (the fitted line's change from the first to the last)."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size < 4 or not np.all(np.isfinite(errors)):
+        raise MeasurementError("need four or more phase errors before the fire edge")
+    index = np.arange(errors.size)
+    slope, _ = np.polyfit(index, errors, 1)
+    return float(errors.mean() - settled), float(slope * (errors.size - 1))
+
+
+def wrap_distance(taps, stop, vdd, aperture, window=10e-9):
+    """Time from the crossing of the coarse buffers of P0 and P8 to the coarse arbiters' sampling instant
+    (coarse clock plus aperture) for the stop, nearest crossing taken; zero is exactly at the wrap."""
+    time = taps["time"]
+    inside = (time > stop) & (time < stop + window)
+    clocks = rising_edges(time[inside], taps["xc.cck"][inside], vdd / 2)
+    if clocks.size == 0:
+        raise MeasurementError("no coarse clock after the stop")
+    difference = taps["xc.c8"] - taps["xc.c0"]
+    crossings = rising_edges(time, difference, 0.0)
+    if crossings.size == 0:
+        raise MeasurementError("no crossing of the coarse buffers")
+    sample = clocks[0] + aperture
+    return float(sample - crossings[np.argmin(np.abs(crossings - sample))])

@@ -113,3 +113,43 @@ def test_code_error_mismatch_fails():
         channel.code_error([0.0, 1e-9], [1.0])
     with pytest.raises(MeasurementError):
         channel.code_error([0.0], [1.0])
+
+
+def test_start_figures_flat_and_drifting():
+    offset, drift = channel.start_figures([3e-12] * 6, 1e-12)
+    assert offset == pytest.approx(2e-12) and drift == pytest.approx(0, abs=1e-18)
+    offset, drift = channel.start_figures([0, 1e-13, 2e-13, 3e-13, 4e-13], 0)
+    assert drift == pytest.approx(4e-13) and offset == pytest.approx(2e-13)
+    _, falling = channel.start_figures([4e-13, 3e-13, 2e-13, 1e-13, 0], 0)
+    assert falling == pytest.approx(-4e-13)
+
+
+def test_start_figures_refuse_few_or_bad():
+    with pytest.raises(MeasurementError):
+        channel.start_figures([1e-12, 2e-12, 3e-12], 0)
+    with pytest.raises(MeasurementError):
+        channel.start_figures([1e-12, np.nan, 3e-12, 4e-12], 0)
+
+
+def coarse_taps(cross, clock, step=1e-12, end=20e-9):
+    time = np.arange(0, end, step)
+    c8 = np.clip((time - cross) / 40e-12 + 0.5, 0, 1) * 1.8
+    return {"time": time, "xc.c8": c8, "xc.c0": 1.8 - c8,
+            "xc.cck": np.clip((time - clock) / 40e-12 + 0.5, 0, 1) * 1.8}
+
+
+def test_wrap_distance_known():
+    taps = coarse_taps(cross=12e-9, clock=11.94e-9)
+    assert channel.wrap_distance(taps, 10e-9, 1.8, 60e-12) == pytest.approx(0, abs=1e-12)
+    assert channel.wrap_distance(taps, 10e-9, 1.8, 63e-12) == pytest.approx(3e-12, abs=1e-12)
+    early = coarse_taps(cross=12e-9, clock=11.90e-9)
+    assert channel.wrap_distance(early, 10e-9, 1.8, 60e-12) == pytest.approx(-40e-12, abs=1e-12)
+
+
+def test_wrap_distance_needs_a_clock_and_a_crossing():
+    taps = coarse_taps(cross=12e-9, clock=11.94e-9)
+    with pytest.raises(MeasurementError):
+        channel.wrap_distance(taps, 15e-9, 1.8, 60e-12)
+    flat = dict(taps, **{"xc.c8": np.zeros_like(taps["time"]), "xc.c0": np.ones_like(taps["time"])})
+    with pytest.raises(MeasurementError):
+        channel.wrap_distance(flat, 10e-9, 1.8, 60e-12)
