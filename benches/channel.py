@@ -18,18 +18,8 @@ START_DRIFT = 1e-12
 # run and the aperture of a coarse arbiter place the last stop where the coarse interval wraps from
 # 15 to 0, which is where the decoder switches counters.
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
-lock = blocks.lock_vcn()
-state = blocks.detector_locked()
-spice.run(blocks.settle_deck(lock["vcn_lock_v"], state), "settle", [])
-settle = channel.read_table(FOLDER / "settle.txt")
-edges, errors = dll.phase_errors(settle["time"], settle["p0"], settle["p16"], VDD / 2, 1e-9 + 5 * PERIOD)
-if len(errors) < 2 * SETTLED:
-    raise SystemExit("settle run too short")
-settled_error = float(np.mean(errors[-SETTLED:]))
-vcn = float(np.mean(settle["vcn"][settle["time"] >= edges[-SETTLED]]))
-clock_edges = 1e-9 + PERIOD * np.arange(1, len(edges) + 2)
-p0_edges = dll.crossings(settle["time"], settle["p0"], VDD / 2)
-clock_to_p0 = float(np.median([dll.first_after(p0_edges, edge) - edge for edge in clock_edges[-SETTLED:]]))
+lock = blocks.settled_lock(SETTLED)
+vcn, settled_error, clock_to_p0, state = lock["vcn"], lock["phase_error"], lock["clock_to_p0"], lock["state"]
 
 trigger = 1e-9 + 1.37 * PERIOD
 delays = spice.run(blocks.bank_deck(vcn, trigger), "bank",

@@ -69,7 +69,7 @@ def step(name, levels):
     return f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} {DRIVER_OHMS}"
 
 
-def analog_deck(vcn, loads):
+def analog_deck(vcn, state, loads):
     arbc = [f"arbc{k}" for k in range(16)]
     arbf = [f"arbf{i}" for i in range(32)]
     load_lines = "\n".join(f"cl_{name} {name} 0 {loads[name.upper()] * 1e15:.3f}f"
@@ -93,7 +93,7 @@ rdll_rst dll_rst 0 {DRIVER_OHMS}
 
 * CHANNEL
 xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" ".join(arbf)} vdd vdd_fe 0 cunal
-{blocks.locked_start("xc", vcn)}
+{blocks.locked_start("xc", vcn, state)}
 
 * LOGIC INPUT LOADS
 {load_lines}
@@ -194,9 +194,9 @@ inputs = power.input_loads(design, "cunal_logic", capacitances)
 inputs["CLK_BUF"] = capacitances[("sky130_fd_sc_hd__clkbuf_16", "A")] + power.wire_capacitance(1)
 
 # ANALOG RUN
-lock = blocks.lock_vcn()
+lock = blocks.settled_lock()
 checks = ["vcn_start_v", "vcn_end_v", "hit_before_v", "hit_delay_ps", "det_delay_ps"]
-found = spice.run(analog_deck(lock["vcn_lock_v"], inputs), "analog", checks)
+found = spice.run(analog_deck(lock["vcn"], lock["state"], inputs), "analog", checks)
 if found["hit_before_v"] > VDD / 2:
     raise SystemExit("HIT was set before the trigger")
 table = channel.read_table(FOLDER / "analog_power.txt")
@@ -253,7 +253,7 @@ events = [conversion["vdd"], conversion["vdd_fe"], edges["vdd"], edges["vdd_fe"]
 energy = power.shot_energy(window_extra + logic_extra, SHOT_PERIODS, events)
 total = power.total_power(steady, energy, SHOT_RATE)
 
-print(f"vcn_lock_v = {lock['vcn_lock_v']:.4f}")
+print(f"vcn_lock_v = {lock['vcn']:.4f}")
 print(f"vcn_drift_mv = {1e3 * (found['vcn_end_v'] - found['vcn_start_v']):.3f}")
 print(f"idle_period_spread_pct = {100 * spread[ANALOG_IDLE]:.3f}")
 print(f"window_period_spread_pct = {100 * spread[ANALOG_WINDOW]:.3f}")

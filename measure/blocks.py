@@ -418,3 +418,28 @@ echo "coarse_crossing_ps = $&coarse_crossing_ps"
 .endc
 .end
 """
+
+
+def settled_lock(settled=10):
+    """The open-loop VCN search, then the closed loop from there: the locked VCN, the static phase error of
+    the last periods, and the delay from a clock edge to P0's rising edge."""
+    import numpy as np
+    from measure import channel, dll
+
+    vdd = float(spice.environment()["SIGNOFF_VDD"])
+    folder = spice.Path(spice.environment()["SIGNOFF_DIR"])
+    lock = lock_vcn()
+    state = detector_locked()
+    spice.run(settle_deck(lock["vcn_lock_v"], state), "settle", [])
+    table = channel.read_table(folder / "settle.txt")
+    edges, errors = dll.phase_errors(table["time"], table["p0"], table["p16"], vdd / 2, 1e-9 + 5 * PERIOD)
+    if len(errors) < 2 * settled:
+        raise spice.SimulationError("settle run too short")
+    clocks = 1e-9 + PERIOD * np.arange(1, 200)
+    clocks = clocks[(clocks > edges[-settled] - PERIOD) & (clocks < edges[-1])]
+    p0_edges = dll.crossings(table["time"], table["p0"], vdd / 2)
+    return {"vcn": float(np.mean(table["vcn"][table["time"] >= edges[-settled]])),
+            "phase_error": float(np.mean(errors[-settled:])),
+            "clock_to_p0": float(np.median([dll.first_after(p0_edges, clock) - clock for clock in clocks])),
+            "open_loop_vcn": lock["vcn_lock_v"],
+            "state": state}

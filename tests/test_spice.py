@@ -101,7 +101,10 @@ def test_ideal_taps_in_order_and_complementary(signoff_environment):
 
 
 def test_locked_start_names_the_detector_nodes(signoff_environment):
-    assert blocks.locked_start("xc", 0.81234) == ".ic v(xc.vcn)=0.81234 v(xc.xdll.xpfd.idle)=1.62 v(xc.xdll.xpfd.armed)=0"
+    state = {"idle": 1.62, "armed": 0.0}
+    assert blocks.locked_start("xc", 0.81234, state) == \
+        ".ic v(xc.vcn)=0.81234 v(xc.xdll.xpfd.armed)=0 v(xc.xdll.xpfd.idle)=1.62"
+    assert blocks.locked_start("", 0.8, state) == ".ic v(vcn)=0.80000 v(xdll.xpfd.armed)=0 v(xdll.xpfd.idle)=1.62"
 
 
 # SIMULATION RUNNER
