@@ -1,11 +1,15 @@
 # SIZES
 # Transistors of each leaf cell as {name model w l left gate right}, in um as the schematics give
 # them. The left and right nets go to the two diffusion strips of a one-finger device.
-set leaf(starved_pair) {
-    {{MNS1 nfet_01v8 6 0.6 net2 VBN VSS} {MN1 nfet_01v8 2 0.15 net2 IN MID} {MCN1 nfet_01v8 0.42 0.15 VSS MID VSS}
-     {MCN2 nfet_01v8 0.42 0.15 VSS OUT VSS} {MN2 nfet_01v8 2 0.15 OUT MID net4} {MNS2 nfet_01v8 6 0.6 VSS VBN net4}}
-    {{MPS1 pfet_01v8_lvt 20 0.6 net1 VBP VDD} {MP1 pfet_01v8 4 0.15 net1 IN MID} {MCP1 pfet_01v8 0.42 0.15 VDD MID VDD}
-     {MCP2 pfet_01v8 0.42 0.15 VDD OUT VDD} {MP2 pfet_01v8 4 0.15 OUT MID net3} {MPS2 pfet_01v8_lvt 20 0.6 VDD VBP net3}}
+# starved_pair is drawn as two tiers: the devices on the first node, then the starving devices and
+# the output's base load. The first node then stays inside one short tier.
+set leaf(starved_mid) {
+    {{MN1 nfet_01v8 2 0.15 net2 IN MID} {MCN1 nfet_01v8 0.42 0.15 VSS MID VSS} {MN2 nfet_01v8 2 0.15 OUT MID net4}}
+    {{MP1 pfet_01v8 4 0.15 net1 IN MID} {MCP1 pfet_01v8 0.42 0.15 VDD MID VDD} {MP2 pfet_01v8 4 0.15 OUT MID net3}}
+}
+set leaf(starved_bias) {
+    {{MNS1 nfet_01v8 6 0.6 net2 VBN VSS} {MCN2 nfet_01v8 0.42 0.15 VSS OUT VSS} {MNS2 nfet_01v8 6 0.6 VSS VBN net4}}
+    {{MPS1 pfet_01v8_lvt 20 0.6 net1 VBP VDD} {MCP2 pfet_01v8 0.42 0.15 VDD OUT VDD} {MPS2 pfet_01v8_lvt 20 0.6 VDD VBP net3}}
 }
 set leaf(ck_driver) {
     {{MN1 nfet_01v8 2 0.5 VSS IN mid} {MN2 nfet_01v8 1.26 0.15 OUT mid VSS}}
@@ -64,6 +68,7 @@ proc via2 {x y} { centred via2 $x $y 280 280 ; centred m2 $x $y 380 280 ; centre
 proc via3 {x y} { centred via3 $x $y 320 320 ; centred m3 $x $y 340 400 ; centred m4 $x $y 340 340 }
 proc via2_flat {x y} { centred via2 $x $y 280 280 ; centred m2 $x $y 280 380 ; centred m3 $x $y 340 340 }
 proc via3_flat {x y} { centred via3 $x $y 320 320 ; centred m3 $x $y 380 320 ; centred m4 $x $y 340 340 }
+proc via23 {x y} { centred via2 $x $y 280 280 ; centred m2 $x $y 380 380 ; centred m3 $x $y 500 500 ; centred via3 $x $y 320 320 ; centred m4 $x $y 340 340 }
 proc via4 {x y} { centred via4 $x $y 1180 1180 ; centred m4 $x $y 1180 1180 ; centred m5 $x $y 1600 1600 }
 proc place {cell x y {orient 0}} {
     box [um $x] [um $y] [um $x] [um $y]
@@ -317,9 +322,10 @@ proc pin {name layer x y} {
 # two tiers share, the slice's ports and its supplies run on m3 lanes.
 set lane_pitch 700
 
-proc stack {name parts stubs} {
-    global size tracks rail lane_pitch points slice_track
+proc stack {name parts stubs {least 0}} {
+    global size tracks rail lane_pitch points slice_track layers
     load $name
+    set layers($name) {}
     set y_top 0
     set width 0
     set flip 0
@@ -342,6 +348,7 @@ proc stack {name parts stubs} {
             lappend wells [expr {$origin + $well}] $y_top
         }
         lappend rails [expr {$y_top - $rail}]
+        lappend layers($name) [list $tier $origin $flip $map]
         foreach key [array names tracks $tier,*] {
             set local [lindex [split $key ,] 1]
             if {![dict exists $map $local]} { continue }
@@ -350,7 +357,7 @@ proc stack {name parts stubs} {
         }
         set flip [expr {!$flip}]
     }
-    set width [expr {($width + 999) / 1000 * 1000}]
+    set width [expr {(max($width, $least) + 99) / 100 * 100}]
     foreach {low high} $wells { rect nwell 0 $low $width $high }
     set rails [lsort -integer -unique $rails]
     foreach y $rails kind [lrange {psd nsd psd nsd psd nsd psd nsd psd nsd} 0 [llength $rails]-1] {
@@ -424,122 +431,89 @@ proc stack {name parts stubs} {
 }
 
 # UNIT ARRAY
-# Every half device sits in a slot of its own: one-finger device, rail below, gate contact on
-# top. An active slot drops its gate on the column trunk through one via. A ring of slots one
-# column clear of the element columns holds dummy devices with their gates tied to their
-# sources. The other slots, which run on under the first-node tracks, keep a unit's poly, tied
-# down to the rail through li, but no diffusion and no m1, so they cost nothing in simulation
-# and load the trunks as little as possible. Column pair k lies at x = +-(1000 + 1000 k), with
-# a spare column between the two columns of pair 0. Tap rows at the bottom, the centre and the
-# top keep every device within reach of the substrate ties.
-set slot_pitch 1220
-set tap_row 500
-set half_rows 19
+# The half devices of one element side are fingers of a comb: horizontal gates at one pitch across
+# two diffusion strips, joined by a vertical poly spine between the strips, with every source and
+# drain strap run out on li to the VSS strap between columns. Each finger is one device of the
+# unit's size with its own piece of spine, so every unit sees the same wire. An element owns two
+# combs, each holding its i fingers (the left strip takes the odd one), placed point-symmetrically
+# about the array centre. A comb's contact sits beyond one end of its spine.
+set finger_pitch 440
+set column_pitch 2070
+set strip_inner 225
+set strip_outer 645
+set finger_reach 775
+set strap_x 1035
+set end_strip 290
+set contact_reach 500
+set centre_gap 900
+set lane_offset 500
 
-proc poly_dummy {} {
-    global unit_w unit_l shape
-    set cell [device nfet_01v8 $unit_w $unit_l top]
-    lassign $shape($cell) diff
-    lassign $diff x0 y0 x1 y1
-    load unit_poly
-    draw_mos nfet_01v8 $unit_w $unit_l top
-    box [um $x0] [um [expr {$y0 - 60}]] [um $x1] [um [expr {$y1 + 60}]]
-    foreach layer {ndiff ndc nfet li} { erase $layer }
-    box [um $x0] [um [expr {$y0 - 60}]] [um $x1] [um [expr {$y1 + 1000}]]
-    foreach layer {m1 mcon} { erase $layer }
-    rect poly -75 $y0 75 $y1
-    rect li -85 [expr {$y0 - 200}] 85 [expr {$y1 + 200}]
-    rect mcon -85 [expr {$y0 - 200}] 85 [expr {$y0 - 30}]
-    set shape(unit_poly) $shape($cell)
-    return unit_poly
+proc comb_rows {count} { return [expr {($count + 1) / 2}] }
+
+# Body length of a comb of count fingers, from diffusion end to diffusion end.
+proc comb_length {count} {
+    global finger_pitch end_strip unit_l
+    if {$count == 0} { return 0 }
+    return [expr {([comb_rows $count] - 1) * $finger_pitch + [nm $unit_l] + 2 * $end_strip}]
 }
 
-proc slot {name kind} {
-    global unit_w unit_l shape
-    set cell [expr {$kind eq "empty" ? [poly_dummy] : [device nfet_01v8 $unit_w $unit_l top]}]
-    lassign $shape($cell) diff contact
+# A comb body with its origin at the middle of its spine, fingers counted from the bottom.
+proc comb {count} {
+    global finger_pitch strip_inner strip_outer finger_reach strap_x end_strip unit_l
+    set name comb_$count
+    if {[cellname list exists $name] ne 0} { return $name }
     load $name
-    place $cell 0 [expr {230 - [lindex $diff 1]}]
-    rect m1 -500 0 500 230
-    if {$kind eq "empty"} { return }
-    set pad [expr {230 + [nm $unit_w] + 160}]
-    rect m1 -160 [expr {$pad - 15}] 160 [expr {$pad + 245}]
-    if {$kind eq "active"} {
-        via1 0 [expr {$pad + 115}]
-    } else {
-        rect m1 -335 [expr {230 + [nm $unit_w] - 100}] -105 [expr {$pad + 245}]
+    set half [expr {[comb_length $count] / 2}]
+    set gate [nm $unit_l]
+    foreach side {-1 1} rows [list [comb_rows $count] [expr {$count / 2}]] {
+        if {$rows == 0} { continue }
+        set top [expr {-$half + ($rows - 1) * $finger_pitch + $gate + 2 * $end_strip}]
+        rect ndiff [expr {$side * $strip_inner}] -$half [expr {$side * $strip_outer}] $top
+        set contacts [list [expr {-$half + $end_strip - 55 - 85}] [expr {$top - $end_strip + 55 + 85}]]
+        for {set j 1} {$j < $rows} {incr j} {
+            lappend contacts [expr {-$half + $end_strip + $gate / 2 + ($j - 0.5) * $finger_pitch}]
+        }
+        set centre [expr {$side * ($strip_inner + $strip_outer) / 2}]
+        foreach y $contacts {
+            set y [expr {int(round($y / 5.0)) * 5}]
+            centred ndc $centre $y 170 170
+            rect li [expr {$centre - $side * 165}] [expr {$y - 85}] [expr {$side * ($strap_x + 85)}] [expr {$y + 85}]
+        }
+        for {set j 0} {$j < $rows} {incr j} {
+            set y [expr {-$half + $end_strip + $gate / 2 + $j * $finger_pitch}]
+            rect poly [expr {$side * $finger_reach}] [expr {$y - $gate / 2}] [expr {-$side * 75}] [expr {$y + $gate / 2}]
+        }
     }
+    set first [expr {-$half + $end_strip}]
+    set last [expr {$first + ([comb_rows $count] - 1) * $finger_pitch + $gate}]
+    rect poly -75 $first 75 $last
+    return $name
 }
 
-# Rows counted outward from the centre.
-proc slot_y {upper j} {
-    global slot_pitch tap_row half_rows
-    set centre [expr {$tap_row + $half_rows * $slot_pitch}]
-    if {$upper} { return [expr {$centre + $tap_row + $j * $slot_pitch}] }
-    return [expr {$centre - ($j + 1) * $slot_pitch}]
-}
-
-proc unit_array {columns reach ring} {
-    global slot_pitch tap_row half_rows rail size
-    slot unit_on active
-    slot unit_edge dummy
-    slot unit_off empty
-    load unit_array
-    set height [expr {2 * $tap_row + 2 * $half_rows * $slot_pitch + $rail}]
-    set edge [expr {$reach + 500}]
-    for {set x [expr {-$reach}]} {$x <= $reach} {incr x 1000} {
-        set key [expr {[dict exists $columns $x] ? $x : ""}]
-        set active [expr {$key ne "" ? [dict get $columns $x] : {}}]
-        foreach upper {0 1} {
-            for {set j 0} {$j < $half_rows} {incr j} {
-                if {"$upper,$j" in $active} {
-                    set cell unit_on
-                } elseif {abs($x) == $ring || (abs($x) < $ring && $j == $half_rows - 1)} {
-                    set cell unit_edge
-                } else {
-                    set cell unit_off
-                }
-                place $cell $x [slot_y $upper $j]
-            }
-        }
-        rect m2 [expr {$x - 150}] 0 [expr {$x + 150}] $height
-        if {$key eq ""} {
-            foreach y [list [expr {$rail / 2}] [expr {$tap_row + $half_rows * $slot_pitch + $rail / 2}] [expr {$height - $rail / 2}]] { via1 $x $y }
-        }
-    }
-
-    # VSS shields between the columns, tied down at the tap rows
-    for {set x [expr {-$reach - 500}]} {$x <= $reach + 500} {incr x 1000} {
-        rect m2 [expr {$x - 70}] 0 [expr {$x + 70}] $height
-        foreach y [list [expr {$rail / 2}] [expr {$tap_row + $half_rows * $slot_pitch + $rail / 2}] [expr {$height - $rail / 2}]] {
-            via1 $x $y
-            centred m2 $x $y 260 360
-        }
-    }
-
-    # substrate ties: three rows and the two sides
-    foreach y [list 0 [expr {$tap_row + $half_rows * $slot_pitch}] [expr {$height - $rail}]] {
-        rail_strip psd [expr {-$edge - 680}] [expr {$edge + 680}] $y
-        rect m1 [expr {-$edge}] $y $edge [expr {min($y + $tap_row, $height)}]
-    }
-    foreach side {-1 1} {
-        set x0 [expr {$side * ($edge + 200)}]
-        set x1 [expr {$side * ($edge + 680)}]
-        rect m1 [expr {$side * $edge}] 0 $x1 $height
-        rect psd [expr {min($x0,$x1) + 95}] 200 [expr {max($x0,$x1) - 95}] [expr {$height - 200}]
-        rect psc [expr {min($x0,$x1) + 155}] 320 [expr {max($x0,$x1) - 155}] [expr {$height - 320}]
-        rect li [expr {min($x0,$x1) + 155}] 155 [expr {max($x0,$x1) - 155}] [expr {$height - 155}]
-        rect mcon [expr {min($x0,$x1) + 155}] 320 [expr {max($x0,$x1) - 155}] [expr {$height - 320}]
-    }
-    set size(unit_array) [list [expr {2 * $edge + 1360}] $height]
+# The spine's contact, drawn upward from the end of the body: spine stub, poly pad and a via
+# stack to m2 at one side, where the element's lane comes down.
+proc comb_contact {side} {
+    global end_strip lane_offset unit_l
+    set name comb_contact_$side
+    if {[cellname list exists $name] ne 0} { return $name }
+    load $name
+    set y 275
+    rect poly -75 [expr {-$end_strip - 5}] 75 $y
+    centred poly 0 $y 270 330
+    centred pc 0 $y 170 170
+    centred li 0 $y 170 330
+    centred mcon 0 $y 170 170
+    set x [expr {$side * $lane_offset}]
+    rect m1 [expr {min(0, $x) - 160}] [expr {$y - 160}] [expr {max(0, $x) + 160}] [expr {$y + 160}]
+    via1 $x $y
+    centred m2 $x $y 380 380
+    return $name
 }
 
 # FLOORPLAN
-# The array sits at the origin. Bank elements 0 to 15 face it from above and 16 to 31 from
-# below, each row turned towards the array, with the coarse element at the end of the lower row
-# and the decoupling bank beside both rows.
-set row_base 31500
-set stub_end 30500
+# Bank elements 0 to 15 stand in the upper row and 16 to 31 in the lower row, left to right, each
+# row turned towards the array between them. The coarse element stands in the middle of the lower
+# row, so no first-node track reaches past the last bank slice.
 set ground_bus 13000
 set supply_bus 16500
 
@@ -549,38 +523,43 @@ proc point {cell row x0 net} {
     lassign $points($cell,$net) x y
     return [list [expr {$x0 + $x}] [mirror $row [expr {$row_base + $y}]]]
 }
-proc column_x {side k} { return [expr {$side * (1000 + 1000 * $k)}] }
 
-# The first-node tracks of each row lie over its half of the array, every track between two VSS
-# shields. Line n of a half is a shield when n is even and track n / 2 when n is odd.
-set field_base 1000
-set field_pitch 620
-proc field_y {row n} {
-    global field_base field_pitch
-    return [mirror $row [expr {$field_base + $n * $field_pitch}]]
-}
-
-# Element e: its row, slice and track; column pairs are dealt out later.
+# Element e: its row and its place in the row; the coarse element is place 16 of the lower row.
 proc element {e} {
     global elements
-    if {$e == $elements} { return [list lower 16 16] }
-    if {$e < 16} { return [list upper $e $e] }
-    return [list lower [expr {$e - 16}] [expr {$e - 16}]]
+    if {$e == $elements} { return [list lower 16] }
+    if {$e < 16} { return [list upper $e] }
+    return [list lower [expr {$e - 16}]]
+}
+proc element_cell {e} {
+    global elements
+    return [expr {$e == $elements ? "coarse_slice" : "bank_slice"}]
+}
+proc fingers {e} {
+    global elements coarse_halves
+    return [expr {$e == $elements ? $coarse_halves / 2 : $e}]
 }
 
-proc halves {e} {
-    global elements coarse_halves
-    return [expr {$e == $elements ? $coarse_halves : 2 * $e}]
+# Left edge of a slice; the lower row leaves the middle for the coarse slice, with room between
+# its wells and those of its neighbours.
+set coarse_gap 1500
+proc slice_x {row j} {
+    global slice_width coarse_width coarse_gap
+    if {$row eq "upper"} { return [expr {($j - 8) * $slice_width}] }
+    if {$j == 16} { return [expr {-$coarse_width / 2}] }
+    set x [expr {-$coarse_width / 2 - $coarse_gap + ($j - 8) * $slice_width}]
+    return [expr {$j < 8 ? $x : $x + $coarse_width + 2 * $coarse_gap}]
 }
 
 # BUILD
 set leaf(decap) [list \
     [lmap j [lsearch -all [lrepeat $decap_columns 0] 0] { list XDCN$j nfet_01v8 $decap_n_width $decap_length VSS VBN_B VSS }] \
     [lmap j [lsearch -all [lrepeat $decap_columns 0] 0] { list XDCP$j pfet_01v8 $decap_p_width $decap_length VDD VBP_B VDD }]]
-foreach cell {starved_pair ck_driver arbiter_input arbiter_latch fold_driver decap} { tier $cell {*}$leaf($cell) }
+foreach cell {starved_mid starved_bias ck_driver arbiter_input arbiter_latch fold_driver decap} { tier $cell {*}$leaf($cell) }
 
 stack bank_slice {
-    {starved_pair {IN IN OUT e MID MID VBN VBN_B VBP VBP_B}}
+    {starved_mid {IN IN OUT e MID MID net1 net1 net2 net2 net3 net3 net4 net4}}
+    {starved_bias {OUT e VBN VBN_B VBP VBP_B net1 net1 net2 net2 net3 net3 net4 net4}}
     {ck_driver {IN e OUT k}}
     {arbiter_input {CK k INP FOLD_P INN FOLD_N di_n di_n out_p out_p out_n out_n}}
     {arbiter_latch {di_n di_n out_p out_p out_n out_n Q ARBF}}
@@ -588,10 +567,145 @@ stack bank_slice {
    ARBF top+5000 edge}
 set bias_n [lindex $points(bank_slice,VBN_B) 1]
 set bias_p [lindex $points(bank_slice,VBP_B) 1]
+# The coarse slice is widened past its tiers to find lanes for the starving nets.
 stack coarse_slice {
-    {starved_pair {IN HIT OUT e MID MID VBN VBN_B VBP VBP_B}}
+    {starved_mid {IN HIT OUT e MID MID net1 net1 net2 net2 net3 net3 net4 net4}}
+    {starved_bias {OUT e VBN VBN_B VBP VBP_B net1 net1 net2 net2 net3 net3 net4 net4}}
     {fold_driver {A e Y CCK}}
-} {HIT top+1500 edge MID -1000 edge VBN_B here bus VBP_B here bus CCK top+1500 edge}
+} {HIT top+1500 edge MID -1000 edge VBN_B here bus VBP_B here bus CCK top+1500 edge} 7000
+if {$points(coarse_slice,VBN_B) ne $points(bank_slice,VBN_B) || $points(coarse_slice,VBP_B) ne $points(bank_slice,VBP_B)} {
+    error "the bias lanes of the coarse and bank slices do not line up"
+}
+set slice_width [lindex $size(bank_slice) 0]
+set slice_height [lindex $size(bank_slice) 1]
+set coarse_width [lindex $size(coarse_slice) 0]
+
+for {set e 0} {$e <= $elements} {incr e} {
+    lassign [element $e] row j
+    set riser($e) [expr {[slice_x $row $j] + [lindex $points([element_cell $e],MID) 0]}]
+}
+
+# COLUMNS
+# Column pair k, counted from the centre out, holds an upper element a and a lower element f, two
+# elements 31 apart so that every pair holds 31 units; the coarse element stands alone. The near
+# comb of a stands in the upper half at +x and its image in the lower half at -x; f's near comb
+# stands in the lower half at +x and its image in the upper half at -x. Any order of the pairs
+# is correct, since every net is brought to the same wire; this one keeps the longest short.
+set pairs {{12 19} {1 30} {15 16} {0 31} {14 17} {13 18} {"" 32} {6 25} {8 23} {11 20} {7 24} {9 22}
+           {5 26} {10 21} {3 28} {2 29} {4 27}}
+proc column_x {k} {
+    global column_pitch
+    return [expr {$column_pitch / 2 + $k * $column_pitch}]
+}
+
+# Vertical layout of a column half, from the centre out: gap, contact room, body, contact room.
+set longest 0
+for {set e 0} {$e <= $elements} {incr e} { set longest [expr {max($longest, [comb_length [fingers $e]])}] }
+set body_start [expr {$centre_gap + $contact_reach}]
+set array_edge [expr {$body_start + $longest + $contact_reach + 700}]
+set dummy_k [llength $pairs]
+set array_reach [expr {[column_x $dummy_k] + $column_pitch / 2}]
+
+# Contacts: {axis edge direction side} of each comb's contact, and the lane point {x y} where the
+# element's lane lands on it. Upper elements come down on the left of a column's axis, lower
+# elements come up on the right.
+foreach pair $pairs k [lsearch -all $pairs *] {
+    lassign $pair a f
+    set x [column_x $k]
+    if {$a ne ""} {
+        set length [comb_length [fingers $a]]
+        set comb_of($a) [list [list $x [expr {$body_start + $length / 2}] 0] [list -$x [expr {-$body_start - $length / 2}] 180]]
+        set contacts($a) [list [list $x [expr {$body_start + $length}] 1 -1] [list -$x -$body_start 1 -1]]
+    }
+    set length [comb_length [fingers $f]]
+    set comb_of($f) [list [list $x [expr {-$body_start - $length / 2}] 0] [list -$x [expr {$body_start + $length / 2}] 180]]
+    set contacts($f) [list [list $x [expr {-$body_start - $length}] -1 1] [list -$x $body_start -1 1]]
+}
+foreach e [array names contacts] {
+    set lanes($e) [lmap contact $contacts($e) {
+        lassign $contact axis edge direction side
+        list [expr {$axis + $side * $lane_offset}] [expr {$edge + $direction * 275}]
+    }]
+}
+
+# TRACKS
+# Each row's tracks run on m2 over a band between the array and the row, one level an element,
+# with a VSS shield line between levels. The element with the longest track takes the level
+# nearest the array, so the long lanes belong to the short tracks.
+set level_pitch 1800
+set band_base [expr {$array_edge + 1500}]
+
+# Wire of a net as capacitance a micron, in aF, of its riser (on m4, or on m3 under the lane
+# grid), its track and its lanes.
+set weight(riser) 87
+set weight(covered) 156
+set weight(track) 136
+set weight(lane) 179
+
+# LANE GRID
+# Above the array the upper lanes stand on a 2070 nm grid with an m4 VSS line midway between
+# every two, and every lane slot that no lane fills is filled with VSS, so every lane sees the
+# same neighbours over its whole length. The lower half is the same grid shifted by one lane
+# offset. A riser that comes down over the grid runs on m3 under one of its VSS lines.
+proc lane_slot {row m} {
+    global column_pitch lane_offset
+    set x [expr {$column_pitch / 2 + $m * $column_pitch}]
+    return [expr {$row eq "upper" ? $x - $lane_offset : $x + $lane_offset}]
+}
+set slot_low [expr {-[llength $pairs] - 1}]
+set slot_high [llength $pairs]
+set grid_reach [expr {max(abs([lane_slot upper $slot_low]), abs([lane_slot lower $slot_low]), [lane_slot upper $slot_high], [lane_slot lower $slot_high]) + 1200}]
+for {set e 0} {$e <= $elements} {incr e} {
+    set row [lindex [element $e] 0]
+    if {abs($riser($e)) > $grid_reach} {
+        set foot($e) $riser($e)
+        set under($e) 0
+        continue
+    }
+    set best ""
+    for {set m $slot_low} {$m < $slot_high} {incr m} {
+        set x [expr {[lane_slot $row $m] + $column_pitch / 2}]
+        if {$best eq "" || abs($x - $riser($e)) < abs($best - $riser($e))} { set best $x }
+    }
+    set foot($e) $best
+    set under($e) 1
+}
+proc span {e} {
+    global foot lanes
+    set xs [list $foot($e)]
+    foreach lane $lanes($e) { lappend xs [lindex $lane 0] }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+proc wire {e y} {
+    global riser foot under lanes row_base weight
+    set top [mirror [lindex [element $e] 0] [expr {$row_base - 1000}]]
+    set rise [expr {abs($top - $y) + abs($foot($e) - $riser($e))}]
+    set drop 0
+    foreach lane $lanes($e) { set drop [expr {$drop + abs($y - [lindex $lane 1])}] }
+    lassign [span $e] low high
+    set kind [expr {$under($e) ? "covered" : "riser"}]
+    return [expr {$weight($kind) * $rise + $weight(track) * ($high - $low) + $weight(lane) * $drop}]
+}
+set levels(upper) {}
+set levels(lower) {}
+for {set e 0} {$e <= $elements} {incr e} { lappend levels([lindex [element $e] 0]) $e }
+set level_count [expr {max([llength $levels(upper)], [llength $levels(lower)])}]
+set band_top [expr {$band_base + ($level_count - 1) * $level_pitch}]
+set row_base [expr {$band_top + $level_pitch / 2 + 2500}]
+foreach row {upper lower} {
+    set levels($row) [lsort -decreasing -command {apply {{p q} {
+        lassign [span $p] p0 p1
+        lassign [span $q] q0 q1
+        expr {($p1 - $p0) - ($q1 - $q0)}}}} $levels($row)]
+    foreach e $levels($row) j [lsearch -all $levels($row) *] {
+        set level($e) [expr {$band_base + $j * $level_pitch}]
+    }
+}
+set heaviest 0
+for {set e 0} {$e <= $elements} {incr e} {
+    set load($e) [wire $e [mirror [lindex [element $e] 0] $level($e)]]
+    set heaviest [expr {max($heaviest, $load($e))}]
+}
 
 # The decoupling bank stands beside the rows, centred on the array, and its lanes meet both
 # rows' bias buses.
@@ -609,98 +723,177 @@ foreach row {upper lower} {
 }
 stack decap_bank $decap_parts $decap_ends
 
-# Each slice's MID lane lands on the 1 um column grid, so every riser lies over a column trunk
-# in the same way.
-set slice_width [lindex $size(bank_slice) 0]
-set slice_height [lindex $size(bank_slice) 1]
-set row_left [expr {-8 * $slice_width - [lindex $points(bank_slice,MID) 0] % 1000}]
-set row_end [expr {$row_left + 16 * $slice_width + 1500}]
-set row_end [expr {$row_end + (1000 - ($row_end + [lindex $points(coarse_slice,MID) 0]) % 1000) % 1000}]
-proc slice_x {slice} {
-    global row_left row_end slice_width
-    return [expr {$slice < 16 ? $row_left + $slice * $slice_width : $row_end}]
-}
-set right_end(upper) [expr {$row_left + 16 * $slice_width}]
-set right_end(lower) [expr {$row_end + [lindex $size(coarse_slice) 0]}]
-for {set e 0} {$e <= $elements} {incr e} {
-    lassign [element $e] row slice
-    set cell [expr {$e == $elements ? "coarse_slice" : "bank_slice"}]
-    set riser($e) [lindex [point $cell $row [slice_x $slice] MID] 0]
-}
-
-# Column pairs go to the elements in order of their distance from the centre, the farthest
-# element getting the innermost pair, which keeps the longest first-node track short. The four
-# groups of element e split its 2i halves as a + b = i in each column of its pair.
-set order [lsort -decreasing -command {apply {{a b} {
-    global riser
-    expr {abs($riser($a)) - abs($riser($b))}}}} [array names riser]]
-set columns {}
-set span 0
-foreach e $order k [lsearch -all $order *] {
-    set pair($e) $k
-    set count [halves $e]
-    if {$count % 2} { error "element $e: an odd count of half devices has no point image" }
-    set a [expr {($count / 2 + 1) / 2}]
-    set b [expr {$count / 2 - $a}]
-    set left {}
-    set right {}
-    for {set j 0} {$j < $a} {incr j} { lappend left 1,$j ; lappend right 0,$j }
-    for {set j 0} {$j < $b} {incr j} { lappend left 0,$j ; lappend right 1,$j }
-    dict set columns [column_x -1 $k] $left
-    dict set columns [column_x 1 $k] $right
-    set x [column_x 1 $k]
-    set span [expr {max($span, max($riser($e), $x) - min($riser($e), -$x) + 1000)}]
-}
-set reach [tcl::mathfunc::max [column_x 1 $elements] {*}[lmap e [array names riser] { expr {abs($riser($e))} }]]
-set reach [expr {($reach + 1999) / 1000 * 1000}]
-unit_array $columns $reach [column_x 1 [expr {$elements + 2}]]
-set array_left [expr {-[lindex $size(unit_array) 0] / 2}]
-
-load fine_bank
-place unit_array 0 [expr {-($tap_row + $half_rows * $slot_pitch + $rail / 2)}]
-for {set j 0} {$j < 16} {incr j} {
-    place bank_slice [slice_x $j] $row_base
-    place bank_slice [slice_x $j] [expr {-$row_base}] v
-}
-place coarse_slice $row_end [expr {-$row_base}] v
-
-# FIRST NODES
-# Each first-node net is a riser over its half of the array, a track of one common length and
-# two column trunks over the whole array height. Tracks run between VSS shields and trunks
-# between VSS shield lines, so every first node sees the same quiet neighbours.
-set field_edge [expr {$reach + 500}]
-foreach row {upper lower} count {16 17} {
-    for {set n 0} {$n <= 2 * $count} {incr n 2} {
-        set y [field_y $row $n]
-        rect m3 [expr {-$field_edge}] [expr {$y - 150}] $field_edge [expr {$y + 150}]
-        foreach x [list [expr {-$field_edge}] $field_edge] { via2_flat $x $y }
+# ARRAY CELL
+# Taps across the bottom, the centre and the top, li VSS straps between columns, and a dummy
+# column at each side whose fingers are tied to VSS. Every comb cell is drawn before the array
+# cell is opened, because drawing a cell makes it the one being edited.
+for {set e 0} {$e <= $elements} {incr e} { if {[fingers $e] > 0} { comb [fingers $e] } }
+set dummy [comb [expr {2 * [comb_rows $elements]}]]
+foreach side {-1 1} { comb_contact $side }
+load unit_array
+foreach e [array names comb_of] {
+    set count [fingers $e]
+    if {$count == 0} { continue }
+    foreach place $comb_of($e) {
+        lassign $place x y orient
+        place [comb $count] $x $y $orient
     }
 }
-foreach e [lsort -integer [array names riser]] {
-    lassign [element $e] row slice track
-    set k $pair($e)
-    set y [field_y $row [expr {2 * $track + 1}]]
-    set x $riser($e)
-    set low [expr {min($x, [column_x -1 $k]) - 500}]
-    set low [expr {min($low, $field_edge - 300 - $span)}]
-    rect m3 $low [expr {$y - 170}] [expr {$low + $span}] [expr {$y + 170}]
-    foreach side {-1 1} { via2_flat [column_x $side $k] $y }
-    rect m4 [expr {$x - 200}] [field_y $row -1] [expr {$x + 200}] [mirror $row $stub_end]
-    via3 $x [mirror $row $stub_end]
-    via3_flat $x $y
+foreach e [array names contacts] {
+    foreach contact $contacts($e) {
+        lassign $contact axis edge direction side
+        place [comb_contact $side] $axis $edge [expr {$direction > 0 ? 0 : "v"}]
+    }
+}
+set dummy_half [expr {[comb_length [expr {2 * [comb_rows $elements]}]] / 2}]
+foreach x [list [column_x $dummy_k] [expr {-[column_x $dummy_k]}]] {
+    foreach side {1 -1} {
+        set edge [expr {$side * ($body_start + 2 * $dummy_half)}]
+        place $dummy $x [expr {$side * ($body_start + $dummy_half)}]
+        set tie [expr {$edge + $side * 275}]
+        rect poly [expr {$x - 75}] [expr {$edge - $side * 295}] [expr {$x + 75}] $tie
+        centred poly $x $tie 270 330
+        centred pc $x $tie 170 170
+        rect li [expr {$x - 165}] [expr {$tie - 165}] [expr {$x + $strap_x + 85}] [expr {$tie + 165}]
+    }
+}
+for {set k 0} {$k <= $dummy_k + 1} {incr k} {
+    foreach x [lsort -unique [list [expr {$k * $column_pitch}] [expr {-$k * $column_pitch}]]] {
+        rect li [expr {$x - 85}] [expr {-$array_edge + 240}] [expr {$x + 85}] [expr {$array_edge - 240}]
+    }
+}
+foreach y0 [list [expr {-$array_edge}] -240 [expr {$array_edge - 480}]] {
+    rail_strip psd [expr {-$array_reach - 600}] [expr {$array_reach + 600}] $y0
+}
+for {set k 0} {$k <= $dummy_k + 1} {incr k} {
+    foreach x [lsort -unique [list [expr {$k * $column_pitch}] [expr {-$k * $column_pitch}]]] { via1 $x 0 }
+}
+
+load fine_bank
+place unit_array 0 0
+for {set j 0} {$j < 16} {incr j} {
+    place bank_slice [slice_x upper $j] $row_base
+    place bank_slice [slice_x lower $j] [expr {-$row_base}] v
+}
+place coarse_slice [slice_x lower 16] [expr {-$row_base}] v
+
+# FIRST NODES
+# Every first node is a riser from its slice, a track over its band and two lanes down to its
+# combs. Each track runs on past its far lane by the length that brings its net to the wire of
+# the heaviest one.
+set band_reach 0
+set taken(upper) {}
+set taken(lower) {}
+for {set e 0} {$e <= $elements} {incr e} {
+    set row [lindex [element $e] 0]
+    set y [mirror $row $level($e)]
+    set top [mirror $row [expr {$row_base - 1000}]]
+    set x $foot($e)
+    if {$under($e)} {
+        rect m3 [expr {min($x, $riser($e)) - 170}] [expr {$top - 170}] [expr {max($x, $riser($e)) + 170}] [expr {$top + 170}]
+        rect m3 [expr {$x - 150}] [expr {min($y, $top)}] [expr {$x + 150}] [expr {max($y, $top)}]
+        lappend covered($row) [list $x [expr {min($y, $top)}] [expr {max($y, $top)}]]
+        via2 $x $y
+        centred m3 $x $y 500 500
+    } else {
+        rect m4 [expr {min($x, $riser($e)) - 150}] [expr {$top - 150}] [expr {max($x, $riser($e)) + 150}] [expr {$top + 150}]
+        rect m4 [expr {$x - 150}] [expr {min($y, $top)}] [expr {$x + 150}] [expr {max($y, $top)}]
+        via3 $riser($e) $top
+        via23 $x $y
+    }
+    set xs [list $x]
+    foreach lane $lanes($e) {
+        lassign $lane lx ly
+        lappend xs $lx
+        rect m4 [expr {$lx - 150}] [expr {min($y, $ly)}] [expr {$lx + 150}] [expr {max($y, $ly)}]
+        lappend taken($row) [list $lx [expr {min($y, $ly)}] [expr {max($y, $ly)}]]
+        foreach yy [list $y $ly] { via23 $lx $yy }
+    }
+    set low [tcl::mathfunc::min {*}$xs]
+    set high [tcl::mathfunc::max {*}$xs]
+    set pad [expr {($heaviest - $load($e)) / $weight(track) / 5 * 5}]
+    if {$x > 0} { set low [expr {$low - $pad}] } else { set high [expr {$high + $pad}] }
+    rect m2 [expr {$low - 190}] [expr {$y - 100}] [expr {$high + 190}] [expr {$y + 100}]
+    puts "GEOM $e $under($e) [expr {abs($top - $y) + abs($x - $riser($e))}] [expr {$high - $low}] [expr {abs($y - [lindex $lanes($e) 0 1]) + abs($y - [lindex $lanes($e) 1 1])}]"
+    set band_reach [expr {max($band_reach, -$low + 190, $high + 190)}]
+}
+
+# Shields between levels, tied at both ends to VSS straps that meet the array's feed at the centre.
+set shield_edge [expr {$band_reach + 700}]
+foreach row {upper lower} {
+    for {set j 0} {$j <= $level_count} {incr j} {
+        set y [mirror $row [expr {$band_base + $j * $level_pitch - $level_pitch / 2}]]
+        rect m2 -$shield_edge [expr {$y - 70}] $shield_edge [expr {$y + 70}]
+    }
+}
+set shield_span [expr {$band_top + $level_pitch / 2 + 70}]
+foreach side {-1 1} {
+    rect m2 [expr {$side * $shield_edge - 150}] -$shield_span [expr {$side * $shield_edge + 150}] $shield_span
+}
+rect m2 -$array_reach -200 $shield_edge 200
+
+# The grid: VSS lines midway between lane slots, and VSS in every stretch of a lane slot that no
+# lane uses. Each piece is tied down wherever it crosses a band shield or the tap row, except
+# under a riser's way.
+proc cut {pieces y0 y1} {
+    set kept {}
+    foreach piece $pieces {
+        lassign $piece p0 p1
+        if {$y1 <= $p0 || $y0 >= $p1} { lappend kept $piece ; continue }
+        if {$y0 > $p0} { lappend kept [list $p0 $y0] }
+        if {$y1 < $p1} { lappend kept [list $y1 $p1] }
+    }
+    return $kept
+}
+set grid_foot 1800
+set grid_head [expr {$band_top + $level_pitch / 2}]
+foreach row {upper lower} {
+    set ties [list [mirror $row [expr {$array_edge - 240}]]]
+    for {set j 0} {$j <= $level_count} {incr j} { lappend ties [mirror $row [expr {$band_base + $j * $level_pitch - $level_pitch / 2}]] }
+    if {![info exists covered($row)]} { set covered($row) {} }
+    for {set m $slot_low} {$m <= $slot_high} {incr m} {
+        foreach x [list [lane_slot $row $m] [expr {[lane_slot $row $m] + $column_pitch / 2}]] {
+            if {$m == $slot_high && $x != [lane_slot $row $m]} { continue }
+            set pieces [list [list $grid_foot $grid_head]]
+            foreach lane $taken($row) {
+                lassign $lane lx l0 l1
+                if {$lx != $x} { continue }
+                set ends [list [mirror $row $l0] [mirror $row $l1]]
+                set pieces [cut $pieces [expr {[tcl::mathfunc::min {*}$ends] - 600}] [expr {[tcl::mathfunc::max {*}$ends] + 600}]]
+            }
+            foreach piece $pieces {
+                lassign $piece p0 p1
+                if {$p1 - $p0 < 700} { continue }
+                rect m4 [expr {$x - 150}] [mirror $row $p0] [expr {$x + 150}] [mirror $row $p1]
+                foreach y $ties {
+                    if {abs($y) < $p0 + 250 || abs($y) > $p1 - 250} { continue }
+                    set clear 1
+                    foreach way $covered($row) {
+                        lassign $way rx r0 r1
+                        if {abs($rx - $x) < 700 && $y > $r0 - 500 && $y < $r1 + 500} { set clear 0 }
+                    }
+                    if {!$clear} { continue }
+                    via23 $x $y
+                    if {abs($y) == $array_edge - 240} { via1 $x $y }
+                }
+            }
+        }
+    }
 }
 
 # HIT_F TREE
 # Binary tree over the 16 element inputs of each row, every branch level on its own m3 row out
-# beyond the arbiters, where no first-node wire crosses it.
-set split_x [expr {$array_left - 2000}]
+# beyond the arbiters, where no first-node wire crosses it. The lower row's gap for the coarse
+# slice lies between the two halves of the tree, which keeps both halves alike.
+set row_reach [expr {max(-[slice_x upper 0], -[slice_x lower 0], [slice_x upper 15] + $slice_width, [slice_x lower 15] + $slice_width)}]
+set split_x [expr {-max($row_reach, $shield_edge + 300) - 2000}]
 set tree_leaf [expr {$row_base + $slice_height + 6000}]
 foreach row {upper lower} {
     set nodes {}
-    for {set j 0} {$j < 16} {incr j} { lappend nodes [lindex [point bank_slice $row [slice_x $j] IN] 0] }
+    for {set j 0} {$j < 16} {incr j} { lappend nodes [lindex [point bank_slice $row [slice_x $row $j] IN] 0] }
     set below $tree_leaf
-    for {set level 1} {[llength $nodes] > 1} {incr level} {
-        set y [expr {$tree_leaf + $level * 1000}]
+    for {set depth 1} {[llength $nodes] > 1} {incr depth} {
+        set y [expr {$tree_leaf + $depth * 1000}]
         set next {}
         foreach {left right} $nodes {
             rect m3 [expr {$left - 200}] [mirror $row [expr {$y - 200}]] [expr {$right + 200}] [mirror $row [expr {$y + 200}]]
@@ -733,8 +926,8 @@ lassign $points(bank_slice,VSS) lane_vss
 set fold_p [expr {$slice_height + 1500}]
 set fold_n [expr {$slice_height + 2700}]
 set overrun [expr {($fold_n - $slice_track(bank_slice,FOLD_N)) - ($fold_p - $slice_track(bank_slice,FOLD_P))}]
-set fold_right [expr {$row_left + 15 * $slice_width + max($lane_p, $lane_n) + 600}]
 foreach row {upper lower} {
+    set fold_right [expr {[slice_x $row 15] + max($lane_p, $lane_n) + 600}]
     foreach y [list $fold_p $fold_n] x0 [list $fold_p_x $fold_n_x] x1 [list [expr {$fold_right + 1200}] $fold_right] {
         set y [mirror $row [expr {$row_base + $y}]]
         rect m4 [expr {$x0 - 200}] [expr {$y - 200}] $x1 [expr {$y + 200}]
@@ -745,7 +938,7 @@ foreach row {upper lower} {
         rect m4 [expr {$fold_p_x + 700}] [expr {$y - 200}] [expr {$fold_right + 1200}] [expr {$y + 200}]
     }
     for {set j 0} {$j < 16} {incr j} {
-        set x0 [expr {$row_left + $j * $slice_width}]
+        set x0 [slice_x $row $j]
         set x [expr {$x0 + $lane_vss}]
         rect m3 [expr {$x - 170}] [mirror $row [expr {$row_base + $slice_height - 400}]] [expr {$x + 170}] [mirror $row [expr {$row_base + $slice_height + 4070}]]
         foreach y [list [expr {$slice_height + 300}] [expr {$slice_height + 3900}]] { via3 $x [mirror $row [expr {$row_base + $y}]] }
@@ -764,30 +957,31 @@ pin FOLD_P m3 $pin_p_x 0
 pin FOLD_N m4 $fold_n_x 0
 
 # BIAS
-# VBN_B and VBP_B run along the first tier of each row, past the coarse element, to the lanes
+# VBN_B and VBP_B run along the starving tier of each row, past the coarse element, to the lanes
 # of the decoupling bank.
-set decap_x [expr {max($right_end(upper), $right_end(lower), -$array_left) + 3000}]
+set decap_x [expr {max($row_reach, $shield_edge) + 3000}]
 place decap_bank $decap_x [expr {-$decap_height / 2}]
 foreach net {VBN_B VBP_B} y [list $bias_n $bias_p] {
     lassign $points(bank_slice,$net) lane
     set x [expr {$decap_x + [lindex $points(decap_bank,$net) 0]}]
     foreach row {upper lower} {
         set yy [mirror $row [expr {$row_base + $y}]]
-        rect m4 [expr {$row_left + $lane - 400}] [expr {$yy - 200}] [expr {$x + 200}] [expr {$yy + 200}]
+        rect m4 [expr {[slice_x $row 0] + $lane - 400}] [expr {$yy - 200}] [expr {$x + 200}] [expr {$yy + 200}]
     }
     pin $net m4 $x [mirror upper [expr {$row_base + $y}]]
 }
 
 # SUPPLIES
 # Each slice's VSS and VDD lanes, and those of the decoupling bank, climb to m5 buses that run
-# along the rows to two m4 spines on the left. The array's substrate ring joins the VSS spine on m2.
+# along the rows to two m4 spines on the left. The array's centre tap row, the shield straps and
+# the VSS spine meet on one m2 line at the centre.
 set vdd_x [expr {$pin_p_x - 3000}]
 set vss_x [expr {$vdd_x - 3000}]
 set slices {}
 for {set j 0} {$j < 16} {incr j} {
-    foreach row {upper lower} { lappend slices [list bank_slice $row [expr {$row_left + $j * $slice_width}]] }
+    foreach row {upper lower} { lappend slices [list bank_slice $row [slice_x $row $j]] }
 }
-lappend slices [list coarse_slice lower $row_end] [list decap_bank upper $decap_x] [list decap_bank lower $decap_x]
+lappend slices [list coarse_slice lower [slice_x lower 16]] [list decap_bank upper $decap_x] [list decap_bank lower $decap_x]
 foreach item $slices {
     lassign $item cell row x0
     foreach net {VSS VDD} y [list $ground_bus $supply_bus] {
@@ -806,9 +1000,7 @@ foreach row {upper lower} {
         via4 $spine $y
     }
 }
-set ring_x [expr {-[lindex $size(unit_array) 0] / 2 + 180}]
-rect m2 [expr {$vss_x - 200}] -200 [expr {$ring_x + 180}] 200
-via1 $ring_x 0
+rect m2 [expr {$vss_x - 200}] -200 -$array_reach 200
 via2 $vss_x 0
 via3 $vss_x 0
 centred m3 $vss_x 0 600 600
@@ -817,16 +1009,44 @@ pin VDD m4 $vdd_x 0
 
 # PORTS
 for {set e 0} {$e < $elements} {incr e} {
-    lassign [element $e] row slice
-    lassign [point bank_slice $row [slice_x $slice] ARBF] x y
+    lassign [element $e] row j
+    lassign [point bank_slice $row [slice_x $row $j] ARBF] x y
     pin ARBF$e m3 $x $y
 }
 foreach net {HIT CCK} {
-    lassign [point coarse_slice lower $row_end $net] x y
+    lassign [point coarse_slice lower [slice_x lower 16] $net] x y
     pin $net m3 $x $y
 }
 
 set target [expr {[info exists env(FINE_BANK_GDS)] ? $env(FINE_BANK_GDS) : "build/gds/fine_bank.gds"}]
 file mkdir [file dirname $target]
 gds write $target
+
+# NET NAMES
+# A point on every channel track of every slice, named as the flattened schematic names the net,
+# for the bank's own extraction. Ports keep the labels above.
+set prefix {starved_mid xe starved_bias xe ck_driver xc fold_driver xc arbiter_input xa arbiter_latch xa}
+set stream [open [file rootname $target].labels w]
+for {set e 0} {$e <= $elements} {incr e} {
+    lassign [element $e] row j
+    set x0 [slice_x $row $j]
+    set names [dict create e e$e k k$e MID m$e]
+    foreach part $layers([element_cell $e]) {
+        lassign $part tier origin flip map
+        foreach key [array names tracks $tier,*] {
+            set local [lindex [split $key ,] 1]
+            set net [expr {[dict exists $map $local] ? [dict get $map $local] : ""}]
+            if {$net in {IN HIT FOLD_P FOLD_N VBN_B VBP_B ARBF CCK}} { continue }
+            if {[dict exists $names $net]} {
+                set name [dict get $names $net]
+            } else {
+                set name [dict get $prefix $tier]${e}_[expr {$net eq "" ? $local : $net}]
+            }
+            lassign $tracks($key) y t0 t1
+            set y [mirror $row [expr {$row_base + ($flip ? $origin - $y : $origin + $y)}]]
+            puts $stream [list $name m2 [expr {($x0 + ($t0 + $t1) / 2) / 1000.0}] [expr {$y / 1000.0}]]
+        }
+    }
+}
+close $stream
 quit -noprompt
