@@ -590,9 +590,11 @@ for {set e 0} {$e <= $elements} {incr e} {
 # elements 31 apart so that every pair holds 31 units; the coarse element stands alone. The near
 # comb of a stands in the upper half at +x and its image in the lower half at -x; f's near comb
 # stands in the lower half at +x and its image in the upper half at -x. Any order of the pairs
-# is correct, since every net is brought to the same wire; this one keeps the longest short.
-set pairs {{12 19} {1 30} {15 16} {0 31} {14 17} {13 18} {"" 32} {6 25} {8 23} {11 20} {7 24} {9 22}
-           {5 26} {10 21} {3 28} {2 29} {4 27}}
+# is correct, since every net is brought to the same wire; a short search below picks the one
+# whose heaviest net is lightest.
+set pairs {}
+for {set j 0} {$j < 16} {incr j} { lappend pairs [list $j [expr {31 - $j}]] }
+lappend pairs [list "" $elements]
 proc column_x {k} {
     global column_pitch
     return [expr {$column_pitch / 2 + $k * $column_pitch}]
@@ -609,23 +611,26 @@ set array_reach [expr {[column_x $dummy_k] + $column_pitch / 2}]
 # Contacts: {axis edge direction side} of each comb's contact, and the lane point {x y} where the
 # element's lane lands on it. Upper elements come down on the left of a column's axis, lower
 # elements come up on the right.
-foreach pair $pairs k [lsearch -all $pairs *] {
-    lassign $pair a f
-    set x [column_x $k]
-    if {$a ne ""} {
-        set length [comb_length [fingers $a]]
-        set comb_of($a) [list [list $x [expr {$body_start + $length / 2}] 0] [list -$x [expr {-$body_start - $length / 2}] 180]]
-        set contacts($a) [list [list $x [expr {$body_start + $length}] 1 -1] [list -$x -$body_start 1 -1]]
+proc deal {pairs} {
+    global comb_of contacts lanes body_start lane_offset
+    foreach pair $pairs k [lsearch -all $pairs *] {
+        lassign $pair a f
+        set x [column_x $k]
+        if {$a ne ""} {
+            set length [comb_length [fingers $a]]
+            set comb_of($a) [list [list $x [expr {$body_start + $length / 2}] 0] [list -$x [expr {-$body_start - $length / 2}] 180]]
+            set contacts($a) [list [list $x [expr {$body_start + $length}] 1 -1] [list -$x -$body_start 1 -1]]
+        }
+        set length [comb_length [fingers $f]]
+        set comb_of($f) [list [list $x [expr {-$body_start - $length / 2}] 0] [list -$x [expr {$body_start + $length / 2}] 180]]
+        set contacts($f) [list [list $x [expr {-$body_start - $length}] -1 1] [list -$x $body_start -1 1]]
     }
-    set length [comb_length [fingers $f]]
-    set comb_of($f) [list [list $x [expr {-$body_start - $length / 2}] 0] [list -$x [expr {$body_start + $length / 2}] 180]]
-    set contacts($f) [list [list $x [expr {-$body_start - $length}] -1 1] [list -$x $body_start -1 1]]
-}
-foreach e [array names contacts] {
-    set lanes($e) [lmap contact $contacts($e) {
-        lassign $contact axis edge direction side
-        list [expr {$axis + $side * $lane_offset}] [expr {$edge + $direction * 275}]
-    }]
+    foreach e [array names contacts] {
+        set lanes($e) [lmap contact $contacts($e) {
+            lassign $contact axis edge direction side
+            list [expr {$axis + $side * $lane_offset}] [expr {$edge + $direction * 275}]
+        }]
+    }
 }
 
 # TRACKS
@@ -638,9 +643,9 @@ set band_base [expr {$array_edge + 1500}]
 # Wire of a net as capacitance a micron, in aF, of its riser (on m4, or on m3 under the lane
 # grid), its track and its lanes.
 set weight(riser) 87
-set weight(covered) 156
-set weight(track) 136
-set weight(lane) 179
+set weight(covered) 170
+set weight(track) 135
+set weight(lane) 181
 
 # LANE GRID
 # Above the array the upper lanes stand on a 2070 nm grid with an m4 VSS line midway between
@@ -686,26 +691,55 @@ proc wire {e y} {
     set kind [expr {$under($e) ? "covered" : "riser"}]
     return [expr {$weight($kind) * $rise + $weight(track) * ($high - $low) + $weight(lane) * $drop}]
 }
-set levels(upper) {}
-set levels(lower) {}
-for {set e 0} {$e <= $elements} {incr e} { lappend levels([lindex [element $e] 0]) $e }
-set level_count [expr {max([llength $levels(upper)], [llength $levels(lower)])}]
+# Levels: in each row the net that is heaviest at a common level takes the level nearest the
+# array. Returns the heaviest net's wire.
+set rows(upper) {}
+set rows(lower) {}
+for {set e 0} {$e <= $elements} {incr e} { lappend rows([lindex [element $e] 0]) $e }
+set level_count [expr {max([llength $rows(upper)], [llength $rows(lower)])}]
 set band_top [expr {$band_base + ($level_count - 1) * $level_pitch}]
 set row_base [expr {$band_top + $level_pitch / 2 + 2500}]
-foreach row {upper lower} {
-    set levels($row) [lsort -decreasing -command {apply {{p q} {
-        lassign [span $p] p0 p1
-        lassign [span $q] q0 q1
-        expr {($p1 - $p0) - ($q1 - $q0)}}}} $levels($row)]
-    foreach e $levels($row) j [lsearch -all $levels($row) *] {
-        set level($e) [expr {$band_base + $j * $level_pitch}]
+proc plan {} {
+    global rows level load band_base band_top level_pitch elements
+    foreach row {upper lower} {
+        set order [lsort -decreasing -command [list apply {{row p q} {
+            global band_top
+            set y [mirror $row $band_top]
+            expr {[wire $p $y] > [wire $q $y] ? 1 : -1}}} $row] $rows($row)]
+        foreach e $order j [lsearch -all $order *] { set level($e) [expr {$band_base + $j * $level_pitch}] }
+    }
+    set heaviest 0
+    for {set e 0} {$e <= $elements} {incr e} {
+        set load($e) [wire $e [mirror [lindex [element $e] 0] $level($e)]]
+        set heaviest [expr {max($heaviest, $load($e))}]
+    }
+    return $heaviest
+}
+
+# Search: swap two column pairs at a time, from the order that gives the farthest slices the
+# innermost columns, and keep every swap that lightens the heaviest net.
+set pairs [lsort -decreasing -command {apply {{p q} {
+    global riser
+    set far_p [tcl::mathfunc::max {*}[lmap e $p { expr {$e eq "" ? 0 : abs($riser($e))} }]]
+    set far_q [tcl::mathfunc::max {*}[lmap e $q { expr {$e eq "" ? 0 : abs($riser($e))} }]]
+    expr {$far_p > $far_q ? 1 : -1}}}} $pairs]
+deal $pairs
+set heaviest [plan]
+expr {srand(1)}
+for {set step 0} {$step < 600} {incr step} {
+    set i [expr {int(rand() * [llength $pairs])}]
+    set j [expr {int(rand() * [llength $pairs])}]
+    if {$i == $j} { continue }
+    set trial [lreplace [lreplace $pairs $i $i [lindex $pairs $j]] $j $j [lindex $pairs $i]]
+    deal $trial
+    set weight_trial [plan]
+    if {$weight_trial < $heaviest} {
+        set pairs $trial
+        set heaviest $weight_trial
     }
 }
-set heaviest 0
-for {set e 0} {$e <= $elements} {incr e} {
-    set load($e) [wire $e [mirror [lindex [element $e] 0] $level($e)]]
-    set heaviest [expr {max($heaviest, $load($e))}]
-}
+deal $pairs
+set heaviest [plan]
 
 # The decoupling bank stands beside the rows, centred on the array, and its lanes meet both
 # rows' bias buses.
