@@ -848,7 +848,7 @@ for {set e 0} {$e <= $elements} {incr e} {
     set pad [expr {($heaviest - $load($e)) / $weight(track) / 5 * 5}]
     if {$x > 0} { set low [expr {$low - $pad}] } else { set high [expr {$high + $pad}] }
     rect m2 [expr {$low - 190}] [expr {$y - 100}] [expr {$high + 190}] [expr {$y + 100}]
-    puts "GEOM $e $under($e) [expr {abs($top - $y) + abs($x - $riser($e))}] [expr {$high - $low}] [expr {abs($y - [lindex $lanes($e) 0 1]) + abs($y - [lindex $lanes($e) 1 1])}]"
+    puts "first node $e: covered $under($e) riser [expr {abs($top - $y) + abs($x - $riser($e))}] track [expr {$high - $low}] lanes [expr {abs($y - [lindex $lanes($e) 0 1]) + abs($y - [lindex $lanes($e) 1 1])}]"
     set band_reach [expr {max($band_reach, -$low + 190, $high + 190)}]
 }
 

@@ -25,6 +25,14 @@ def lines(text):
     return [line.split() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
 
 
+def devices(text):
+    """Count of device lines (X or M cards) in a netlist."""
+    found = sum(1 for words in lines(text) if words[0][0] in "XxMm")
+    if not found:
+        raise MeasurementError("the netlist holds no devices")
+    return found
+
+
 def capacitors(text):
     """Every capacitor as (node, node, farads)."""
     found = []

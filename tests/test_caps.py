@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure.caps import MeasurementError, capacitors, first_nodes, net_capacitance, number, spread, wire_fit
+from measure.caps import MeasurementError, capacitors, devices, first_nodes, net_capacitance, number, spread, wire_fit
 
 NETLIST = """* extracted
 .subckt fine_bank m0 m1 VSS
@@ -40,6 +40,14 @@ def test_first_nodes_missing_net_fails():
     assert list(first_nodes(found, 2)) == pytest.approx([3.5e-15, 3.5e-15])
     with pytest.raises(MeasurementError):
         first_nodes(found, 3)
+
+
+def test_devices_counted():
+    text = NETLIST.replace("Cw0", "X1 m0 m1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 mult=3 m=3\nCw0")
+    assert devices(text) == 1
+    assert devices(text + "X2 a b c d sky130_fd_pr__pfet_01v8 w=1 l=0.15\n* X3 a b c d nfet\n") == 2
+    with pytest.raises(MeasurementError):
+        devices(NETLIST)
 
 
 def test_capacitor_without_value_fails():
