@@ -1,4 +1,4 @@
-StrongARM arbiter at four common modes
+arbiter at four common modes, and its aperture
 .option trtol=1
 
 * SUPPLIES

@@ -163,7 +163,7 @@ C {lab_pin.sym} 1220 300 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 1220 400 0 1 {name=l66 lab=VDD}
 C {lab_pin.sym} 1220 540 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 1380 540 0 1 {name=l68 lab=VSS}
-T {NOR latch: out_p sets Q, out_n clears it; each output drives one NOR input} 800 240 0 0 0.15 0.15 {}
+T {NOR latch. out_p sets Q and out_n clears it, each output driving one NOR input} 800 240 0 0 0.15 0.15 {}
 C {ipin.sym} -500 200 0 0 {name=p69 lab=CK}
 C {ipin.sym} -500 240 0 0 {name=p70 lab=INP}
 C {ipin.sym} -500 280 0 0 {name=p71 lab=INN}

@@ -34,7 +34,7 @@ C {lab_pin.sym} 220 20 0 1 {name=l9 lab=VSS}
 T {fold rail driver} -200 -240 0 0 0.2 0.2 {}
 T {first stage sized for an effort near 3.5} -200 80 0 0 0.15 0.15 {}
 T {second stage drives 32 arbiter inputs, their dummies and the rail wire,} -200 100 0 0 0.15 0.15 {}
-T {p about 3.5 times n so the rise matches the fall at tt} -200 120 0 0 0.15 0.15 {}
+T {p about 3.3 times n so the rise matches the fall at tt} -200 120 0 0 0.15 0.15 {}
 C {ipin.sym} -500 -300 0 0 {name=p10 lab=A}
 C {opin.sym} -500 -260 0 0 {name=p11 lab=Y}
 C {iopin.sym} -500 -220 0 0 {name=p12 lab=VDD}

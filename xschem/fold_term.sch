@@ -27,7 +27,7 @@ C {lab_pin.sym} -20 -140 0 0 {name=l8 lab=A}
 C {lab_pin.sym} 180 -140 0 0 {name=l9 lab=B}
 C {lab_pin.sym} 80 -20 0 0 {name=l10 lab=A}
 C {lab_pin.sym} 80 80 0 0 {name=l11 lab=B}
-T {term k of the fold: low from the rising edge of P(k) (A) to that of P(k+1) (B high to low)} -200 -260 0 0 0.2 0.2 {}
+T {term k: low from the rising edge of P(k) on A until P(k+9) on B falls with the rising edge of P(k+1)} -200 -260 0 0 0.2 0.2 {}
 T {each input is one tap_buffer load (0.42 n, 0.84 p)} 260 -160 0 0 0.15 0.15 {}
 T {A on top: its stack node is already low when a term starts} 160 -30 0 0 0.15 0.15 {}
 C {ipin.sym} -500 -300 0 0 {name=p12 lab=A}
