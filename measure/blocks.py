@@ -185,7 +185,11 @@ meas tran thit when v(hit)={half} rise=1
 let hit = thit
 meas tran thitf when v(hit_f)={half} rise=1 td=$&hit
 meas tran t0 when v(p0)={half} rise=1 td=$&hit
-meas tran tfold when v(fold_p)=v(fold_n) cross=1 td=$&t0
+* P0's own fold crossing is the positive-going one nearest P0 plus the replica's delay, because
+* positive-going crossings come two intervals apart and the replica tracks the fold.
+let fold_difference = v(fold_p) - v(fold_n)
+let search = t0 + (thitf - thit) - {PERIOD / 16}
+meas tran tfold when fold_difference=0 rise=1 td=$&search
 meas tran tcoarse when v(c8)=v(c0) cross=1 td=$&t0
 {fine}
 meas tran tcck when v(cck)={half} rise=1 td=$&hit
