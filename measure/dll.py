@@ -6,7 +6,9 @@ import numpy as np
 PERIOD = 1 / 240e6
 LOCK_BAND = 15e-12
 SETTLED_PERIODS = 10
-TAPS = ["ref"] + [f"p{k}" for k in range(1, 16)]
+STAGES = 16
+GAIN_WINDOW = (20e-12, 200e-12)
+TAPS = [f"p{k}" for k in range(STAGES + 1)]
 
 
 class MeasureError(RuntimeError):
@@ -74,20 +76,28 @@ def first_after(edges, moment):
     return later[0]
 
 
+def release_time(time, reset, level):
+    """The falling edge of DLL_RST."""
+    falls = crossings(time, reset, level, rising=False)
+    if falls.size != 1:
+        raise MeasureError(f"expected one release of DLL_RST, found {falls.size}")
+    return falls[0]
+
+
 def phase_errors(time, ref, feedback, level, start, period=PERIOD):
-    """P16 rising edge against each REF rising edge after start, as (REF time, error)."""
+    """P16 rising edge against each P0 rising edge after start, as (P0 time, error)."""
     ref_edges = crossings(time, ref, level)
     fb_edges = crossings(time, feedback, level)
     ref_edges = ref_edges[ref_edges >= start]
     ref_edges = ref_edges[ref_edges + period / 2 <= time[-1]]
     if ref_edges.size == 0 or fb_edges.size == 0:
-        raise MeasureError("no REF or feedback edges")
+        raise MeasureError("no P0 or P16 edges")
     errors = np.array([first_after(fb_edges, edge - period / 2) - edge for edge in ref_edges])
     return ref_edges, errors
 
 
 def lock_time(ref_edges, errors, band=LOCK_BAND, settled=SETTLED_PERIODS):
-    """First REF edge after which every phase error stays within the band."""
+    """First P0 edge after which every phase error stays within the band."""
     outside = np.nonzero(np.abs(errors) > band)[0]
     last = outside[-1] if outside.size else -1
     if len(errors) - (last + 1) < settled:
@@ -102,6 +112,19 @@ def line_delay(time, taps, level, start):
     for wave in taps[1:]:
         moment = first_after(crossings(time, wave, level), moment)
     return moment - origin
+
+
+def stage_delays(time, taps, level, start, edges=4):
+    """Delay of every stage, averaged over a few edges that enter after start."""
+    rows = []
+    moment = start
+    for _ in range(edges):
+        times = [first_after(crossings(time, taps[0], level), moment)]
+        for wave in taps[1:]:
+            times.append(first_after(crossings(time, wave, level), times[-1]))
+        rows.append(np.diff(times))
+        moment = times[0] + PERIOD / 2
+    return np.mean(rows, axis=0)
 
 
 def fall_errors(time, taps, level, start, period=PERIOD):
@@ -121,18 +144,46 @@ def worst(values):
     return values[np.argmax(np.abs(values))]
 
 
+def period_movement(edges, period=PERIOD):
+    """Largest change of one period against the clock period, over the edges given."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("too few edges for the period movement")
+    return float(np.max(np.abs(np.diff(edges) - period)))
+
+
+def line_gain(errors, control, window=GAIN_WINDOW):
+    """Slope of the line delay against the control voltage during acquisition, in ps per mV.
+
+    The phase error equals the line delay less a period, so its slope is the line's. Only
+    periods whose error lies inside the window are used: far from lock the line moves
+    faster than the mirrors follow, and near lock the steps are too small to resolve."""
+    errors = np.asarray(errors, dtype=float)
+    control = np.asarray(control, dtype=float)
+    chosen = (np.abs(errors) >= window[0]) & (np.abs(errors) <= window[1])
+    if np.count_nonzero(chosen) < 4:
+        raise MeasureError("too few acquisition periods for the line gain")
+    if np.ptp(control[chosen]) < 1e-3:
+        raise MeasureError("the control voltage hardly moved during acquisition")
+    slope = np.polyfit(control[chosen], errors[chosen], 1)[0]
+    return abs(slope) * 1e12 / 1e3
+
+
 # STEP RESPONSE
 
 def step_response(ref_edges, errors, period=PERIOD, least_step=10e-12):
-    """Returns (step size, baseline, index of the step) from the REF edge spacing."""
+    """Returns (step size, baseline, index of the step) from the P0 edge spacing."""
     spacing = np.diff(ref_edges) - period
     jumps = np.nonzero(np.abs(spacing) > least_step)[0]
     if jumps.size != 1:
-        raise MeasureError(f"expected one REF phase step, found {jumps.size}")
-    index = jumps[0] + 1  # the first REF edge that moved
+        raise MeasureError(f"expected one phase step, found {jumps.size}")
+    index = jumps[0] + 1  # the first P0 edge that moved
     if index < SETTLED_PERIODS:
         raise MeasureError("too few periods before the step")
-    baseline = np.mean(errors[index - SETTLED_PERIODS:index])
+    before = errors[index - SETTLED_PERIODS:index]
+    baseline = np.mean(before)
+    if np.max(np.abs(before - baseline)) > 1e-12:
+        raise MeasureError("the loop was not settled before the step")
     return spacing[index - 1], baseline, index
 
 
@@ -165,23 +216,34 @@ def lock_figures(signals):
     """Yields the figures one by one, so those before a failure still print."""
     time = signal(signals, "time")
     level = half_supply(signals)
+    taps = [signal(signals, name) for name in TAPS]
+    release = release_time(time, signal(signals, "rst"), level)
 
-    # delay at reset, on the edge just before DLL_RST falls
-    taps = [signal(signals, "ref")] + [signal(signals, f"p{k}") for k in range(1, 17)]
-    yield "delay_reset_periods", line_delay(time, taps, level, 20e-9 - PERIOD) / PERIOD
+    # delay at reset, on an edge that leaves P16 before DLL_RST falls
+    yield "delay_reset_periods", line_delay(time, taps, level, release - 2 * PERIOD) / PERIOD
 
-    ref_edges, errors = phase_errors(time, taps[0], taps[16], level, 25e-9)
+    ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
     if len(errors) < 2 * SETTLED_PERIODS:
         raise MeasureError("run too short")
+    control = np.interp(ref_edges, time, signal(signals, "vcn"))
+    yield "line_gain_ps_per_mv", line_gain(errors, control)
+
     end = ref_edges[-SETTLED_PERIODS]
     yield "delay_periods", line_delay(time, taps, level, end) / PERIOD
     yield "vcn_lock_v", float(np.mean(signal(signals, "vcn")[time >= end]))
 
+    stages = stage_delays(time, taps, level, end) * 1e12
+    for number, delay in enumerate(stages, start=1):
+        yield f"stage{number}_ps", delay
+    yield "stage_spread_ps", abs(worst(stages - np.mean(stages)))
+
     # The rows bound magnitudes, so the signed values print apart.
-    fall = worst(fall_errors(time, taps[:16], level, end)) * 1e12
-    phase = float(np.mean(errors[-SETTLED_PERIODS:])) * 1e12
+    fall = worst(fall_errors(time, taps[:STAGES], level, end)) * 1e12
     yield "fall_error_ps", abs(fall)
     yield "fall_error_signed_ps", fall
+    fb_edges = crossings(time, taps[STAGES], level)
+    yield "p16_movement_ps", period_movement(fb_edges[fb_edges >= end - PERIOD]) * 1e12
+    phase = float(np.mean(errors[-SETTLED_PERIODS:])) * 1e12
     yield "phase_error_ps", abs(phase)
     yield "phase_error_signed_ps", phase
     yield "lock_ns", lock_time(ref_edges, errors) * 1e9
@@ -190,8 +252,12 @@ def lock_figures(signals):
 def step_figures(signals):
     time = signal(signals, "time")
     level = half_supply(signals)
-    ref_edges, errors = phase_errors(time, signal(signals, "ref"), signal(signals, "p16"), level, 0.0)
+    taps = [signal(signals, name) for name in TAPS]
+    release = release_time(time, signal(signals, "rst"), level)
+    ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
     step, baseline, index = step_response(ref_edges, errors)
+    yield "delay_periods", line_delay(time, taps, level, ref_edges[index - SETTLED_PERIODS]) / PERIOD
+    yield "baseline_ps", baseline * 1e12
     percent, gain = overshoot(errors, step, baseline, index)
     yield "overshoot_pct", percent
     yield "loop_gain", gain

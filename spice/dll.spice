@@ -2,7 +2,10 @@
 
 * LINE
 * Stage 0 gives P0 the same edge as every later tap, so the detector compares like with like.
-xs0 REF P0 mid0 VBN VBP VDD VSS starved_pair
+* REF reaches it through a filter that gives it the slow edge of a tap, because a sharp input
+* would let stage 0 turn its switch thresholds into a duty error.
+xrf REF ref0 VDD VSS ref_filter
+xs0 ref0 P0 mid0 VBN VBP VDD VSS starved_pair
 xs1 P0 P1 mid1 VBN VBP VDD VSS starved_pair
 xs2 P1 P2 mid2 VBN VBP VDD VSS starved_pair
 xs3 P2 P3 mid3 VBN VBP VDD VSS starved_pair
@@ -19,6 +22,8 @@ xs13 P12 P13 mid13 VBN VBP VDD VSS starved_pair
 xs14 P13 P14 mid14 VBN VBP VDD VSS starved_pair
 xs15 P14 P15 mid15 VBN VBP VDD VSS starved_pair
 xs16 P15 P16 mid16 VBN VBP VDD VSS starved_pair
+* Stage 17 only loads P16 as every tap is loaded by the next stage.
+xs17 P16 out17 mid17 VBN VBP VDD VSS starved_pair
 
 * INNER NODE LOADS
 * Each inner node carries what a tap carries: two fold inputs, a coarse buffer and a detector input.
@@ -90,6 +95,10 @@ xm16a mid16 ym16a VDD VSS tap_buffer
 xm16b mid16 ym16b VDD VSS tap_buffer
 xm16c mid16 ym16c VDD VSS tap_buffer
 xm16d mid16 ym16d VDD VSS tap_buffer
+xm17a mid17 ym17a VDD VSS tap_buffer
+xm17b mid17 ym17b VDD VSS tap_buffer
+xm17c mid17 ym17c VDD VSS tap_buffer
+xm17d mid17 ym17d VDD VSS tap_buffer
 
 * TAP LOADS
 * Detector dummies on P1 to P15, and P16's own fold and coarse dummies.
@@ -116,6 +125,7 @@ xd16c P16 yd16c VDD VSS tap_buffer
 xpfd P0 P16 INC DEC DLL_RST VDD VSS pfd
 xcp INC DEC VCN IB_CP DLL_RST VDD VSS cp
 xvtoi VCN VBN VBP VBN_B VBP_B VDD VSS vtoi
+xrst DLL_RST VBN VBP VDD VSS line_reset
 
 * WIRE ESTIMATES
 * The inner nodes are routed like the taps, so both carry the same estimate.
@@ -153,4 +163,5 @@ cwm13 mid13 VSS 1.5f
 cwm14 mid14 VSS 1.5f
 cwm15 mid15 VSS 1.5f
 cwm16 mid16 VSS 1.5f
+cwm17 mid17 VSS 1.5f
 .ends dll

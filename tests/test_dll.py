@@ -127,6 +127,17 @@ def test_step_detected_from_ref_spacing():
     assert baseline == pytest.approx(0.0)
 
 
+def test_step_from_unsettled_baseline_fails():
+    edges = np.arange(40) * T
+    edges[20:] += 30e-12
+    errors = first_order(40, 20, 0.2)
+    errors[15] += 1.5e-12
+    with pytest.raises(dll.MeasureError):
+        dll.step_response(edges, errors)
+    errors[15] -= 1.0e-12
+    assert dll.step_response(edges, errors)[2] == 20
+
+
 def test_first_order_loop_has_no_overshoot():
     errors = first_order(60, 19, 0.2) + 2e-12
     percent, gain = dll.overshoot(errors, 30e-12, 2e-12, 19)
@@ -177,3 +188,84 @@ def test_read_raw_truncated_fails(tmp_path):
         dll.read_raw(path)
     with pytest.raises(dll.MeasureError):
         dll.signal({"time": np.zeros(2)}, "p16")
+
+
+# RELEASE, STAGES AND GAIN
+
+def test_release_time_is_the_falling_edge():
+    time = np.arange(0, 200e-12, STEP)
+    reset = np.clip((120e-12 - time) / 20e-12, 0, 1) * 1.8
+    assert dll.release_time(time, reset, 0.9) == pytest.approx(110e-12, abs=0.01e-12)
+    with pytest.raises(dll.MeasureError):
+        dll.release_time(time, np.full_like(time, 1.8), 0.9)
+
+
+def test_stage_delays_find_the_slow_stage_in_both_orders():
+    time = np.arange(0, 4 * T, STEP)
+    spacing = np.array([260e-12, 260e-12, 263e-12, 260e-12])
+    for order in (spacing, spacing[::-1]):
+        starts = np.concatenate([[0.0], np.cumsum(order)])
+        taps = [square(time, start + 0.2 * T) for start in starts]
+        delays = dll.stage_delays(time, taps, 0.5, 0.1 * T, edges=2)
+        assert delays == pytest.approx(order, abs=0.05e-12)
+        spread = dll.worst(delays - np.mean(delays))
+        assert spread == pytest.approx(2.25e-12, abs=0.05e-12)
+
+
+def test_period_movement_takes_the_largest_change():
+    edges = np.arange(12) * T
+    edges[6:] += 1.5e-12
+    assert dll.period_movement(edges) == pytest.approx(1.5e-12)
+    assert dll.period_movement(edges[::-1] * -1) == pytest.approx(1.5e-12)
+    with pytest.raises(dll.MeasureError):
+        dll.period_movement(edges[:2])
+
+
+def test_line_gain_is_the_slope_in_ps_per_mv():
+    control = np.linspace(1.0, 0.8, 30)
+    errors = -120e-12 + (1.0 - control) * 1e3 * 6e-12
+    assert dll.line_gain(errors, control) == pytest.approx(6.0, rel=1e-6)
+    assert dll.line_gain(errors[::-1], control[::-1]) == pytest.approx(6.0, rel=1e-6)
+
+
+def test_line_gain_without_acquisition_fails():
+    with pytest.raises(dll.MeasureError):
+        dll.line_gain(np.full(30, 3e-12), np.linspace(1.0, 0.8, 30))
+    with pytest.raises(dll.MeasureError):
+        dll.line_gain(np.full(30, -60e-12), np.full(30, 0.8))
+
+
+# WHOLE BENCH
+
+def synthetic_lock(stage=T / 16, last=T / 16, offset=-5e-12):
+    """A line released at 10 ns whose phase error settles to offset."""
+    time = np.arange(0, 30 * T, 0.5e-12)
+    release = 10e-9
+    signals = {"time": time, "vdd": np.full_like(time, 1.8),
+               "rst": np.clip((release - time) / 20e-12 + 0.5, 0, 1) * 1.8,
+               "vcn": 0.8 + 1e-3 * np.clip((time - release) / 1e-9, 0, 20)}
+    delays = [stage] * 15 + [last + offset]
+    start = 0.3 * T
+    signals["p0"] = square(time, start, high=1.8)
+    moment = start
+    for number, delay in enumerate(delays, start=1):
+        moment += delay
+        signals[f"p{number}"] = square(time, moment, high=1.8)
+    return signals
+
+
+def test_lock_figures_on_a_settled_line():
+    figures = {}
+    with pytest.raises(dll.MeasureError):
+        for name, value in dll.lock_figures(synthetic_lock()):
+            figures[name] = value
+    # A line with no acquisition stops at the gain, after the reset delay.
+    assert figures["delay_reset_periods"] == pytest.approx(1.0 - 5e-12 / T, abs=1e-4)
+    assert "line_gain_ps_per_mv" not in figures
+
+
+def test_lock_figures_without_reset_signal_fail():
+    signals = synthetic_lock()
+    del signals["rst"]
+    with pytest.raises(dll.MeasureError):
+        list(dll.lock_figures(signals))

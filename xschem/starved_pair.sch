@@ -11,13 +11,13 @@ C {ipin.sym} -560 -430 0 0 {name=p4 lab=VBN}
 C {ipin.sym} -560 -400 0 0 {name=p5 lab=VBP}
 C {iopin.sym} -560 -370 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -560 -340 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MPS1 W=20 L=0.6 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {starving, A = 12 um2 for matching} 70 -228 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -220 0 0 {name=MPS1 W=26 L=0.5 nf=1 mult=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0.0112 nrs=0.0112 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {starving, 13 um2 for 2 ps a stage} 70 -228 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MP1 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {switch, twice the n} 70 -128 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {switch, inside the stack} 70 -8 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNS1 W=6 L=0.6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, sized with the node} 70 -128 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {switch, reset delay at ss} 70 -8 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MNS1 W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {starving, Vov 0.3 V at lock} 70 92 0 0 0.25 0.25 {}
 N 20 -250 20 -290 {}
 C {lab_pin.sym} 20 -290 0 1 {name=l8 sig_type=std_logic lab=VDD}
@@ -42,13 +42,13 @@ N -20 -220 -80 -220 {}
 C {lab_pin.sym} -80 -220 0 0 {name=l12 sig_type=std_logic lab=VBP}
 N -20 100 -80 100 {}
 C {lab_pin.sym} -80 100 0 0 {name=l13 sig_type=std_logic lab=VBN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -220 0 0 {name=MPS2 W=20 L=0.6 nf=1 mult=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -220 0 0 {name=MPS2 W=26 L=0.5 nf=1 mult=1 ad=7.54 as=7.54 pd=52.58 ps=52.58 nrd=0.0112 nrs=0.0112 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {same as MPS1} 670 -228 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -120 0 0 {name=MP2 W=4 L=0.15 nf=1 mult=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {same as MP1} 670 -128 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 W=2 L=0.15 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MN2 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as MN1} 670 -8 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNS2 W=6 L=0.6 nf=1 mult=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MNS2 W=8 L=0.5 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {same as MNS1} 670 92 0 0 0.25 0.25 {}
 N 620 -250 620 -290 {}
 C {lab_pin.sym} 620 -290 0 1 {name=l14 sig_type=std_logic lab=VDD}

@@ -11,7 +11,7 @@ C {opin.sym} -560 -470 0 0 {name=p4 lab=VBN_B}
 C {opin.sym} -560 -440 0 0 {name=p5 lab=VBP_B}
 C {iopin.sym} -560 -410 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -560 -380 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP0 W=5 L=0.6 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=MP0 W=6.5 L=0.5 nf=1 mult=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {master diode, one p unit} 70 -208 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MV W=40 L=1 nf=1 mult=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 nrd=0.0072 nrs=0.0072 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 T {wide lvt, near weak inversion, keeps VCN mid-rail} 70 -8 0 0 0.25 0.25 {}
@@ -38,9 +38,9 @@ C {lab_pin.sym} 20 220 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 120 0 0 {name=l11 sig_type=std_logic lab=VSS}
 N -40 -120 -40 -330 {}
 N -40 -330 1040 -330 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MPN W=5 L=0.6 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MPN W=6.5 L=0.5 nf=1 mult=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {copy of MP0} 370 -208 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MND W=1.5 L=0.6 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MND W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {VBN diode, one n unit} 370 -8 0 0 0.25 0.25 {}
 N 320 -230 320 -290 {}
 N 320 -200 350 -200 {}
@@ -59,9 +59,9 @@ N 280 0 260 0 {}
 N 260 0 260 -100 {}
 N 260 -100 320 -100 {}
 C {lab_pin.sym} 260 -100 0 0 {name=l14 sig_type=std_logic lab=VBN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MPD W=5 L=0.6 nf=1 mult=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MPD W=6.5 L=0.5 nf=1 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {VBP diode, two p units for the VBP pole} 670 -208 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNP W=1.5 L=0.6 nf=1 mult=2 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNP W=2 L=0.5 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {copy of MND, two units} 670 -8 0 0 0.25 0.25 {}
 N 620 -230 620 -290 {}
 N 620 -200 650 -200 {}
@@ -82,9 +82,9 @@ N 580 0 560 0 {}
 N 560 0 560 40 {}
 N 560 40 260 40 {}
 N 260 40 260 0 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MPB W=5 L=0.6 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -200 0 0 {name=MPB W=6.5 L=0.5 nf=1 mult=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {bank copy of MP0} 1070 -208 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNBD W=1.5 L=0.6 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 0 0 0 {name=MNBD W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {VBN_B diode, as MND} 1070 -8 0 0 0.25 0.25 {}
 N 1020 -230 1020 -290 {}
 N 1020 -200 1050 -200 {}
@@ -103,9 +103,9 @@ N 980 0 960 0 {}
 N 960 0 960 -100 {}
 N 960 -100 1020 -100 {}
 C {lab_pin.sym} 960 -100 0 0 {name=l20 sig_type=std_logic lab=VBN_B}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=MPBD W=5 L=0.6 nf=1 mult=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 -200 0 0 {name=MPBD W=6.5 L=0.5 nf=1 mult=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 T {VBP_B diode, one p unit} 1370 -208 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNBC W=1.5 L=0.6 nf=1 mult=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNBC W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {copy of MNBD} 1370 -8 0 0 0.25 0.25 {}
 N 1320 -230 1320 -290 {}
 N 1320 -200 1350 -200 {}
