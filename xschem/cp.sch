@@ -139,8 +139,8 @@ C {lab_pin.sym} 1520 -540 0 1 {name=l48 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 1520 -480 0 1 {name=l49 sig_type=std_logic lab=VDD}
 N 1480 -480 1460 -480 {}
 N 1460 -480 1460 -420 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MA6 W=8 L=4 nf=1 mult=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {20 uA sink} 1570 -308 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 -300 0 0 {name=MA6 W=4 L=4 nf=1 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {20 uA, covers a lone up or down pulse} 1570 -308 0 0 0.25 0.25 {}
 N 1520 -450 1520 -330 {}
 N 1480 -300 1460 -300 {}
 C {lab_pin.sym} 1460 -300 0 0 {name=l50 sig_type=std_logic lab=vbnc}
@@ -161,9 +161,9 @@ N 1600 -440 1600 -390 {}
 C {lab_pin.sym} 1580 -470 0 0 {name=l54 sig_type=std_logic lab=VSS}
 T {Switch drivers: the switch to VCN turns on one inverter before the idle switch turns off,} -800 200 0 0 0.3 0.3 {}
 T {on both sides, so the up and down pulses see the same sequence} -800 230 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} -700 300 0 0 {name=MPI1 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {low threshold, trims the up charge} -630 292 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} -700 400 0 0 {name=MNI1 W=3 L=0.15 nf=1 mult=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} -700 300 0 0 {name=MPI1 W=3.5 L=0.15 nf=1 mult=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {threshold trims the up charge} -630 292 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} -700 400 0 0 {name=MNI1 W=2.5 L=0.15 nf=1 mult=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0.116 nrs=0.116 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 N -680 270 -680 240 {}
 C {lab_pin.sym} -680 240 0 1 {name=l55 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -680 300 0 1 {name=l56 sig_type=std_logic lab=VDD}
