@@ -4,7 +4,7 @@ from measure import caps, spice
 
 ELEMENTS = 32
 COARSE = 32
-COARSE_UNITS = 3
+COARSE_UNITS = 15
 env = spice.environment()
 vdd = float(env["SIGNOFF_VDD"])
 text = Path(env["SIGNOFF_NETLIST"]).read_text()

@@ -4,12 +4,12 @@
 # starved_pair is drawn as two tiers: the devices on the first node, then the starving devices and
 # the output's base load. The first node then stays inside one short tier.
 set leaf(starved_mid) {
-    {{MN1 nfet_01v8 2 0.15 net2 IN MID} {MCN1 nfet_01v8 0.42 0.15 VSS MID VSS} {MN2 nfet_01v8 2 0.15 OUT MID net4}}
+    {{MN1 nfet_01v8 3 0.15 net2 IN MID} {MCN1 nfet_01v8 0.42 0.15 VSS MID VSS} {MN2 nfet_01v8 3 0.15 OUT MID net4}}
     {{MP1 pfet_01v8 4 0.15 net1 IN MID} {MCP1 pfet_01v8 0.42 0.15 VDD MID VDD} {MP2 pfet_01v8 4 0.15 OUT MID net3}}
 }
 set leaf(starved_bias) {
-    {{MNS1 nfet_01v8 6 0.6 net2 VBN VSS} {MCN2 nfet_01v8 0.42 0.15 VSS OUT VSS} {MNS2 nfet_01v8 6 0.6 VSS VBN net4}}
-    {{MPS1 pfet_01v8_lvt 20 0.6 net1 VBP VDD} {MCP2 pfet_01v8 0.42 0.15 VDD OUT VDD} {MPS2 pfet_01v8_lvt 20 0.6 VDD VBP net3}}
+    {{MNS1 nfet_01v8 8 0.5 net2 VBN VSS} {MCN2 nfet_01v8 0.42 0.15 VSS OUT VSS} {MNS2 nfet_01v8 8 0.5 VSS VBN net4}}
+    {{MPS1 pfet_01v8_lvt 26 0.5 net1 VBP VDD} {MCP2 pfet_01v8 0.42 0.15 VDD OUT VDD} {MPS2 pfet_01v8_lvt 26 0.5 VDD VBP net3}}
 }
 set leaf(ck_driver) {
     {{MN1 nfet_01v8 2 0.5 VSS IN mid} {MN2 nfet_01v8 1.26 0.15 OUT mid VSS}}
@@ -47,7 +47,7 @@ set decap_length 4
 set unit_w 0.42
 set unit_l 0.15
 set elements 32
-set coarse_halves 6
+set coarse_halves 30
 
 # HELPERS
 # Coordinates are integer nm. Magic's internal grid is 5 nm.
