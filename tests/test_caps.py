@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -83,3 +86,48 @@ def test_wire_fit_garbled_fails():
         wire_fit([1e-15, 2e-15])
     with pytest.raises(MeasurementError):
         wire_fit([1e-15, float("nan"), 3e-15, 4e-15])
+
+
+# MERGED EXTRACTION
+def merge_tool():
+    path = Path(__file__).resolve().parents[1] / "layout" / "netlist.py"
+    spec = importlib.util.spec_from_file_location("netlist", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+UNMERGED = """.subckt fine_bank_flat VSS m3 HIT
+X0 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.07 as=0.1218 ps=1.07 w=0.42 l=0.15
+X1 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.07 as=0.1218 ps=1.07 w=0.42 l=0.15
+X2 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.07 as=0.1218 ps=1.07 w=0.42 l=0.15
+X3 m3 HIT VSS VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.15
+C0 m3 VSS 1.5f
+.ends
+"""
+MERGED = """.subckt fine_bank_flat VSS m3 HIT
+X0 VSS m3 VSS VSS sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.07 as=0.1218 ps=1.07 w=0.42 l=0.15 M=3
+X3 VSS HIT m3 VSS sky130_fd_pr__nfet_01v8 ad=0.87 pd=6.58 as=0.87 ps=6.58 w=3 l=0.15
+C0 m3 VSS 1.5f
+.ends
+"""
+
+
+def test_merge_keeps_widths_and_junctions():
+    tool = merge_tool()
+    tool.compare(tool.devices(MERGED), tool.devices(UNMERGED))
+    lumped = MERGED.replace("ad=0.1218 pd=1.07 as=0.1218", "ad=0.1218 pd=1.07 as=0.3654")
+    with pytest.raises(SystemExit):
+        tool.compare(tool.devices(lumped), tool.devices(UNMERGED))
+    with pytest.raises(SystemExit):
+        tool.compare(tool.devices(MERGED.replace("M=3", "M=2")), tool.devices(UNMERGED))
+
+
+def test_merged_lines_draw_mismatch_as_separate_devices():
+    tool = merge_tool()
+    text = tool.rewrite(MERGED, ["HIT", "m3", "VSS"])
+    assert ".subckt fine_bank HIT m3 VSS" in text
+    assert "mult=3 m=3" in text and "M=3" not in text
+    assert ".ends fine_bank" in text
+    with pytest.raises(SystemExit):
+        tool.rewrite(MERGED, ["HIT", "VSS"])
