@@ -493,7 +493,7 @@ proc comb {count} {
 # The spine's contact, drawn upward from the end of the body: spine stub, poly pad and a via
 # stack to m2 at one side, where the element's lane comes down.
 proc comb_contact {side} {
-    global end_strip lane_offset unit_l
+    global end_strip lane_offset
     set name comb_contact_$side
     if {[cellname list exists $name] ne 0} { return $name }
     load $name
@@ -635,13 +635,13 @@ proc deal {pairs} {
 
 # TRACKS
 # Each row's tracks run on m2 over a band between the array and the row, one level an element,
-# with a VSS shield line between levels. The element with the longest track takes the level
-# nearest the array, so the long lanes belong to the short tracks.
+# with a VSS shield line between levels.
 set level_pitch 1800
 set band_base [expr {$array_edge + 1500}]
 
 # Wire of a net as capacitance a micron, in aF, of its riser (on m4, or on m3 under the lane
-# grid), its track and its lanes.
+# grid), its track and its lanes. These are fitted to the extraction of this bank drawn with no
+# padding, and must be fitted again after the band or the grid changes.
 set weight(riser) 87
 set weight(covered) 170
 set weight(track) 135
