@@ -111,8 +111,12 @@ vtrig trig 0 pwl(0 0 {pulses})"""
 
 
 def detector_locked():
-    """The detector's own nodes as they rest at lock, between two coincident edges."""
-    return {}
+    """The detector's own nodes as they rest at lock, between two coincident edges: armed and idle,
+    its input latches low and its precharged nodes high (read off a locked run at tt)."""
+    vdd = float(spice.environment()["SIGNOFF_VDD"])
+    high = ["armed", "pre", "refb", "fbb", "upa", "upb", "dna", "dnb"]
+    low = ["idle", "refd", "fbd", "rst"]
+    return {**{node: vdd for node in high}, **{node: 0.0 for node in low}}
 
 
 def locked_start(prefix, vcn, state):

@@ -26,7 +26,11 @@ def head(levels=()):
     env = environment()
     root = Path.cwd()
     lines = [".include " + env["SIGNOFF_HEADER"], ".include " + env["SIGNOFF_NETLIST"]]
-    lines += [".include " + str(root / "spice" / f"{level}.spice") for level in levels]
+    # A level that the corner's netlist already holds, such as a drawn block's extraction, is not
+    # included again from its schematic.
+    defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", Path(env["SIGNOFF_NETLIST"]).read_text(), re.M | re.I))
+    lines += [".include " + str(root / "spice" / f"{level}.spice") for level in levels if level.lower() not in
+              {name.lower() for name in defined}]
     lines += [f".param vdd={env['SIGNOFF_VDD']}", f".param vdd_fe={env['SIGNOFF_VDD_FE']}"]
     # KLU factors these netlists three to four times faster than the default solver.
     # It breaks .noise, so noise decks must not use this head.

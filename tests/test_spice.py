@@ -76,6 +76,14 @@ def test_head_includes_corner_and_levels(signoff_environment, tmp_path):
     assert ".param vdd=1.62" in lines and ".param vdd_fe=4.5" in lines
 
 
+def test_head_leaves_out_a_level_the_netlist_holds(signoff_environment, tmp_path):
+    (tmp_path / "cells.spice").write_text("* cells\n.SUBCKT fine_bank HIT VDD VSS\n.ends\n")
+    lines = spice.head(["dll", "fine_bank", "cunal"]).splitlines()
+    assert any(line.endswith("spice/dll.spice") for line in lines)
+    assert any(line.endswith("spice/cunal.spice") for line in lines)
+    assert not any(line.endswith("spice/fine_bank.spice") for line in lines)
+
+
 def test_head_outside_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(SimulationError):
