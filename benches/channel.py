@@ -19,7 +19,7 @@ START_DRIFT = 1e-12
 # 15 to 0, which is where the decoder switches counters.
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
 lock = blocks.settled_lock(SETTLED)
-vcn, settled_error, clock_to_p0, state = lock["vcn"], lock["phase_error"], lock["clock_to_p0"], lock["state"]
+vcn, settled_error, clock_to_p0 = lock["vcn"], lock["phase_error"], lock["clock_to_p0"]
 
 trigger = 1e-9 + 1.37 * PERIOD
 delays = spice.run(blocks.bank_deck(vcn, trigger), "bank",
@@ -30,7 +30,8 @@ aperture = spice.run(blocks.aperture_deck(), "aperture", ["aperture_ps"])["apert
 wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
 
 # STOPS
-# Fire edge on clock edge 9. Stops lie 12 periods (50 ns) apart at eight fine phases,
+# The clock's first edge starts at zero, where the settle run left its own clock, so the channel
+# starts locked. Fire edge on clock edge 9. Stops lie 12 periods (50 ns) apart at eight fine phases,
 # the first in period 0, and the last at the wrap.
 FIRE_EDGE = 9
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
@@ -68,7 +69,7 @@ rshot shot_src shot 50
 
 * CHANNEL
 xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" ".join(arbf)} vdd vdd_fe 0 cunal
-{blocks.locked_start("xc", vcn, state)}
+{blocks.locked_start("xc", lock["state"])}
 
 * LOGIC
 .model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p)

@@ -69,7 +69,7 @@ def step(name, levels):
     return f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} {DRIVER_OHMS}"
 
 
-def analog_deck(vcn, state, loads):
+def analog_deck(state, loads):
     arbc = [f"arbc{k}" for k in range(16)]
     arbf = [f"arbf{i}" for i in range(32)]
     load_lines = "\n".join(f"cl_{name} {name} 0 {loads[name.upper()] * 1e15:.3f}f"
@@ -93,7 +93,7 @@ rdll_rst dll_rst 0 {DRIVER_OHMS}
 
 * CHANNEL
 xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" ".join(arbf)} vdd vdd_fe 0 cunal
-{blocks.locked_start("xc", vcn, state)}
+{blocks.locked_start("xc", state)}
 
 * LOGIC INPUT LOADS
 {load_lines}
@@ -196,7 +196,7 @@ inputs["CLK_BUF"] = capacitances[("sky130_fd_sc_hd__clkbuf_16", "A")] + power.wi
 # ANALOG RUN
 lock = blocks.settled_lock()
 checks = ["vcn_start_v", "vcn_end_v", "hit_before_v", "hit_delay_ps", "det_delay_ps"]
-found = spice.run(analog_deck(lock["vcn"], lock["state"], inputs), "analog", checks)
+found = spice.run(analog_deck(lock["state"], inputs), "analog", checks)
 if found["hit_before_v"] > VDD / 2:
     raise SystemExit("HIT was set before the trigger")
 table = channel.read_table(FOLDER / "analog_power.txt")

@@ -110,22 +110,20 @@ xspad cathode anode trig spad
 vtrig trig 0 pwl(0 0 {pulses})"""
 
 
-def detector_locked():
-    """The detector's own nodes as they rest at lock, between two coincident edges: armed and idle,
-    its input latches low and its precharged nodes high (read off a locked run at tt)."""
-    vdd = float(spice.environment()["SIGNOFF_VDD"])
-    high = ["armed", "pre", "refb", "fbb", "upa", "upb", "dna", "dnb"]
-    low = ["idle", "refd", "fbd", "rst"]
-    return {**{node: vdd for node in high}, **{node: 0.0 for node in low}}
+# Nets of the settle run that the channel drives from its own sources or logic, and nets that are
+# ports of the channel, which keep their names outside it.
+OUTSIDE = {"clk", "clk_src", "vdd", "fold_en", "dll_rst"}
+PORTS = {"clk_buf"}
 
 
-def locked_start(prefix, vcn, state):
-    """Initial conditions of a locked line: VCN, and the detector's own nodes as they rest at lock
-    between two coincident edges, so that the first edges after the operating point pump nothing."""
-    path = f"{prefix}." if prefix else ""
-    inner = f"{path}xdll.xpfd." if prefix else "xdll.xpfd."
-    nodes = [f"v({path}vcn)={vcn:.5f}"] + [f"v({inner}{node})={value:.4g}" for node, value in sorted(state.items())]
-    return ".ic " + " ".join(nodes)
+def locked_start(prefix, state):
+    """Initial conditions that put every node of the reference, line and fold where the settle run left them,
+    one clock edge before it would go on, so the loop starts locked with its edges in flight."""
+    nodes = [f"v({name if name in PORTS else prefix + '.' + name})={value:.6g}"
+             for name, value in sorted(state.items()) if name not in OUTSIDE]
+    if not nodes:
+        raise spice.SimulationError("no state to start from")
+    return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
 
 
 def lock_vcn():
@@ -334,34 +332,34 @@ rck ck_src ck 50
 """
 
 
-def settle_deck(vcn, state, periods=50):
-    """The closed loop with the channel's tap loads, started from an open-loop VCN with the detector in the
-    state it holds at lock, run until the static phase error has settled; writes P0, P16 and VCN."""
+def settle_deck(vcn, periods=50, kept=11):
+    """The reference, line and fold with the channel's own instance and net names, closed-loop from an
+    open-loop VCN, run until the static phase error has settled. Every node is kept over the last periods,
+    so the state at the end, just before a clock edge, can start another run locked."""
     end = 1e-9 + periods * PERIOD
-    return f"""closed-loop lock from a near-locked start
+    return f"""closed-loop lock with the channel's names
 {spice.head(["dll", "fold"])}
 vdd vdd 0 {{vdd}}
 vclk clk_src 0 pulse(0 {{vdd}} 1n 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
 rclk clk_src clk 50
-ven en 0 0
-vrst rst 0 0
+vfold_en fold_en 0 0
+vdll_rst dll_rst 0 0
 xbias vdd 0 ib_cp ib_fe bias
 xclk clk ref vdd 0 clk_rx
 xlb1 ref lb vdd 0 tap_buffer
 xlb2 lb clk_buf vdd 0 tap_buffer
 cwref ref 0 20f
-xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b rst ib_cp vdd 0 dll
-xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
+xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b dll_rst ib_cp vdd 0 dll
+xfold {" ".join(TAPS)} fold_en fold_p fold_n vdd 0 fold
 {coarse_buffers()}
-{locked_start("", vcn, state)}
+.ic v(vcn)={vcn:.5f}
 .option trtol=1
-.tran 5p {end:.6e}
-.save v(p0) v(p16) v(vcn) v(vdd)
+.save all
+.tran 5p {end:.6e} {end - kept * PERIOD:.6e}
 .control
 run
-set wr_singlescale
-set wr_vecnames
-wrdata settle.txt p0 p16 vcn
+set filetype=binary
+write settle.raw
 .endc
 .end
 """
@@ -430,24 +428,29 @@ echo "coarse_crossing_ps = $&coarse_crossing_ps"
 
 def settled_lock(settled=10):
     """The open-loop VCN search, then the closed loop from there: the locked VCN, the static phase error of
-    the last periods, and the delay from a clock edge to P0's rising edge."""
+    the last periods, the delay from a clock edge to P0's rising edge, and every node's voltage at the end of
+    the run, which is the instant a clock edge starts."""
     import numpy as np
-    from measure import channel, dll
+    from measure import dll
 
     vdd = float(spice.environment()["SIGNOFF_VDD"])
     folder = spice.Path(spice.environment()["SIGNOFF_DIR"])
     lock = lock_vcn()
-    state = detector_locked()
-    spice.run(settle_deck(lock["vcn_lock_v"], state), "settle", [])
-    table = channel.read_table(folder / "settle.txt")
-    edges, errors = dll.phase_errors(table["time"], table["p0"], table["p16"], vdd / 2, 1e-9 + 5 * PERIOD)
-    if len(errors) < 2 * settled:
-        raise spice.SimulationError("settle run too short")
-    clocks = 1e-9 + PERIOD * np.arange(1, 200)
-    clocks = clocks[(clocks > edges[-settled] - PERIOD) & (clocks < edges[-1])]
-    p0_edges = dll.crossings(table["time"], table["p0"], vdd / 2)
-    return {"vcn": float(np.mean(table["vcn"][table["time"] >= edges[-settled]])),
-            "phase_error": float(np.mean(errors[-settled:])),
+    spice.run(settle_deck(lock["vcn_lock_v"], kept=settled + 1), "settle", [])
+    signals = dll.read_raw(folder / "settle.raw")
+    time = dll.signal(signals, "time")
+    edges, errors = dll.phase_errors(time, dll.signal(signals, "p0"), dll.signal(signals, "p16"), vdd / 2, time[0])
+    if len(errors) < settled - 1:
+        raise spice.SimulationError(f"settle run kept {len(errors)} periods, expected {settled}")
+    p0_edges = dll.crossings(time, dll.signal(signals, "p0"), vdd / 2)
+    clocks = time[0] + PERIOD * np.arange(0.5, settled + 1)
+    clocks = 1e-9 + PERIOD * np.ceil((clocks - 1e-9) / PERIOD)
+    clocks = clocks[clocks + PERIOD < time[-1]]
+    state = {name: float(values[-1]) for name, values in signals.items()
+             if name != "time" and "#" not in name and not name.startswith("i(")}
+    return {"vcn": float(np.mean(dll.signal(signals, "vcn"))),
+            "phase_error": float(np.mean(errors)),
+            "phase_drift": float(np.max(errors) - np.min(errors)),
             "clock_to_p0": float(np.median([dll.first_after(p0_edges, clock) - clock for clock in clocks])),
             "open_loop_vcn": lock["vcn_lock_v"],
             "state": state}
