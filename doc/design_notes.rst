@@ -2,10 +2,14 @@ Design notes
 ============
 
 Each design failure met on the way is kept here with its cause and fix. Figures are from the
-schematic at tt unless a corner is named.
+schematic at tt unless a corner or the extracted bank is named. The notes of the first cut come
+first; the second revision, which follows the second revision of the plan, is at the end.
+
+First cut
+=========
 
 Delay-locked line and bias
---------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Starved stage too slow at reset.** With switches of 1.5/3 um and starving devices of the
   same width, the pair took 157 ps at ss_cold with VCN at VDD, so the line at reset sat at
@@ -48,7 +52,7 @@ Delay-locked line and bias
   coincident pulse to 122 ps at tt and 161 ps at ss_cold.
 
 Fold and delay bank
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 - **Fold crossings far from mid-supply.** The dual-rail fold takes tap k and tap k+8 as the
   two rails of one input, and each AOI22 level passes a short spacer state when the rails
@@ -69,7 +73,7 @@ Fold and delay bank
   The benches now hold CLEAR for the first 0.5 ns, as the logic does from reset.
 
 Front end, hit latch and arbiter
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Detector too slow.** A thick n device of 1 um on the anode with a 4 uA pull-up fired
   only when the anode reached about 2 V (265 ps from trigger to DET), because its drain is
@@ -95,7 +99,7 @@ Front end, hit latch and arbiter
   for -1 mV. Equal inverters between the outputs and a NOR SR latch removed it.
 
 Logic
------
+~~~~~
 
 - **Counter start value not Gray.** The idle value was loaded as a binary word into the Gray
   registers, so LASER and ARM never rose. The start value is now converted.
@@ -111,7 +115,7 @@ Logic
   express the tt offset of the window start. The fine sum is now 14-bit signed.
 
 Benches and simulation
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 - **Line-delay search diverged.** A secant search on the delay itself overshot to a VCN with
   no delayed edge in the run, because delay goes as the inverse of the starving current. A
@@ -149,3 +153,128 @@ Benches and simulation
 - **Fold stuck at ss_cold in the channel.** At ss_cold the fine arbiters read all 0 or all 1
   for most stops, so the nine words carry the coarse interval only and the code error is
   19.8 LSB.
+
+Second revision
+===============
+
+Fold, hit replica and arbiter
+-----------------------------
+
+- **StrongARM stuck at 0.7 V common mode at ss_cold.** Its regeneration waited on the input
+  pair's current of a few uA, so the outputs hung near 1.05 V for 9 ns even with 1 um inputs.
+  The arbiter is now a double-tail latch whose latch runs on its own clocked tail (same ports
+  and clocking), and 0.7 V decides in 6.4 ns.
+- **Double-tail latch deciding on its own asymmetry at 1.2 V.** The first-stage drains fell
+  within 100 ps, before the latch tail was on. A narrow first-stage tail (0.42 um) and a faster
+  clock inverter fixed it.
+- **Low-threshold input pair rejected.** The kit's low-Vt n device at L = 0.15 um is weaker than
+  the regular one at a 0.7 V gate (2.4 against 7.7 uA/um at ss_cold).
+- **Internal fold net shorted to a tap.** An internal net named ``p8`` joined port ``P8``,
+  because SPICE names ignore case. Internal nets are now named ``p_or2_*`` and so on.
+- **Fold crossings near the rails.** A first sizing left 130 ps between the rising-rail and
+  falling-rail paths, so crossings sat at 0.06 V and 1.46 V. Every stage is balanced, the stage
+  count from a tap to a rail is even (eight), and the output driver's p/n ratio is the last trim.
+- **Plain NAND stacks.** The top and bottom inputs differed by about 6 ps and 0.15 V in crossing
+  level. The fold's NANDs are mirror-image stacks.
+- **OR4 too slow at ss_cold.** A NOR-based OR4 with p stacks gave 65 to 70 ps edges. It is now
+  built from inverters and a symmetric NAND (59 ps).
+- **Term cell slowed by its load.** With or2's p devices at 1.35 um the term edge was 66 ps at
+  ss_cold. They were cut to 0.95 um in two fingers.
+- **Arbiter input load changing on firing.** A fired arbiter keeps its input pair on. Each input
+  carries a 0.42 um dummy MOS capacitor switched by the clock the other way, which holds the
+  input charge within about 1% (a 0.65 um dummy overcompensated by 12%).
+- **Fold power over its line.** With a 30 fF rail estimate the fold and replica drew 1.81 mW.
+  The rails are about 300 um of shielded narrow metal, 25 fF, which gives 1.73 mW.
+- **Arbiter bench stopped with "timestep too small".** At ss_cold the 80 ns decision run failed
+  after the twelve resets of the aperture search. The decision run now goes first.
+
+Delay bank
+----------
+
+- **Bank step did not track tau over the corners.** With the line stage of the second revision,
+  the step per unit against tau/32 came out 0.89 at ss_cold, 1.16 at tt and 1.32 at ff_hot, from
+  a bench of 33 elements and a chain of line stages at a VCN near lock. Half of the spread is the
+  balance of the n and p halves of a stage, which moves with the corner while the units load the
+  n half only (attempt 1). Units split between both nodes, n gates on the first and p gates on
+  the second, gave 0.93, 1.11 and 1.13 (attempt 2), but four point-symmetric groups cannot be
+  formed on each node for odd counts, so the units stay on the first node. The rest comes from
+  the node's capacitance mix, which differs from a unit's gate at ss_cold. The plan's fallback,
+  a replica span loop driving the bank's current, is not built; the step bound stays open.
+- **Kick of the hit on the bank's bias.** When all 33 elements fire, their starving devices
+  leave the linear region together and give up channel charge to VBN_B and VBP_B. With 160 um2
+  of MOS capacitance on each node the kick was 34 mV and 25 mV and the steps grew by 10% along
+  the bank. MOS capacitors of the same oxide (80 of 10/4 um on VBN_B, 160 on VBP_B) bring the
+  kick to 4 and 6 mV and make the steps flat within 0.1 ps, and the kick's share of the bias is
+  then a ratio of gate areas.
+- **Window offset of -0.85.** The hit replica's delay (354 ps, then 382 ps) sits far from the
+  three-unit coarse element's, and the bank bench took the crossing of the previous tap for the
+  fold's own. The bench now takes the positive-going crossing nearest P0 plus the replica's
+  delay, and 15 units on the coarse element give c = 0.54 at tt on the extracted bank.
+- **Element error of 3 to 4 ps.** A fixed-seed run of the schematic bank at tt gave element
+  sigmas of 2.9 and 3.9 ps and stage sigmas of 4.2 and 5.6 ps (two samples). An element with
+  31 units takes about 400 ps on its first node, so a 1.7% current error of its 4 um2 n
+  starving device is 7 ps. Scratch runs of one element gave 11 ps with n 6/0.6, 3.1 ps with
+  6/2.4 and 1.8 ps with 12/4.8 and p 40/2.4, but the kick grows with the gate area and the
+  overdrive, so the decoupling would have to grow as much. The sigma bound stays open.
+
+Drawn core
+----------
+
+- **Contacts lost on later devices.** The script switched Magic to microns to measure a device,
+  and the kit's contact routines then misread box sizes and skipped contacts and first metal.
+  The default units are restored before the next device is drawn.
+- **2,636 extracted devices.** Every unit half extracts as its own transistor, which ngspice
+  evaluates at every step. The bank is extracted by our own Magic script with parallel devices
+  merged (1,299 devices, about the schematic's count), and signoff simulates that netlist
+  through the ``extracted`` key.
+- **Merged junction areas multiplied.** Without ``ext2spice -d`` Magic puts a node's whole
+  junction area on one device, and merging then multiplied it. The areas are shared out per
+  device, and every build checks the merged widths and junction totals against an unmerged
+  extraction.
+- **One mismatch draw for a merged line.** Magic writes only ``M=``, which repeats one draw. The
+  merged netlist carries ``mult=N m=N``, because the kit divides its mismatch by the square root
+  of its own ``mult``. Forty seeds of eight 0.42/0.15 um devices gave a current sigma of 17.3%
+  with ``m`` alone, 6.9% with both and 7.1% for eight separate devices.
+- **64 fF of routed wire on every first node.** The first drawing ran 87 um tracks from the row
+  ends and gave each unit its own slot (0.52 fF of wire a unit). Double-sided combs with a shared
+  poly spine (0.13 fF a unit), a two-tier element slice and the coarse element in the middle of
+  its row bring the common wire to 26 fF, still above the 15 fF aimed at.
+- **First nodes coupled to each other.** Unshielded lanes coupled 1 to 7 fF between different
+  elements' first nodes. The lanes are separated by VSS lines and unused slots are filled.
+- **Equal drawn length did not give equal wire.** The layers differ per micron, so equal lengths
+  spread by 3 fF. Each track is padded by a length weighted with per-micron figures fitted to an
+  unpadded extraction.
+- **HIT_F coupling varied by slice.** The tree crossed the risers and put 1.9 to 2.3 fF on each
+  first node. It now runs beyond the arbiters.
+- **Well taps and well gaps.** The 20 um starving pfets and 25 um decoupling devices broke
+  Magic's 15 um latch-up rule, and rounding slice widths left gaps in the n-well. A second n tap
+  sits under every p row, and each slice paints its wells across its full width.
+- **Step ripple in the extracted bank.** The extracted bank at tt gave steps between 6.3 and
+  10.6 ps and a residual of 3.3 ps about the fitted line, against 0.6 ps for the schematic. It
+  follows the first-node wire spread of up to half a unit that the layout still has. Not fixed.
+
+Logic and small benches
+-----------------------
+
+- **Startup row could not fail.** Two measures never returned and fell back to zero, and the
+  95% crossings fell before the ramp ended. Settling is now timed from the supply's 95% point on a
+  20 ns and a 100 us ramp, with no measure allowed to fail.
+- **Trapezoidal ringing on the bias ammeters.** Alternate samples sat about 7% either side of the
+  true current, which read as 3.6 us of settling. The startup deck uses ``method=gear``.
+- **IB_FE 1.36 uA at ss_cold.** The 1.2 um wide mirror output had another threshold than the
+  2 um unit. The output device is now the unit width with a longer L (2/3.5 um).
+- **Clock gated with a hit pending.** Gating the clock as soon as the conversion reached READY
+  could freeze a hit latched just after ARM fell. A shot now ends only when the hit synchroniser
+  is empty.
+- **Icarus rejects streaming concatenation.** The planted swapped-order patch uses a generate
+  loop instead.
+
+Channel bench
+-------------
+
+- **Locked start not locked.** Started from a locked VCN with the detector's nodes set as they
+  rest at lock, the line still held no edges at t = 0, so the first P0 edge met no P16 edge, the
+  pump ran for a period and VCN jumped by 85 mV, which took some 30 periods to recover. The
+  channel now starts from every node of a closed-loop run of the reference, line and fold with
+  the channel's own names, taken at the instant a clock edge starts, so the edges in flight are
+  there from the first step.
