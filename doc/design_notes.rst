@@ -204,8 +204,8 @@ Delay bank
   leave the linear region together and give up channel charge to VBN_B and VBP_B. With 160 um2
   of MOS capacitance on each node the kick was 34 mV and 25 mV and the steps grew by 10% along
   the bank. MOS capacitors of the same oxide (80 of 10/4 um on VBN_B, 160 on VBP_B) bring the
-  kick to 4 and 6 mV and make the steps flat within 0.1 ps, and the kick's share of the bias is
-  then a ratio of gate areas.
+  kick to 4 and 6 mV, and the steps at elements 0, 15 and 30 to 9.41, 9.49 and 9.46 ps
+  (schematic, ``fine_bank`` at tt). The kick's share of the bias is then a ratio of gate areas.
 - **Window offset of -0.85.** The hit replica's delay (354 ps, then 382 ps) sits far from the
   three-unit coarse element's, and the bank bench took the crossing of the previous tap for the
   fold's own. The bench now takes the positive-going crossing nearest P0 plus the replica's
