@@ -3,16 +3,22 @@ Charge pump alone with VCN held: currents across the window, net charge at zero 
 .option trtol=1
 
 .param tper=4.16667n
-.param vcn_hold=0.8
 .csparam lo=0.5
 .csparam hi={vdd-0.5}
+
+* VCN AT LOCK
+* Taken from dll_lock at each corner and temperature end, and picked here by the supply, which
+* tells the three corners apart, and by temperature. Keep these in step with dll_lock.
+.param tt_cold=TTC tt_room=0.823 tt_hot=TTH ss_cold=1.096 ss_hot=0.994 ff_cold=FFC ff_hot=FFH
+.func between(x, a, b) {a + (b - a)*(x + 20)/105}
+.func room(x, a, c, b) {x < 27 ? a + (c - a)*(x + 20)/47 : c + (b - c)*(x - 27)/58}
 
 * SUPPLY
 vdd vdd 0 {vdd}
 
 * PUMPS A AND B, HELD UP AND HELD DOWN
 * Each pump takes IB_CP from its own bias cell, as in the line.
-vhab hab 0 {vcn_hold}
+vhab hab 0 0.8
 vina ina 0 {vdd}
 vinb inb 0 0
 rina ina inca 50
@@ -26,7 +32,7 @@ xcpb incb inca vcnb ibcpb 0 vdd 0 cp
 
 * PUMP C, DRIVEN BY THE DETECTOR ON COINCIDENT EDGES
 * Both detector inputs come from one source through equal resistors, with the slow edge of a tap.
-vhc hc 0 {vcn_hold}
+bhc hc 0 v={vdd < 1.7 ? between(temper, ss_cold, ss_hot) : vdd < 1.9 ? room(temper, tt_cold, tt_room, tt_hot) : between(temper, ff_cold, ff_hot)}
 vc hc vcnc 0
 vtap taps 0 pulse(0 {vdd} 1n 200p 200p {tper/2-200p} {tper})
 rp0 taps p0 50
@@ -38,7 +44,7 @@ xbc vdd 0 ibcpc ibfec bias
 xcpc inc dec vcnc ibcpc 0 vdd 0 cp
 
 * PUMP D, IDLE, FOR THE AMPLIFIER STEP
-vhd hd 0 pwl(0 {vcn_hold} 10n {vcn_hold} 10.1n {vcn_hold+0.03} 20n {vcn_hold+0.03} 20.1n {vcn_hold})
+bhd hd 0 v=v(hc) + 0.03*min(max((time - 10n)/0.1n, 0), 1) - 0.03*min(max((time - 20n)/0.1n, 0), 1)
 xbd vdd 0 ibcpd ibfed bias
 xcpd ina inb hd ibcpd 0 vdd 0 cp
 
@@ -75,47 +81,20 @@ echo "mismatch_low_pct = $&mis_low"
 echo "mismatch_high_pct = $&mis_high"
 
 * NET CHARGE AT ZERO PHASE ERROR
-* One period of pump C's charge into VCN, in ps of its own current, at both ends and the
-* middle of the window. Results go to the const plot, which every later run can see.
-let mid = (lo + hi)/2
-set v0 = "$&lo"
-set v1 = "$&mid"
-set v2 = "$&hi"
-alterparam vcn_hold = $v0
-reset
-tran 2p 23n
+* One period of pump C's charge into VCN at this corner's lock value, in ps of its own current.
+* The amplifier step of pump D runs in the same transient.
+tran 1p 30n
+meas tran vcn_lock avg v(hc) from=17.2n to=21.36667n
 meas tran q integ i(vc) from=17.2n to=21.36667n
 meas tran iref avg i(vb) from=17.2n to=21.36667n
-let net = -q/abs(iref)*1e12
-set n0 = "$&net"
-alterparam vcn_hold = $v1
-reset
-tran 2p 23n
-meas tran q integ i(vc) from=17.2n to=21.36667n
-meas tran iref avg i(vb) from=17.2n to=21.36667n
-let net = -q/abs(iref)*1e12
-set n1 = "$&net"
-alterparam vcn_hold = $v2
-reset
-tran 2p 23n
-meas tran q integ i(vc) from=17.2n to=21.36667n
-meas tran iref avg i(vb) from=17.2n to=21.36667n
-let net = -q/abs(iref)*1e12
-set n2 = "$&net"
-let n0 = $n0
-let n1 = $n1
-let n2 = $n2
-let net_charge_ps = max(abs(n0), max(abs(n1), abs(n2)))
-echo "net_charge_low_ps = $&n0"
-echo "net_charge_mid_ps = $&n1"
-echo "net_charge_high_ps = $&n2"
+let net_charge_signed_ps = -q/abs(iref)*1e12
+let net_charge_ps = abs(net_charge_signed_ps)
+echo "vcn_held_v = $&vcn_lock"
 echo "net_charge_ps = $&net_charge_ps"
+echo "net_charge_signed_ps = $&net_charge_signed_ps"
 
 * AMPLIFIER STEP
-* vrep of the idle pump follows a 30 mV step of VCN; overshoot and 1% settling.
-alterparam vcn_hold = $v1
-reset
-tran 1p 30n
+* vrep of the idle pump D follows a 30 mV step of VCN; overshoot and 1% settling.
 let vr = v(xcpd.vrep)
 meas tran base avg vr from=9n to=10n
 meas tran top avg vr from=18n to=20n
@@ -132,7 +111,8 @@ if t_hi > t_lo
   let settle = t_hi
 end
 let amp_settle_ns = (settle - 10.1n)*1e9
-let amp_offset_mv = (base - $v1)*1e3
+meas tran held avg v(hd) from=9n to=10n
+let amp_offset_mv = (base - held)*1e3
 echo "amp_overshoot_pct = $&amp_overshoot_pct"
 echo "amp_settle_ns = $&amp_settle_ns"
 echo "amp_offset_mv = $&amp_offset_mv"

@@ -4,7 +4,6 @@ DLL lock from power-up with bias, clock receiver, tap loads and the bank bias br
 
 .param tper=4.16667n
 .param rst_phase=0.3
-.param trel={100n + rst_phase*tper}
 .param tstop=700n
 
 * SUPPLY, CLOCK AND RESET
@@ -13,7 +12,7 @@ vsup sup 0 pwl(0 0 10n {vdd})
 rsup sup vdd 1
 vclk clks 0 pulse(0 {vdd} 0.2n 50p 50p {tper/2-50p} {tper})
 rclk clks clk 50
-vrst rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
+vrst rsts 0 pwl(0 {vdd} {100n+rst_phase*tper} {vdd} {100n+rst_phase*tper+50p} 0)
 rrst rsts rst 50
 
 .include spice/dll.spice

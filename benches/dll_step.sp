@@ -4,8 +4,7 @@ DLL response to a 30 ps REF phase step, from its own lock at this corner
 
 .param tper=4.16667n
 .param rst_phase=0.3
-.param trel={100n + rst_phase*tper}
-.param nstep=140
+.param nstep=185
 .param tstop={(nstep+25)*tper}
 
 * SUPPLY, CLOCK AND RESET
@@ -16,7 +15,7 @@ rsup sup vdd 1
 vclka clks clkb pulse(0 {vdd} 0.2n 50p 50p {tper/2-50p} {tper} {nstep})
 vclkb clkb 0 pulse(0 {vdd} {0.2n+nstep*tper+30p} 50p 50p {tper/2-50p} {tper})
 rclk clks clk 50
-vrst rsts 0 pwl(0 {vdd} {trel} {vdd} {trel+50p} 0)
+vrst rsts 0 pwl(0 {vdd} {100n+rst_phase*tper} {vdd} {100n+rst_phase*tper+50p} 0)
 rrst rsts rst 50
 
 .include spice/dll.spice

@@ -171,13 +171,20 @@ def line_gain(errors, control, window=GAIN_WINDOW):
 
 # STEP RESPONSE
 
-def step_response(ref_edges, errors, period=PERIOD, least_step=10e-12):
-    """Returns (step size, baseline, index of the step) from the P0 edge spacing."""
-    spacing = np.diff(ref_edges) - period
+def step_response(clock_edges, ref_edges, errors, period=PERIOD, least_step=10e-12):
+    """Returns (step size, baseline, index of the step among the P0 edges).
+
+    The step is found on REF, whose edges the loop cannot move; P0 moves with the bias
+    during acquisition."""
+    spacing = np.diff(clock_edges) - period
     jumps = np.nonzero(np.abs(spacing) > least_step)[0]
     if jumps.size != 1:
         raise MeasureError(f"expected one phase step, found {jumps.size}")
-    index = jumps[0] + 1  # the first P0 edge that moved
+    moved = clock_edges[jumps[0] + 1]
+    later = np.nonzero(ref_edges >= moved)[0]
+    if later.size == 0:
+        raise MeasureError("no P0 edge after the step")
+    index = later[0]  # the first P0 edge that moved
     if index < SETTLED_PERIODS:
         raise MeasureError("too few periods before the step")
     before = errors[index - SETTLED_PERIODS:index]
@@ -225,7 +232,9 @@ def lock_figures(signals):
     ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
     if len(errors) < 2 * SETTLED_PERIODS:
         raise MeasureError("run too short")
-    control = np.interp(ref_edges, time, signal(signals, "vcn"))
+    # The error at a P0 edge is the delay of the edge that entered a period earlier, so VCN is
+    # read in the middle of that edge's passage.
+    control = np.interp(ref_edges - PERIOD / 2, time, signal(signals, "vcn"))
     yield "line_gain_ps_per_mv", line_gain(errors, control)
 
     end = ref_edges[-SETTLED_PERIODS]
@@ -255,7 +264,8 @@ def step_figures(signals):
     taps = [signal(signals, name) for name in TAPS]
     release = release_time(time, signal(signals, "rst"), level)
     ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
-    step, baseline, index = step_response(ref_edges, errors)
+    clock_edges = crossings(time, signal(signals, "ref"), level)
+    step, baseline, index = step_response(clock_edges[clock_edges >= release], ref_edges, errors)
     yield "delay_periods", line_delay(time, taps, level, ref_edges[index - SETTLED_PERIODS]) / PERIOD
     yield "baseline_ps", baseline * 1e12
     percent, gain = overshoot(errors, step, baseline, index)

@@ -121,10 +121,20 @@ def test_step_detected_from_ref_spacing():
     edges = np.arange(40) * T
     edges[20:] += 30e-12
     errors = first_order(40, 20, 0.2)
-    step, baseline, index = dll.step_response(edges, errors)
+    step, baseline, index = dll.step_response(edges - 0.2 * T, edges, errors)
     assert step == pytest.approx(30e-12)
     assert index == 20
     assert baseline == pytest.approx(0.0)
+
+
+def test_step_found_on_ref_while_p0_wanders():
+    clock = np.arange(40) * T
+    clock[20:] += 30e-12
+    p0 = clock + 0.2 * T
+    p0[3:8] += np.array([15e-12, 30e-12, 40e-12, 45e-12, 47e-12])
+    p0[8:] += 47e-12
+    errors = first_order(40, 20, 0.2)
+    assert dll.step_response(clock, p0, errors)[2] == 20
 
 
 def test_step_from_unsettled_baseline_fails():
@@ -133,9 +143,9 @@ def test_step_from_unsettled_baseline_fails():
     errors = first_order(40, 20, 0.2)
     errors[15] += 1.5e-12
     with pytest.raises(dll.MeasureError):
-        dll.step_response(edges, errors)
+        dll.step_response(edges, edges, errors)
     errors[15] -= 1.0e-12
-    assert dll.step_response(edges, errors)[2] == 20
+    assert dll.step_response(edges, edges, errors)[2] == 20
 
 
 def test_first_order_loop_has_no_overshoot():
@@ -155,11 +165,11 @@ def test_ringing_counts_as_overshoot():
 def test_step_missing_or_doubled_fails():
     edges = np.arange(40) * T
     with pytest.raises(dll.MeasureError):
-        dll.step_response(edges, np.zeros(40))
+        dll.step_response(edges, edges, np.zeros(40))
     edges[20:] += 30e-12
     edges[30:] += 30e-12
     with pytest.raises(dll.MeasureError):
-        dll.step_response(edges, np.zeros(40))
+        dll.step_response(edges, edges, np.zeros(40))
 
 
 def test_step_absent_from_phase_error_fails():
@@ -237,35 +247,55 @@ def test_line_gain_without_acquisition_fails():
 
 # WHOLE BENCH
 
-def synthetic_lock(stage=T / 16, last=T / 16, offset=-5e-12):
-    """A line released at 10 ns whose phase error settles to offset."""
-    time = np.arange(0, 30 * T, 0.5e-12)
-    release = 10e-9
-    signals = {"time": time, "vdd": np.full_like(time, 1.8),
-               "rst": np.clip((release - time) / 20e-12 + 0.5, 0, 1) * 1.8,
-               "vcn": 0.8 + 1e-3 * np.clip((time - release) / 1e-9, 0, 20)}
-    delays = [stage] * 15 + [last + offset]
-    start = 0.3 * T
-    signals["p0"] = square(time, start, high=1.8)
-    moment = start
-    for number, delay in enumerate(delays, start=1):
-        moment += delay
-        signals[f"p{number}"] = square(time, moment, high=1.8)
-    return signals
+def acquiring_line(periods=60, release_period=3, gain_ps_per_mv=6.0, final=-5e-12):
+    """A line released from a short delay whose phase error decays to final, with VCN moving
+    as the error does, every stage taking a sixteenth of the line delay."""
+    time = np.arange(0, (periods + 1) * T, 1e-12)
+    errors = np.full(periods, -150e-12)
+    for index in range(release_period, periods):
+        errors[index] = final + (errors[index - 1] - final) * 0.8
+    starts = 0.3 * T + np.arange(periods) * T
+    signals = {"time": time, "vdd": np.full_like(time, 1.8)}
+    release = release_period * T
+    signals["rst"] = np.clip((release - time) / 20e-12 + 0.5, 0, 1) * 1.8
+    control = 0.8 - errors / (gain_ps_per_mv * 1e-9)
+    held = np.clip(np.searchsorted(starts, time, side="right") - 1, 0, periods - 1)
+    signals["vcn"] = control[held]
+    for tap in range(17):
+        value = np.zeros_like(time)
+        for start, error in zip(starts, errors):
+            edge = start + tap * (T + error) / 16
+            value += np.clip((time - edge) / 20e-12, 0, 1) - np.clip((time - edge - T / 2) / 20e-12, 0, 1)
+        signals[f"p{tap}"] = 1.8 * value
+    return signals, errors, starts
 
 
-def test_lock_figures_on_a_settled_line():
-    figures = {}
-    with pytest.raises(dll.MeasureError):
-        for name, value in dll.lock_figures(synthetic_lock()):
-            figures[name] = value
-    # A line with no acquisition stops at the gain, after the reset delay.
-    assert figures["delay_reset_periods"] == pytest.approx(1.0 - 5e-12 / T, abs=1e-4)
-    assert "line_gain_ps_per_mv" not in figures
+def test_lock_figures_known_answers():
+    signals, errors, starts = acquiring_line()
+    figures = dict(dll.lock_figures(signals))
+    assert figures["delay_reset_periods"] == pytest.approx(1 - 150e-12 / T, abs=1e-4)
+    assert figures["line_gain_ps_per_mv"] == pytest.approx(6.0, rel=0.01)
+    assert figures["phase_error_signed_ps"] == pytest.approx(-5.0, abs=0.1)
+    assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.1)
+    assert figures["delay_periods"] == pytest.approx(1 - 5e-12 / T, abs=1e-4)
+    assert figures["vcn_lock_v"] == pytest.approx(0.8 + 5 / 6.0 * 1e-3, abs=2e-4)
+    assert figures["stage_spread_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["stage1_ps"] == pytest.approx((T - 5e-12) / 16 * 1e12, abs=0.05)
+    assert figures["fall_error_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["p16_movement_ps"] < 0.1
+    # The error read at a P0 edge belongs to the edge one period earlier.
+    settled = np.nonzero(np.abs(errors) <= dll.LOCK_BAND)[0][0] + 1
+    assert figures["lock_ns"] == pytest.approx(starts[settled] * 1e9 + 0.01, abs=0.01)
 
 
 def test_lock_figures_without_reset_signal_fail():
-    signals = synthetic_lock()
+    signals, _, _ = acquiring_line(periods=25)
     del signals["rst"]
     with pytest.raises(dll.MeasureError):
         list(dll.lock_figures(signals))
+
+
+def test_lock_figures_on_an_unlocked_line_fail():
+    signals, _, _ = acquiring_line(final=-40e-12)
+    with pytest.raises(dll.MeasureError):
+        dict(dll.lock_figures(signals))
