@@ -7,7 +7,6 @@ PERIOD = 1 / 240e6
 LOCK_BAND = 15e-12
 SETTLED_PERIODS = 10
 STAGES = 16
-GAIN_WINDOW = (20e-12, 200e-12)
 TAPS = [f"p{k}" for k in range(STAGES + 1)]
 
 
@@ -152,23 +151,6 @@ def period_movement(edges, period=PERIOD):
     return float(np.max(np.abs(np.diff(edges) - period)))
 
 
-def line_gain(errors, control, window=GAIN_WINDOW):
-    """Slope of the line delay against the control voltage during acquisition, in ps per mV.
-
-    The phase error equals the line delay less a period, so its slope is the line's. Only
-    periods whose error lies inside the window are used: far from lock the line moves
-    faster than the mirrors follow, and near lock the steps are too small to resolve."""
-    errors = np.asarray(errors, dtype=float)
-    control = np.asarray(control, dtype=float)
-    chosen = (np.abs(errors) >= window[0]) & (np.abs(errors) <= window[1])
-    if np.count_nonzero(chosen) < 4:
-        raise MeasureError("too few acquisition periods for the line gain")
-    if np.ptp(control[chosen]) < 1e-3:
-        raise MeasureError("the control voltage hardly moved during acquisition")
-    slope = np.polyfit(control[chosen], errors[chosen], 1)[0]
-    return abs(slope) * 1e12 / 1e3
-
-
 # STEP RESPONSE
 
 def step_response(clock_edges, ref_edges, errors, period=PERIOD, least_step=10e-12):
@@ -232,11 +214,6 @@ def lock_figures(signals):
     ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
     if len(errors) < 2 * SETTLED_PERIODS:
         raise MeasureError("run too short")
-    # The error at a P0 edge is the delay of the edge that entered a period earlier, so VCN is
-    # read in the middle of that edge's passage.
-    control = np.interp(ref_edges - PERIOD / 2, time, signal(signals, "vcn"))
-    yield "line_gain_ps_per_mv", line_gain(errors, control)
-
     end = ref_edges[-SETTLED_PERIODS]
     yield "delay_periods", line_delay(time, taps, level, end) / PERIOD
     yield "vcn_lock_v", float(np.mean(signal(signals, "vcn")[time >= end]))

@@ -200,7 +200,7 @@ def test_read_raw_truncated_fails(tmp_path):
         dll.signal({"time": np.zeros(2)}, "p16")
 
 
-# RELEASE, STAGES AND GAIN
+# RELEASE AND STAGES
 
 def test_release_time_is_the_falling_edge():
     time = np.arange(0, 200e-12, STEP)
@@ -229,20 +229,6 @@ def test_period_movement_takes_the_largest_change():
     assert dll.period_movement(edges[::-1] * -1) == pytest.approx(1.5e-12)
     with pytest.raises(dll.MeasureError):
         dll.period_movement(edges[:2])
-
-
-def test_line_gain_is_the_slope_in_ps_per_mv():
-    control = np.linspace(1.0, 0.8, 30)
-    errors = -120e-12 + (1.0 - control) * 1e3 * 6e-12
-    assert dll.line_gain(errors, control) == pytest.approx(6.0, rel=1e-6)
-    assert dll.line_gain(errors[::-1], control[::-1]) == pytest.approx(6.0, rel=1e-6)
-
-
-def test_line_gain_without_acquisition_fails():
-    with pytest.raises(dll.MeasureError):
-        dll.line_gain(np.full(30, 3e-12), np.linspace(1.0, 0.8, 30))
-    with pytest.raises(dll.MeasureError):
-        dll.line_gain(np.full(30, -60e-12), np.full(30, 0.8))
 
 
 # WHOLE BENCH
@@ -274,7 +260,6 @@ def test_lock_figures_known_answers():
     signals, errors, starts = acquiring_line()
     figures = dict(dll.lock_figures(signals))
     assert figures["delay_reset_periods"] == pytest.approx(1 - 150e-12 / T, abs=1e-4)
-    assert figures["line_gain_ps_per_mv"] == pytest.approx(6.0, rel=0.01)
     assert figures["phase_error_signed_ps"] == pytest.approx(-5.0, abs=0.1)
     assert figures["phase_error_ps"] == pytest.approx(5.0, abs=0.1)
     assert figures["delay_periods"] == pytest.approx(1 - 5e-12 / T, abs=1e-4)

@@ -267,7 +267,7 @@ N 980 700 960 700 {}
 C {lab_pin.sym} 960 700 0 0 {name=l93 sig_type=std_logic lab=rstb}
 N 1020 730 1020 800 {}
 C {lab_pin.sym} 1020 800 0 1 {name=l94 sig_type=std_logic lab=VCN}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 750 0 0 {name=C1 model=cap_mim_m3_1 W=10 L=10 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 750 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 T {control capacitor, loop gain 0.15 at tt} 1330 758 0 0 0.25 0.25 {}
 N 1300 720 1300 680 {}
 C {lab_pin.sym} 1300 680 0 1 {name=l95 sig_type=std_logic lab=VCN}
