@@ -9,9 +9,7 @@ Charge pump alone with VCN held: currents across the window, net charge at zero 
 * VCN AT LOCK
 * Taken from dll_lock at each corner and temperature end, and picked here by the supply, which
 * tells the three corners apart, and by temperature. Keep these in step with dll_lock.
-.param tt_cold=TTC tt_room=0.823 tt_hot=TTH ss_cold=1.096 ss_hot=0.994 ff_cold=FFC ff_hot=FFH
-.func between(x, a, b) {a + (b - a)*(x + 20)/105}
-.func room(x, a, c, b) {x < 27 ? a + (c - a)*(x + 20)/47 : c + (b - c)*(x - 27)/58}
+.param tt_cold=0.857 tt_room=0.822 tt_hot=0.793 ss_cold=1.094 ss_hot=0.992 ff_cold=0.742 ff_hot=0.708
 
 * SUPPLY
 vdd vdd 0 {vdd}
@@ -32,7 +30,9 @@ xcpb incb inca vcnb ibcpb 0 vdd 0 cp
 
 * PUMP C, DRIVEN BY THE DETECTOR ON COINCIDENT EDGES
 * Both detector inputs come from one source through equal resistors, with the slow edge of a tap.
-bhc hc 0 v={vdd < 1.7 ? between(temper, ss_cold, ss_hot) : vdd < 1.9 ? room(temper, tt_cold, tt_room, tt_hot) : between(temper, ff_cold, ff_hot)}
+bhc hc 0 v = vdd < 1.7 ? ss_cold + (ss_hot - ss_cold)*(temper + 20)/105 :
++ vdd > 1.9 ? ff_cold + (ff_hot - ff_cold)*(temper + 20)/105 :
++ temper < 27 ? tt_cold + (tt_room - tt_cold)*(temper + 20)/47 : tt_room + (tt_hot - tt_room)*(temper - 27)/58
 vc hc vcnc 0
 vtap taps 0 pulse(0 {vdd} 1n 200p 200p {tper/2-200p} {tper})
 rp0 taps p0 50
