@@ -7,7 +7,6 @@ PERIOD = 1 / 240e6
 LOCK_BAND = 15e-12
 SETTLED_PERIODS = 10
 STAGES = 16
-GAIN_WINDOW = (20e-12, 200e-12)
 TAPS = [f"p{k}" for k in range(STAGES + 1)]
 
 
@@ -152,32 +151,22 @@ def period_movement(edges, period=PERIOD):
     return float(np.max(np.abs(np.diff(edges) - period)))
 
 
-def line_gain(errors, control, window=GAIN_WINDOW):
-    """Slope of the line delay against the control voltage during acquisition, in ps per mV.
-
-    The phase error equals the line delay less a period, so its slope is the line's. Only
-    periods whose error lies inside the window are used: far from lock the line moves
-    faster than the mirrors follow, and near lock the steps are too small to resolve."""
-    errors = np.asarray(errors, dtype=float)
-    control = np.asarray(control, dtype=float)
-    chosen = (np.abs(errors) >= window[0]) & (np.abs(errors) <= window[1])
-    if np.count_nonzero(chosen) < 4:
-        raise MeasureError("too few acquisition periods for the line gain")
-    if np.ptp(control[chosen]) < 1e-3:
-        raise MeasureError("the control voltage hardly moved during acquisition")
-    slope = np.polyfit(control[chosen], errors[chosen], 1)[0]
-    return abs(slope) * 1e12 / 1e3
-
-
 # STEP RESPONSE
 
-def step_response(ref_edges, errors, period=PERIOD, least_step=10e-12):
-    """Returns (step size, baseline, index of the step) from the P0 edge spacing."""
-    spacing = np.diff(ref_edges) - period
+def step_response(clock_edges, ref_edges, errors, period=PERIOD, least_step=10e-12):
+    """Returns (step size, baseline, index of the step among the P0 edges).
+
+    The step is found on REF, whose edges the loop cannot move; P0 moves with the bias
+    during acquisition."""
+    spacing = np.diff(clock_edges) - period
     jumps = np.nonzero(np.abs(spacing) > least_step)[0]
     if jumps.size != 1:
         raise MeasureError(f"expected one phase step, found {jumps.size}")
-    index = jumps[0] + 1  # the first P0 edge that moved
+    moved = clock_edges[jumps[0] + 1]
+    later = np.nonzero(ref_edges >= moved)[0]
+    if later.size == 0:
+        raise MeasureError("no P0 edge after the step")
+    index = later[0]  # the first P0 edge that moved
     if index < SETTLED_PERIODS:
         raise MeasureError("too few periods before the step")
     before = errors[index - SETTLED_PERIODS:index]
@@ -225,9 +214,6 @@ def lock_figures(signals):
     ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
     if len(errors) < 2 * SETTLED_PERIODS:
         raise MeasureError("run too short")
-    control = np.interp(ref_edges, time, signal(signals, "vcn"))
-    yield "line_gain_ps_per_mv", line_gain(errors, control)
-
     end = ref_edges[-SETTLED_PERIODS]
     yield "delay_periods", line_delay(time, taps, level, end) / PERIOD
     yield "vcn_lock_v", float(np.mean(signal(signals, "vcn")[time >= end]))
@@ -255,7 +241,8 @@ def step_figures(signals):
     taps = [signal(signals, name) for name in TAPS]
     release = release_time(time, signal(signals, "rst"), level)
     ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
-    step, baseline, index = step_response(ref_edges, errors)
+    clock_edges = crossings(time, signal(signals, "ref"), level)
+    step, baseline, index = step_response(clock_edges[clock_edges >= release], ref_edges, errors)
     yield "delay_periods", line_delay(time, taps, level, ref_edges[index - SETTLED_PERIODS]) / PERIOD
     yield "baseline_ps", baseline * 1e12
     percent, gain = overshoot(errors, step, baseline, index)
