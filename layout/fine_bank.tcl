@@ -898,7 +898,7 @@ foreach row {upper lower} {
             foreach piece $pieces {
                 lassign $piece p0 p1
                 if {$p1 - $p0 < 700} { continue }
-                rect m4 [expr {$x - 150}] [mirror $row $p0] [expr {$x + 150}] [mirror $row $p1]
+                set held {}
                 foreach y $ties {
                     if {abs($y) < $p0 + 250 || abs($y) > $p1 - 250} { continue }
                     set clear 1
@@ -906,7 +906,13 @@ foreach row {upper lower} {
                         lassign $way rx r0 r1
                         if {abs($rx - $x) < 700 && $y > $r0 - 500 && $y < $r1 + 500} { set clear 0 }
                     }
-                    if {!$clear} { continue }
+                    if {$clear} { lappend held $y }
+                }
+                # A piece with no tie would float, and a floating node leaves the operating
+                # point of the extracted netlist singular; it is left out.
+                if {![llength $held]} { continue }
+                rect m4 [expr {$x - 150}] [mirror $row $p0] [expr {$x + 150}] [mirror $row $p1]
+                foreach y $held {
                     via23 $x $y
                     if {abs($y) == $array_edge - 240} { via1 $x $y }
                 }

@@ -74,8 +74,17 @@ def rewrite(text, names):
     return "\n".join(lines) + "\n"
 
 
+def floating(text):
+    """Nodes that Magic marks as floating: metal joined to nothing but capacitors, which leaves
+    the operating point of the netlist singular."""
+    found = sorted({line.split()[1] for line in joined(text) if line.rstrip().endswith("**FLOATING")})
+    if found:
+        raise SystemExit(f"{len(found)} floating nodes in the extraction, first {found[0]}")
+
+
 def main(schematic, raw, unmerged, target):
     merged_text = Path(raw).read_text()
+    floating(merged_text)
     compare(devices(merged_text), devices(Path(unmerged).read_text()))
     text = rewrite(merged_text, ports(Path(schematic).read_text()))
     Path(target).write_text("* fine_bank, extracted with parallel devices merged\n" + text)

@@ -123,6 +123,13 @@ def test_merge_keeps_widths_and_junctions():
         tool.compare(tool.devices(MERGED.replace("M=3", "M=2")), tool.devices(UNMERGED))
 
 
+def test_floating_node_fails():
+    tool = merge_tool()
+    tool.floating(MERGED)
+    with pytest.raises(SystemExit, match="1 floating"):
+        tool.floating(MERGED.replace("C0 m3 VSS 1.5f", "C0 m3 VSS 1.5f\nC1 m4_77_360# VSS 0.4f $ **FLOATING"))
+
+
 def test_merged_lines_draw_mismatch_as_separate_devices():
     tool = merge_tool()
     text = tool.rewrite(MERGED, ["HIT", "m3", "VSS"])
