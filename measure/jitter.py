@@ -107,3 +107,48 @@ def rss(values):
     if values.size == 0 or not np.all(np.isfinite(values)):
         raise MeasurementError("rss needs finite values")
     return float(math.sqrt(np.sum(values ** 2)))
+
+
+def crossing(time, wave, level, rising, after=None):
+    """Time of the first crossing of a level in one direction at or after a given time, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise MeasurementError("time and wave must be equal vectors of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(wave))) or np.any(np.diff(time) <= 0):
+        raise MeasurementError("waveform is not finite or time does not rise")
+    after = time[0] if after is None else after
+    start, end = wave[:-1] - level, wave[1:] - level
+    passing = (start < 0) & (end >= 0) if rising else (start > 0) & (end <= 0)
+    for index in np.flatnonzero(passing & (time[1:] >= after)):
+        moment = time[index] + (time[index + 1] - time[index]) * start[index] / (start[index] - end[index])
+        if moment >= after:
+            return float(moment)
+    raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {level:.3g} V after {after:.4g} s")
+
+
+def slew(time, wave, supply, rising, after=None):
+    """Mean slope of the first edge in one direction after a given time, from 40% to 60% of the supply (V/s)."""
+    low, high = 0.4 * supply, 0.6 * supply
+    first = crossing(time, wave, low if rising else high, rising, after)
+    second = crossing(time, wave, high if rising else low, rising, first)
+    if not second > first:
+        raise MeasurementError("edge too fast for the time step")
+    return 0.2 * supply / (second - first)
+
+
+def meeting_levels(time, positive, negative, after, count):
+    """Level of a rail pair at each of its first crossings after a given time: (times, levels)."""
+    time = np.asarray(time, dtype=float)
+    positive = np.asarray(positive, dtype=float)
+    negative = np.asarray(negative, dtype=float)
+    difference = positive - negative
+    times, levels = [], []
+    start = after
+    for _ in range(count):
+        rising = difference[min(np.searchsorted(time, start), time.size - 1)] < 0
+        moment = crossing(time, difference, 0.0, rising, start)
+        times.append(moment)
+        levels.append(float(np.interp(moment, time, positive)))
+        start = moment + 1e-15
+    return times, levels
