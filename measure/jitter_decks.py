@@ -318,7 +318,7 @@ rstep step_src s0 50
 {loads}
 {pump_circuit}
 .option trtol=1
-.save v(s2) v(s3) v(vbn_v) v(vbp_v) v(vbn_bank) v(vbp_bank)
+.save v(s2) v(s3) v(vbn_v) v(vbp_v) v(vbn_bank) v(vbp_bank) {"vvcnc#branch" if pump else ""}
 .control
 {chr(10).join(search)}
 {chr(10).join(slopes)}
