@@ -349,7 +349,7 @@ bank = decks.bank_parts(setup, vcn, common, fold_slope, transient)
 groups = {}
 for name, spectrum in spectra.items():
     group = {**CLOCK_GROUPS, **DETECTION_GROUPS}[name.split("_")[0]]
-    groups.setdefault(group, []).append(decks.edge_part(spectrum, slews[name]))
+    groups.setdefault(group, []).append(decks.edge_part(spectrum, slews[name], VDD))
 
 # CONTROL NODES
 # The pump drives VCN only during the reset pulse. The loop takes out of the line delay what vtoi

@@ -92,13 +92,12 @@ def bank_instance(hit, hit_f, positive, negative, vbn, vbp, prefix="arbf"):
 
 
 # SWITCHING-POINT NOISE
-def bisection(source, node, rising, tag, iterations=48):
+def bisection(source, node, rising, tag, vdd, iterations=48):
     """Control lines that set a source until a node sits at mid-supply, then give the sparse solver the circuit.
 
     Every vector is made in the const plot before the first op, so the loop sees one copy. The source
     takes the vector itself, because a string made with $& keeps six digits, too few for four stages of gain.
     """
-    vdd = supply()
     half = vdd / 2
     above, below = ("hi", "lo") if rising else ("lo", "hi")
     return f"""setplot const
@@ -167,7 +166,7 @@ class NoiseDeck:
     def phase(self, tag, phase):
         self.control += list(phase.setup)
         target = self.topology.resolve(phase.target)
-        self.control.append(bisection(phase.source, target, phase.rising, tag))
+        self.control.append(bisection(phase.source, target, phase.rising, tag, supply()))
         self.tags.append(tag)
         for edge in phase.edges:
             node = self.topology.resolve(edge.node)
@@ -192,10 +191,10 @@ class NoiseDeck:
         return spectra, found
 
 
-def edge_part(spectrum, slope):
+def edge_part(spectrum, slope, vdd):
     """Timing jitter of an edge: its own devices' noise over the length of the edge, over its slew."""
     frequency, density = spectrum
-    window = 0.8 * supply() / slope
+    window = 0.8 * vdd / slope
     return jitter.edge_jitter(jitter.edge_variance(frequency, density, window), slope)
 
 
@@ -363,19 +362,22 @@ def bank_transient(setup, vcn, common):
              topology.resolve(f"xbank.xa{ELEMENT}.di_p"), topology.resolve(f"xbank.xa{ELEMENT}.di_n")]
     saves = " ".join(f"v({node})" for node in nodes)
     short = f"v(hit_f) v(xbank.k{ELEMENT})"
-    # The runs that only time the element stop at 3.5 ns, which an element 31 edge meets at every corner.
+    # The runs that only time the element stop 200 ps after element 31's clock edge in the first run.
     control = f"""set wr_singlescale
 set wr_vecnames
 tran 10p {start + 6e-9:.4e}
 wrdata jitter_bank_edges.txt {saves}
+meas tran clock_edge when v(xbank.k{ELEMENT})={vdd / 2} rise=1
+let stop = clock_edge + 200p
+set stop_s = "$&stop"
 destroy all
 alter vsn dc = {STEP}
-tran 10p {start + 3.5e-9:.4e}
+tran 10p $stop_s
 wrdata jitter_bank_vbn.txt {short}
 destroy all
 alter vsn dc = 0
 alter vsp dc = {STEP}
-tran 10p {start + 3.5e-9:.4e}
+tran 10p $stop_s
 wrdata jitter_bank_vbp.txt {short}"""
     deck = f"""delay bank edges through the hit replica
 {setup.head()}
@@ -499,7 +501,7 @@ def bank_parts(setup, vcn, common, fold_slope, transient):
     """The bank's share of the jitter (s): HIT_F, element, clock driver, arbiter and VBN_B/VBP_B."""
     spectra = bank_noise(setup, vcn, common, transient)
     slews = bank_slews(transient)
-    edges = {name: edge_part(spectra[name], slews[name]) for name, _, _ in BANK_EDGES}
+    edges = {name: edge_part(spectra[name], slews[name], supply()) for name, _, _ in BANK_EDGES}
     resistor = delay_noise(spectra["resistor"])
     if not resistor > 0:
         raise spice.SimulationError("vtoi's resistor makes no noise")
