@@ -359,7 +359,8 @@ def bank_transient(setup, vcn, common):
                                + "\nvdd vdd 0 1", setup.library)
     nodes = ["hit", "xrep.t", "xrep.a", "xrep.xor4.ai", "xrep.b", "xrep.xor8.ai", "xrep.c", "xrep.xout.mid", "hit_f",
              f"xbank.m{ELEMENT}", f"xbank.e{ELEMENT}", topology.resolve(mid), f"xbank.k{ELEMENT}",
-             topology.resolve(f"xbank.xa{ELEMENT}.di_p"), topology.resolve(f"xbank.xa{ELEMENT}.di_n")]
+             topology.resolve(f"xbank.xa{ELEMENT}.di_p"), topology.resolve(f"xbank.xa{ELEMENT}.di_n"),
+             topology.resolve(f"xbank.xa{ELEMENT}.out_p"), topology.resolve(f"xbank.xa{ELEMENT}.out_n")]
     saves = " ".join(f"v({node})" for node in nodes)
     short = f"v(hit_f) v(xbank.k{ELEMENT})"
     # The runs that only time the element stop 200 ps after element 31's clock edge in the first run.
@@ -421,12 +422,21 @@ vsp vbp_b vbp_v 0
 
 
 def arbiter_window(waves, nodes, vdd):
-    """The arbiter's integration: from its clock edge until its drain nodes' mean falls to mid-supply, which
-    releases the latch; and the drain level at the middle of that time, where the noise run holds them."""
+    """The arbiter's integration: from its clock edge until the latch has decided (its outputs half a supply
+    apart) or its drain nodes' mean has fallen to mid-supply, whichever comes first; and the drain level at
+    the middle of that time, where the noise run holds them."""
     time = waves["time"]
     clock = jitter.crossing(time, waves[nodes[12]], vdd / 2, True)
     drains = (waves[nodes[13]] + waves[nodes[14]]) / 2
-    end = jitter.crossing(time, drains, vdd / 2, False, clock)
+    ends = []
+    for wave, level, rising in ((drains, vdd / 2, False), (np.abs(waves[nodes[15]] - waves[nodes[16]]), vdd / 2, True)):
+        try:
+            ends.append(jitter.crossing(time, wave, level, rising, clock))
+        except jitter.MeasurementError:
+            continue
+    if not ends:
+        raise jitter.MeasurementError("the arbiter neither decided nor discharged its drains in the run")
+    end = min(ends)
     return {"arbiter_window_s": end - clock, "drain_level_v": float(np.interp((clock + end) / 2, time, drains))}
 
 
