@@ -423,13 +423,17 @@ vsp vbp_b vbp_v 0
 
 def arbiter_window(waves, nodes, vdd):
     """The arbiter's integration: from its clock edge until the latch has decided (its outputs half a supply
-    apart) or its drain nodes' mean has fallen to mid-supply, whichever comes first; and the drain level at
-    the middle of that time, where the noise run holds them."""
+    apart) or its drain nodes' mean has fallen to 90% of the supply, whichever comes first; and the drain
+    level at the middle of that time, where the noise run holds them.
+
+    At 0.7 V common mode and ss_cold the drains fall slowly and a 1 mV input takes several nanoseconds to
+    decide, so the drains' first 10% stands in for the integration there. A shorter window passes more
+    noise, so the figure errs high."""
     time = waves["time"]
     clock = jitter.crossing(time, waves[nodes[12]], vdd / 2, True)
     drains = (waves[nodes[13]] + waves[nodes[14]]) / 2
     ends = []
-    for wave, level, rising in ((drains, vdd / 2, False), (np.abs(waves[nodes[15]] - waves[nodes[16]]), vdd / 2, True)):
+    for wave, level, rising in ((drains, 0.9 * vdd, False), (np.abs(waves[nodes[15]] - waves[nodes[16]]), vdd / 2, True)):
         try:
             ends.append(jitter.crossing(time, wave, level, rising, clock))
         except jitter.MeasurementError:

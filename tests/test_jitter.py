@@ -275,18 +275,20 @@ def test_edge_part_integrator():
 
 
 def test_arbiter_window_known():
-    # drains reach mid-supply at 800 ps; the outputs part at 700 ps in one case and never in the other
+    # drains reach 90% of the supply at 400 ps; the outputs part at 345 ps in one case and never in the other
     waves = {"time": TIME, "k": ramp(200e-12, 2e10), "dp": 1.8 - ramp(300e-12, 1.8e9), "dn": 1.8 - ramp(300e-12, 1.8e9),
-             "op": ramp(600e-12, 1e10), "on": np.zeros_like(TIME)}
+             "op": ramp(300e-12, 2e10), "on": np.zeros_like(TIME)}
     nodes = [None] * 12 + ["k", "dp", "dn", "op", "on"]
     found = decks.arbiter_window(waves, nodes, 1.8)
-    assert found["arbiter_window_s"] == pytest.approx(690e-12 - 245e-12, abs=1e-15)
-    assert found["drain_level_v"] == pytest.approx(1.8 - 1.8e9 * ((245e-12 + 690e-12) / 2 - 300e-12), abs=1e-6)
+    assert found["arbiter_window_s"] == pytest.approx(345e-12 - 245e-12, abs=1e-15)
+    assert found["drain_level_v"] == pytest.approx(1.8, abs=1e-9)
     waves["on"], waves["op"] = waves["op"], waves["on"]
-    assert decks.arbiter_window(waves, nodes, 1.8)["arbiter_window_s"] == pytest.approx(445e-12, abs=1e-15)
+    assert decks.arbiter_window(waves, nodes, 1.8)["arbiter_window_s"] == pytest.approx(100e-12, abs=1e-15)
     waves["op"] = waves["on"] = np.zeros_like(TIME)
-    assert decks.arbiter_window(waves, nodes, 1.8)["arbiter_window_s"] == pytest.approx(555e-12, abs=1e-15)
-    waves["dn"] = np.full_like(TIME, 1.8)
+    found = decks.arbiter_window(waves, nodes, 1.8)
+    assert found["arbiter_window_s"] == pytest.approx(155e-12, abs=1e-15)
+    assert found["drain_level_v"] == pytest.approx(1.8 - 1.8e9 * ((245e-12 + 400e-12) / 2 - 300e-12), abs=1e-6)
+    waves["dp"] = waves["dn"] = np.full_like(TIME, 1.8)
     with pytest.raises(MeasurementError):
         decks.arbiter_window(waves, nodes, 1.8)
 
