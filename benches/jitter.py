@@ -102,8 +102,8 @@ wrdata jitter_clock_edges.txt {saves}
     # FOLD_P and FOLD_N move in opposite directions, so the arbiter sees the sum of their slews.
     fold_slope = min(positive_rise + fold_fall, positive_fall + fold_rise)
     _, levels = jitter.meeting_levels(time, waves["fold_p"], waves["fold_n"], late, 16)
-    first = jitter.crossing(time, waves["p0"], HALF, True, late)
-    line = jitter.crossing(time, waves["p16"], HALF, True, first) - first
+    first = jitter.crossing(time, waves["p0"], HALF, True, late - PERIOD)
+    line = jitter.crossing(time, waves["p16"], HALF, True, first + PERIOD / 2) - first
     return slews, fold_slope, levels, line
 
 
@@ -391,7 +391,7 @@ print(f"clock_side_ps = {clock_side:.4g}")
 print(f"detection_ps = {detection:.4g}")
 print(f"bank_side_ps = {bank_side:.4g}")
 print(f"total_ps = {jitter.rss([clock_side, detection, bank_side]):.4g}")
-print(f"line_delay_ps = {line_delay * 1e12:.4g}")
+print(f"line_error_ps = {(line_delay - PERIOD) * 1e12:.4g}")
 print(f"vcn_noise_uv = {vcn_sigma * 1e6:.4g}")
 print(f"bias_resistor_noise_uv = {resistor_sigma * 1e6:.4g}")
 print(f"vtoi_resistor_bank_ps = {bank['vtoi_resistor'] * 1e12:.4g}")
