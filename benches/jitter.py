@@ -24,7 +24,7 @@ def arbiters(positive, negative):
 
 
 def element_inputs(node):
-    """Inputs of the 32 fine elements and the coarse element's first stage, biased from their own vtoi."""
+    """Inputs of the 32 fine elements, biased from their own vtoi."""
     lines = [f"xlb{i} {node} lo{i} lm{i} vbn_l vbp_l vdd 0 starved_pair" for i in range(32)]
     return "\n".join(["xvtoil vcn vbn_u vbp_u vbn_l vbp_l vdd 0 vtoi"] + lines)
 
@@ -66,9 +66,13 @@ xfold {TAPS} en fold_p fold_n vdd 0 fold
 {arbiters("fold_p", "fold_n") if load else ""}"""
 
 
-def clock_transient(vcn):
-    """CLK to the fold rails with the line at the locked VCN: slews of both edges of every clock-side node,
-    the fold crossings of one period, and the line delay."""
+def clock_transient(vcn, sensitivity):
+    """CLK to the fold rails with the line at its lock: slews of both edges of every clock-side node, the fold
+    crossings of one period, and the line's error against one period.
+
+    The running line is slower than the short chain that found VCN, so VCN is corrected from the line's
+    own delay and the run repeated, at most twice, until P16 lies within 3 ps of one period after P0.
+    """
     late = 1e-9 + 1.6 * PERIOD
     circuit = f"""vclk clk_src 0 pulse(0 {{vdd}} 1n 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e})
 rclk clk_src clk 50
@@ -81,14 +85,34 @@ rclk clk_src clk 50
 .option trtol=1
 .save {saves}
 .control
-tran 10p {late + PERIOD + 0.2e-9:.5e}
 set wr_singlescale
 set wr_vecnames
-wrdata jitter_clock_edges.txt {saves}
+let control = {vcn:.6f}
+let error = 1
+let count = 0
+while count < 3
+  alter vforce dc = control
+  tran 10p {late + PERIOD + 0.2e-9:.5e}
+  wrdata jitter_clock_edges.txt {saves}
+  meas tran first when v(p0)={HALF} rise=1 td={late - PERIOD:.5e}
+  let from = first + {PERIOD / 2:.5e}
+  meas tran last when v(p16)={HALF} rise=1 td=$&from
+  let error = last - first - {PERIOD:.5e}
+  let count = count + 1
+  if abs(error) < 3p
+    let count = 3
+  end
+  if count < 3
+    let control = control - error/{16 * sensitivity:.5e}
+  end
+  destroy all
+end
+echo "line_vcn_v = $&control"
+echo "line_error_s = $&error"
 .endc
 .end
 """
-    spice.run(deck, "jitter_clock", [])
+    found = spice.run(deck, "jitter_clock", ["line_vcn_v", "line_error_s"])
     waves = decks.read_waves("jitter_clock_edges")
     time = waves["time"]
     slews = {}
@@ -103,8 +127,10 @@ wrdata jitter_clock_edges.txt {saves}
     fold_slope = min(positive_rise + fold_fall, positive_fall + fold_rise)
     _, levels = jitter.meeting_levels(time, waves["fold_p"], waves["fold_n"], late, 16)
     first = jitter.crossing(time, waves["p0"], HALF, True, late - PERIOD)
-    line = jitter.crossing(time, waves["p16"], HALF, True, first + PERIOD / 2) - first
-    return slews, fold_slope, levels, line
+    error = jitter.crossing(time, waves["p16"], HALF, True, first + PERIOD / 2) - first - PERIOD
+    if abs(error) > 10e-12:
+        raise spice.SimulationError(f"the line is {error * 1e12:.1f} ps off one period after correcting VCN")
+    return slews, fold_slope, levels, error, found["line_vcn_v"]
 
 
 # DETECTION SIDE TRANSIENT
@@ -217,7 +243,7 @@ vp7 p7_hold 0 {HALF}
 rp7 p7_hold p7 1e12
 {clock_circuit(vcn, False)}"""
     deck = decks.NoiseDeck(setup, "clock side switching-point noise", circuit)
-    edges = [decks.Edge(name, node, True) for name, node in CLOCK_EDGES]
+    edges = [decks.Edge(name, node) for name, node in CLOCK_EDGES]
     phases = [decks.Phase("vclk", "ref", True, edges[:4]),
               decks.Phase("vp7", "p8", True, edges[4:6], ["alter vclk dc = 0", "alter rp0 = 1e12", "alter rp7 = 1e-3"])]
     return deck.run("jitter_clock_noise", phases)[0]
@@ -237,7 +263,7 @@ ror4 or4_hold xfold.p_or4_0 1e12
 xfold {TAPS} en fold_p fold_n vdd 0 fold
 {arbiters("fold_p", "fold_n")}"""
     deck = decks.NoiseDeck(setup, "fold switching-point noise", circuit)
-    edges = [decks.Edge(name, node, True) for name, node in CLOCK_EDGES[6:]]
+    edges = [decks.Edge(name, node) for name, node in CLOCK_EDGES[6:]]
     phases = [decks.Phase("vt0", "xfold.p_or4_0", True, edges[:4]),
               decks.Phase("vor4", "fold_p", True, edges[4:], ["alter ror4 = 1e-3"])]
     return deck.run("jitter_fold_noise", phases)[0]
@@ -268,8 +294,8 @@ xhit det arm clear hit vdd 0 hit_latch
 {detection_loads(vcn)}
 {forces}"""
     deck = decks.NoiseDeck(setup, "detection side switching-point noise", circuit)
-    edges = {name: decks.Edge(name, node, rising) for name, node, rising in DETECTION_EDGES}
-    edges["fe_sense"] = decks.Edge("fe_sense", "xfe.sense", False, ("ib_fe", "@xbias"))
+    edges = {name: decks.Edge(name, node) for name, node, _ in DETECTION_EDGES}
+    edges["fe_sense"] = decks.Edge("fe_sense", "xfe.sense", ("ib_fe", "@xbias"))
     group = [[edges[name] for name in names.split()] for names in
              ("fe_sense fe_det", "latch_clock_b latch_clock", "latch_slave latch_nand tree_1 tree_2 tree_out",
               "replica_term replica_or2 replica_or4_in replica_or4", "replica_or8_in replica_or8")]
@@ -325,8 +351,7 @@ elp delay_l delay_n xdll.vbp 0 {sensitivity[1] * 1e12:.6g}"""
 
 # LOCK AND TRANSIENTS
 lock = decks.lock(setup, pump=True)
-vcn = lock["vcn_lock_v"]
-slews, fold_slope, crossings, line_delay = clock_transient(vcn)
+slews, fold_slope, crossings, line_error, vcn = clock_transient(lock["vcn_lock_v"], lock["stage_vcn"])
 # The arbiters are biased at the mean crossing level, kept inside their input range of 0.7 to 1.1 V
 # so that a fold out of its range still leaves the other parts measurable.
 common = min(max(sum(crossings) / len(crossings), 0.7), 1.1)
@@ -391,7 +416,8 @@ print(f"clock_side_ps = {clock_side:.4g}")
 print(f"detection_ps = {detection:.4g}")
 print(f"bank_side_ps = {bank_side:.4g}")
 print(f"total_ps = {jitter.rss([clock_side, detection, bank_side]):.4g}")
-print(f"line_error_ps = {(line_delay - PERIOD) * 1e12:.4g}")
+print(f"line_error_ps = {line_error * 1e12:.4g}")
+print(f"chain_vcn_v = {lock['vcn_lock_v']:.4f}")
 print(f"vcn_noise_uv = {vcn_sigma * 1e6:.4g}")
 print(f"bias_resistor_noise_uv = {resistor_sigma * 1e6:.4g}")
 print(f"vtoi_resistor_bank_ps = {bank['vtoi_resistor'] * 1e12:.4g}")

@@ -14,7 +14,7 @@ ELEMENT = 31            # the element with the most unit loads has the slowest f
 STEP = 10e-3            # bias step for the delay sensitivities (V)
 HIT_EDGE = 50e-12       # HIT from a source through 50 ohm, about as fast as the latch tree drives it
 
-Edge = namedtuple("Edge", "name node rising also", defaults=((),))
+Edge = namedtuple("Edge", "name node also", defaults=((),))
 Phase = namedtuple("Phase", "source target rising edges setup", defaults=((),))
 
 
@@ -492,7 +492,7 @@ ldn {drain_n} drain_hold 1e9
 ebn delay_n 0 vbn_b 0 {transient['element_vbn'] * 1e12:.6g}
 ebp delay_b delay_n vbp_b 0 {transient['element_vbp'] * 1e12:.6g}"""
     deck = NoiseDeck(setup, "bank switching-point noise", circuit)
-    edges = [Edge(name, node.replace("xrep.", ""), rising) for name, node, rising in BANK_EDGES]
+    edges = [Edge(name, node.replace("xrep.", "")) for name, node, _ in BANK_EDGES]
     phase = Phase("vin", f"xbank.k{ELEMENT}", True, edges,
                   ["alter vfp dc = {:.5f}".format(common + 0.05), "alter vfn dc = {:.5f}".format(common - 0.05)])
 
