@@ -23,12 +23,6 @@ def arbiters(positive, negative):
     return "\n".join(f"xfa{i} 0 {positive} {negative} fq{i} vdd 0 arbiter" for i in range(32))
 
 
-def element_inputs(node):
-    """Inputs of the 32 fine elements, biased from their own vtoi."""
-    lines = [f"xlb{i} {node} lo{i} lm{i} vbn_l vbp_l vdd 0 starved_pair" for i in range(32)]
-    return "\n".join(["xvtoil vcn vbn_u vbp_u vbn_l vbp_l vdd 0 vtoi"] + lines)
-
-
 def coarse_element(node):
     return f"""xce {node} ce cm vbn_l vbp_l vdd 0 starved_pair
 xcu 0 cm 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=6 m=6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -70,8 +64,8 @@ def clock_transient(vcn, sensitivity):
     """CLK to the fold rails with the line at its lock: slews of both edges of every clock-side node, the fold
     crossings of one period, and the line's error against one period.
 
-    The running line is slower than the short chain that found VCN, so VCN is corrected from the line's
-    own delay and the run repeated, at most twice, until P16 lies within 3 ps of one period after P0.
+    The running line is slower than the short chain that found VCN, so a first, short run measures the
+    line's own delay, VCN is corrected from it, and the full run follows at the corrected VCN.
     """
     late = 1e-9 + 1.6 * PERIOD
     circuit = f"""vclk clk_src 0 pulse(0 {{vdd}} 1n 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e})
@@ -85,34 +79,23 @@ rclk clk_src clk 50
 .option trtol=1
 .save {saves}
 .control
+tran 10p {late + 0.3e-9:.5e}
+meas tran first when v(p0)={HALF} rise=1 td={late - PERIOD:.5e}
+let from = first + {PERIOD / 2:.5e}
+meas tran last when v(p16)={HALF} rise=1 td=$&from
+let control = {vcn:.6f} - (last - first - {PERIOD:.5e})/{16 * sensitivity:.5e}
+set control_s = "$&control"
+destroy all
+alter vforce dc = $control_s
+tran 10p {late + PERIOD + 0.2e-9:.5e}
 set wr_singlescale
 set wr_vecnames
-let control = {vcn:.6f}
-let error = 1
-let count = 0
-while count < 3
-  alter vforce dc = control
-  tran 10p {late + PERIOD + 0.2e-9:.5e}
-  wrdata jitter_clock_edges.txt {saves}
-  meas tran first when v(p0)={HALF} rise=1 td={late - PERIOD:.5e}
-  let from = first + {PERIOD / 2:.5e}
-  meas tran last when v(p16)={HALF} rise=1 td=$&from
-  let error = last - first - {PERIOD:.5e}
-  let count = count + 1
-  if abs(error) < 3p
-    let count = 3
-  end
-  if count < 3
-    let control = control - error/{16 * sensitivity:.5e}
-  end
-  destroy all
-end
-echo "line_vcn_v = $&control"
-echo "line_error_s = $&error"
+wrdata jitter_clock_edges.txt {saves}
+echo "line_vcn_v = $control_s"
 .endc
 .end
 """
-    found = spice.run(deck, "jitter_clock", ["line_vcn_v", "line_error_s"])
+    found = spice.run(deck, "jitter_clock", ["line_vcn_v"])
     waves = decks.read_waves("jitter_clock_edges")
     time = waves["time"]
     slews = {}
@@ -129,7 +112,7 @@ echo "line_error_s = $&error"
     first = jitter.crossing(time, waves["p0"], HALF, True, late - PERIOD)
     error = jitter.crossing(time, waves["p16"], HALF, True, first + PERIOD / 2) - first - PERIOD
     if abs(error) > 10e-12:
-        raise spice.SimulationError(f"the line is {error * 1e12:.1f} ps off one period after correcting VCN")
+        raise spice.SimulationError(f"the line is {error * 1e12:.1f} ps off one period after the VCN correction")
     return slews, fold_slope, levels, error, found["line_vcn_v"]
 
 
@@ -145,17 +128,18 @@ DETECTION_GROUPS = {"fe": "frontend", "latch": "hit_latch", "tree": "hit_latch",
 
 
 def detection_loads(vcn):
+    """HIT's loads: the replica and the coarse element. HIT_F's own load is left to the bank's runs, as no
+    node measured here sees it."""
     return f"""vvcn vcn 0 {vcn:.5f}
+xvtoil vcn vbn_u vbp_u vbn_l vbp_l vdd 0 vtoi
 xrep hit en hit_f vdd 0 hit_replica
-{element_inputs("hit_f")}
-{decks.bank_nodes(False)}
 {coarse_element("hit")}
 xcpl 0 0 vcn_pump ib_cp 0 vdd 0 cp"""
 
 
 def detection_transient(vcn, hit_time=8e-9):
-    """SPAD to the hit replica's last stage, with the bank's inputs on HIT and HIT_F. The front end is
-    recharged from HOLD's release for several nanoseconds before the trigger."""
+    """SPAD to the hit replica's last stage. The front end is recharged from HOLD's release for several
+    nanoseconds before the trigger."""
     circuit = f"""vdd vdd 0 {{vdd}}
 ven en 0 {{vdd}}
 {blocks.spad([hit_time])}
