@@ -64,8 +64,10 @@ def clock_transient(vcn, sensitivity):
     """CLK to the fold rails with the line at its lock: slews of both edges of every clock-side node, the fold
     crossings of one period, and the line's error against one period.
 
-    The running line is slower than the short chain that found VCN, so a first, short run measures the
-    line's own delay, VCN is corrected from it, and the full run follows at the corrected VCN.
+    The running line is slower than the short chain that found VCN, because the switching stages pull VBN
+    and VBP over some tens of nanoseconds. VCN is corrected from the line's own delay in the period that
+    the run measures, and the run repeated, at most twice, until P16 lies within 3 ps of one period
+    after P0.
     """
     late = 1e-9 + 1.6 * PERIOD
     circuit = f"""vclk clk_src 0 pulse(0 {{vdd}} 1n 50p 50p {PERIOD / 2 - 50e-12:.5e} {PERIOD:.5e})
@@ -79,23 +81,34 @@ rclk clk_src clk 50
 .option trtol=1
 .save {saves}
 .control
-tran 10p {late + 0.3e-9:.5e}
-meas tran first when v(p0)={HALF} rise=1 td={late - PERIOD:.5e}
-let from = first + {PERIOD / 2:.5e}
-meas tran last when v(p16)={HALF} rise=1 td=$&from
-let control = {vcn:.6f} - (last - first - {PERIOD:.5e})/{16 * sensitivity:.5e}
-set control_s = "$&control"
-destroy all
-alter vforce dc = $control_s
-tran 10p {late + PERIOD + 0.2e-9:.5e}
 set wr_singlescale
 set wr_vecnames
-wrdata jitter_clock_edges.txt {saves}
-echo "line_vcn_v = $control_s"
+let control = {vcn:.6f}
+let error = 1
+let count = 0
+while count < 3
+  alter vforce dc = control
+  tran 10p {late + PERIOD + 0.2e-9:.5e}
+  wrdata jitter_clock_edges.txt {saves}
+  meas tran first when v(p0)={HALF} rise=1 td={late - PERIOD:.5e}
+  let from = first + {PERIOD / 2:.5e}
+  meas tran last when v(p16)={HALF} rise=1 td=$&from
+  let error = last - first - {PERIOD:.5e}
+  let count = count + 1
+  if abs(error) < 3p
+    let count = 3
+  end
+  if count < 3
+    let control = control - error/{16 * sensitivity:.5e}
+  end
+  destroy all
+end
+echo "line_vcn_v = $&control"
+echo "line_error_s = $&error"
 .endc
 .end
 """
-    found = spice.run(deck, "jitter_clock", ["line_vcn_v"])
+    found = spice.run(deck, "jitter_clock", ["line_vcn_v", "line_error_s"])
     waves = decks.read_waves("jitter_clock_edges")
     time = waves["time"]
     slews = {}
@@ -112,7 +125,7 @@ echo "line_vcn_v = $control_s"
     first = jitter.crossing(time, waves["p0"], HALF, True, late - PERIOD)
     error = jitter.crossing(time, waves["p16"], HALF, True, first + PERIOD / 2) - first - PERIOD
     if abs(error) > 10e-12:
-        raise spice.SimulationError(f"the line is {error * 1e12:.1f} ps off one period after the VCN correction")
+        raise spice.SimulationError(f"the line is {error * 1e12:.1f} ps off one period after correcting VCN")
     return slews, fold_slope, levels, error, found["line_vcn_v"]
 
 
