@@ -79,8 +79,12 @@ class Circuit:
         self.library = library
         self.devices = []
         self.held = {"0"}
+        self.named = set()
         for words in top_level(deck):
             self._element(words, "", {})
+        inner = {node for node in self.named if "." in node} - self.nodes()
+        if inner:
+            raise NetlistError("the deck names inner nodes that no device has: " + " ".join(sorted(inner)))
 
     def _node(self, node, prefix, mapping):
         if node == "0" or not prefix:
@@ -89,6 +93,8 @@ class Circuit:
 
     def _element(self, words, prefix, mapping):
         kind = words[0][0]
+        if not prefix and kind in "rlcvibeg":
+            self.named.update(words[1:5] if kind in "eg" else words[1:3])
         if kind == "v":
             self.held.update(self._node(node, prefix, mapping) for node in words[1:3])
         if kind != "x":

@@ -184,6 +184,7 @@ def circuit(deck=DECK):
 
 
 def test_flattened_names():
+    assert "xs.n1" in circuit(DECK + "vforce xs.n1 0 0.5\n").held
     found = circuit()
     paths = {device.path: device for device in found.devices}
     assert paths["xs.xmn1"].nodes == ("mid", "in", "xs.n1", "0")
@@ -232,6 +233,8 @@ def test_garbled_netlists_fail():
         netlist.subcircuits(CELLS.replace(".ends pair", ""))
     with pytest.raises(netlist.NetlistError):
         circuit().drivers("nowhere")
+    with pytest.raises(netlist.NetlistError):
+        circuit(DECK + "vforce xs.n9 0 0.5\n")
     with pytest.raises(netlist.NetlistError):
         netlist.noise_vectors([netlist.Device("xc", "cap_mim_m3_1", ("a", "b"))])
 
