@@ -4,13 +4,14 @@ from measure import caps, spice
 
 ELEMENTS = 32
 COARSE = 32
-COARSE_UNITS = 3
+COARSE_UNITS = 15
 env = spice.environment()
 vdd = float(env["SIGNOFF_VDD"])
 text = Path(env["SIGNOFF_NETLIST"]).read_text()
 
 # FIRST NODES
 found = caps.capacitors(text)
+count = caps.devices(text)
 values = caps.first_nodes(found, COARSE + 1)
 strap, wire, residual = caps.wire_fit(values[:ELEMENTS])
 spread, worst = caps.spread(residual)
@@ -42,4 +43,6 @@ print(f"unit_ff = {unit * 1e15:.4f}")
 print(f"wire_spread_ff = {spread * 1e15:.4f}")
 print(f"wire_spread_units = {spread / unit:.4f}")
 print(f"worst_element = {worst}")
+print(f"devices = {count}")
+print(f"capacitors = {len(found)}")
 print(f"coarse_wire_offset_ff = {(values[COARSE] - wire - COARSE_UNITS * strap) * 1e15:.4f}")
