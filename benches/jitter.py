@@ -37,11 +37,11 @@ def check(circuit, nodes):
 
 # CLOCK SIDE TRANSIENT
 CLOCK_EDGES = [("clk_net1", "xclk.net1"), ("clk_net2", "xclk.net2"), ("clk_net3", "xclk.net3"), ("clk_ref", "ref"),
-               ("line_mid", "xdll.mid8"), ("line_out", "p8"),
+               ("filter_out", "xdll.ref0"), ("line_mid", "xdll.mid8"), ("line_out", "p8"),
                ("fold_term", "xfold.t0"), ("fold_or2", "xfold.p_or2_0"), ("fold_or4_in", "xfold.xp4_0.ai"),
                ("fold_or4", "xfold.p_or4_0"), ("fold_or8_in", "xfold.xp8.ai"), ("fold_or8", "xfold.p_or8"),
                ("fold_out_mid", "xfold.xpout.mid"), ("fold_out", "fold_p")]
-CLOCK_GROUPS = {"clk": "clk_rx", "line": "dll", "fold": "fold"}
+CLOCK_GROUPS = {"clk": "clk_rx", "filter": "ref_filter", "line": "dll", "fold": "fold"}
 
 
 def clock_circuit(vcn, load=True):
@@ -241,8 +241,8 @@ rp7 p7_hold p7 1e12
 {clock_circuit(vcn, False)}"""
     deck = decks.NoiseDeck(setup, "clock side switching-point noise", circuit)
     edges = [decks.Edge(name, node) for name, node in CLOCK_EDGES]
-    phases = [decks.Phase("vclk", "ref", True, edges[:4]),
-              decks.Phase("vp7", "p8", True, edges[4:6], ["alter vclk dc = 0", "alter rp0 = 1e12", "alter rp7 = 1e-3"])]
+    phases = [decks.Phase("vclk", "ref", True, edges[:5]),
+              decks.Phase("vp7", "p8", True, edges[5:7], ["alter vclk dc = 0", "alter rp0 = 1e12", "alter rp7 = 1e-3"])]
     return deck.run("jitter_clock_noise", phases)[0]
 
 
@@ -260,7 +260,7 @@ ror4 or4_hold xfold.p_or4_0 1e12
 xfold {TAPS} en fold_p fold_n vdd 0 fold
 {arbiters("fold_p", "fold_n")}"""
     deck = decks.NoiseDeck(setup, "fold switching-point noise", circuit)
-    edges = [decks.Edge(name, node) for name, node in CLOCK_EDGES[6:]]
+    edges = [decks.Edge(name, node) for name, node in CLOCK_EDGES[7:]]
     phases = [decks.Phase("vt0", "xfold.p_or4_0", True, edges[:4]),
               decks.Phase("vor4", "fold_p", True, edges[4:], ["alter ror4 = 1e-3"])]
     return deck.run("jitter_fold_noise", phases)[0]
@@ -328,11 +328,10 @@ iprobe 0 vcn dc 0 ac 1
 eln delay_n 0 xdll.vbn 0 {sensitivity[0] * 1e12:.6g}
 elp delay_l delay_n xdll.vbp 0 {sensitivity[1] * 1e12:.6g}"""
     deck = decks.NoiseDeck(setup, "control node noise", circuit)
-    deck.topology.resolve("xdll.vbn")
-    deck.topology.resolve("xdll.vbp")
     pump = deck.topology.under("xdll.xcp") + deck.topology.under("xbias")
     resistor = [device for device in deck.topology.under("xbias") if device.model.startswith("res")]
-    vtoi = deck.topology.under("xdll.xvtoi")
+    # vtoi and whatever else holds VBN and VBP, such as the line's reset switches.
+    vtoi = sorted(set(deck.topology.under("xdll.xvtoi") + deck.topology.drivers("xdll.vbn") + deck.topology.drivers("xdll.vbp")))
     extra = ["option sparse",
              decks.spectrum("vcn", netlist.noise_vectors(pump), "jitter_vcn_pump", "vnoise", 1e3, 1e11),
              decks.spectrum("vcn", netlist.noise_vectors(resistor), "jitter_bias_resistor", "vnoise", 1e3, 1e11),
@@ -389,6 +388,7 @@ bank_control = jitter.rss([element_vcn * vcn_sigma, bank["control"]])
 # FIGURES
 parts = {
     "clk_rx_ps": jitter.rss(groups["clk_rx"]),
+    "ref_filter_ps": jitter.rss(groups["ref_filter"]),
     "dll_stages_ps": math.sqrt(LINE_STAGES) * jitter.rss(groups["dll"]),
     "dll_control_ps": dll_control,
     "fold_ps": jitter.rss(groups["fold"]),
@@ -401,7 +401,8 @@ parts = {
     "arbiter_ps": bank["arbiter"],
 }
 parts = {name: value * 1e12 for name, value in parts.items()}
-clock_side = jitter.rss([parts[name] for name in ("clk_rx_ps", "dll_stages_ps", "dll_control_ps", "fold_ps")])
+clock_side = jitter.rss([parts[name] for name in ("clk_rx_ps", "ref_filter_ps", "dll_stages_ps", "dll_control_ps",
+                                                  "fold_ps")])
 detection = jitter.rss([parts[name] for name in ("frontend_ps", "hit_latch_ps", "hit_replica_ps")])
 bank_side = jitter.rss([parts[name] for name in ("bank_element_ps", "ck_driver_ps", "bank_control_ps", "arbiter_ps")])
 print(f"# delay bank, ck_driver and arbiter: {setup.describe()} netlist")
