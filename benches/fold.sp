@@ -118,45 +118,47 @@ xa31 ck fold_p fold_n q31 vdd 0 arbiter
 
 * HIT REPLICA AND ITS LOAD
 * HIT rises at 2 ns, in the first period, so the replica is idle while the fold's power is taken.
-* Its load stands for the bank's tree: 32 starved_pair inputs and 100 fF of wire. VCN only sets
-* the operating point of these loads.
+* Its load stands for the bank's tree: 32 starved_pair inputs and 100 fF of wire, biased from vtoi.
+* VCN only sets the operating point of these loads.
 vhit hit_source 0 pwl(0 0 2n 0 2.1n {vdd})
 rhit hit_source hit 100
 xreplica hit en hit_f vdd_fold 0 hit_replica
 vcn vcn 0 {vdd/2}
-xmirror vcn vcp vdd 0 vcp_mirror
-xe0 hit_f e0 m0 vcn vcp vdd 0 starved_pair
-xe1 hit_f e1 m1 vcn vcp vdd 0 starved_pair
-xe2 hit_f e2 m2 vcn vcp vdd 0 starved_pair
-xe3 hit_f e3 m3 vcn vcp vdd 0 starved_pair
-xe4 hit_f e4 m4 vcn vcp vdd 0 starved_pair
-xe5 hit_f e5 m5 vcn vcp vdd 0 starved_pair
-xe6 hit_f e6 m6 vcn vcp vdd 0 starved_pair
-xe7 hit_f e7 m7 vcn vcp vdd 0 starved_pair
-xe8 hit_f e8 m8 vcn vcp vdd 0 starved_pair
-xe9 hit_f e9 m9 vcn vcp vdd 0 starved_pair
-xe10 hit_f e10 m10 vcn vcp vdd 0 starved_pair
-xe11 hit_f e11 m11 vcn vcp vdd 0 starved_pair
-xe12 hit_f e12 m12 vcn vcp vdd 0 starved_pair
-xe13 hit_f e13 m13 vcn vcp vdd 0 starved_pair
-xe14 hit_f e14 m14 vcn vcp vdd 0 starved_pair
-xe15 hit_f e15 m15 vcn vcp vdd 0 starved_pair
-xe16 hit_f e16 m16 vcn vcp vdd 0 starved_pair
-xe17 hit_f e17 m17 vcn vcp vdd 0 starved_pair
-xe18 hit_f e18 m18 vcn vcp vdd 0 starved_pair
-xe19 hit_f e19 m19 vcn vcp vdd 0 starved_pair
-xe20 hit_f e20 m20 vcn vcp vdd 0 starved_pair
-xe21 hit_f e21 m21 vcn vcp vdd 0 starved_pair
-xe22 hit_f e22 m22 vcn vcp vdd 0 starved_pair
-xe23 hit_f e23 m23 vcn vcp vdd 0 starved_pair
-xe24 hit_f e24 m24 vcn vcp vdd 0 starved_pair
-xe25 hit_f e25 m25 vcn vcp vdd 0 starved_pair
-xe26 hit_f e26 m26 vcn vcp vdd 0 starved_pair
-xe27 hit_f e27 m27 vcn vcp vdd 0 starved_pair
-xe28 hit_f e28 m28 vcn vcp vdd 0 starved_pair
-xe29 hit_f e29 m29 vcn vcp vdd 0 starved_pair
-xe30 hit_f e30 m30 vcn vcp vdd 0 starved_pair
-xe31 hit_f e31 m31 vcn vcp vdd 0 starved_pair
+xvtoi vcn vbn vbp vbn_b vbp_b vdd 0 vtoi
+cvbn_b vbn_b 0 1p
+cvbp_b vbp_b vdd 1p
+xe0 hit_f e0 m0 vbn_b vbp_b vdd 0 starved_pair
+xe1 hit_f e1 m1 vbn_b vbp_b vdd 0 starved_pair
+xe2 hit_f e2 m2 vbn_b vbp_b vdd 0 starved_pair
+xe3 hit_f e3 m3 vbn_b vbp_b vdd 0 starved_pair
+xe4 hit_f e4 m4 vbn_b vbp_b vdd 0 starved_pair
+xe5 hit_f e5 m5 vbn_b vbp_b vdd 0 starved_pair
+xe6 hit_f e6 m6 vbn_b vbp_b vdd 0 starved_pair
+xe7 hit_f e7 m7 vbn_b vbp_b vdd 0 starved_pair
+xe8 hit_f e8 m8 vbn_b vbp_b vdd 0 starved_pair
+xe9 hit_f e9 m9 vbn_b vbp_b vdd 0 starved_pair
+xe10 hit_f e10 m10 vbn_b vbp_b vdd 0 starved_pair
+xe11 hit_f e11 m11 vbn_b vbp_b vdd 0 starved_pair
+xe12 hit_f e12 m12 vbn_b vbp_b vdd 0 starved_pair
+xe13 hit_f e13 m13 vbn_b vbp_b vdd 0 starved_pair
+xe14 hit_f e14 m14 vbn_b vbp_b vdd 0 starved_pair
+xe15 hit_f e15 m15 vbn_b vbp_b vdd 0 starved_pair
+xe16 hit_f e16 m16 vbn_b vbp_b vdd 0 starved_pair
+xe17 hit_f e17 m17 vbn_b vbp_b vdd 0 starved_pair
+xe18 hit_f e18 m18 vbn_b vbp_b vdd 0 starved_pair
+xe19 hit_f e19 m19 vbn_b vbp_b vdd 0 starved_pair
+xe20 hit_f e20 m20 vbn_b vbp_b vdd 0 starved_pair
+xe21 hit_f e21 m21 vbn_b vbp_b vdd 0 starved_pair
+xe22 hit_f e22 m22 vbn_b vbp_b vdd 0 starved_pair
+xe23 hit_f e23 m23 vbn_b vbp_b vdd 0 starved_pair
+xe24 hit_f e24 m24 vbn_b vbp_b vdd 0 starved_pair
+xe25 hit_f e25 m25 vbn_b vbp_b vdd 0 starved_pair
+xe26 hit_f e26 m26 vbn_b vbp_b vdd 0 starved_pair
+xe27 hit_f e27 m27 vbn_b vbp_b vdd 0 starved_pair
+xe28 hit_f e28 m28 vbn_b vbp_b vdd 0 starved_pair
+xe29 hit_f e29 m29 vbn_b vbp_b vdd 0 starved_pair
+xe30 hit_f e30 m30 vbn_b vbp_b vdd 0 starved_pair
+xe31 hit_f e31 m31 vbn_b vbp_b vdd 0 starved_pair
 chit hit_f 0 100f
 
 .tran 2p 10.2n

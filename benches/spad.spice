@@ -13,9 +13,12 @@ cj CATHODE ANODE {cj}
 * Avalanche state: 1 while the avalanche runs. A trigger sets it only above breakdown,
 * and it clears once the current it would carry falls below the latch current.
 * The reset waits for the trigger to go low, so one trigger fires at most once.
+* The trigger's switch is 20 mV wide, so at TRIG = 0 its set term is below 1e-24 A and the idle
+* state rests at zero; at 50 mV it gave 2 pA against the 1 pA of rstate, and the operating point
+* then found the SPAD two thirds in avalanche.
 bstate 0 state i = 1m * (
-+   0.5*(1+tanh((v(TRIG)-0.5)/0.05)) * 0.5*(1+tanh((v(CATHODE,ANODE)-vbr-2*width)/width)) * (1-v(state))
-+ - 0.5*(1-tanh((v(TRIG)-0.5)/0.05)) * 0.5*(1+tanh((ilatch*rs-(v(CATHODE,ANODE)-vbr))/width)) * v(state) )
++   0.5*(1+tanh((v(TRIG)-0.5)/0.02)) * 0.5*(1+tanh((v(CATHODE,ANODE)-vbr-2*width)/width)) * (1-v(state))
++ - 0.5*(1-tanh((v(TRIG)-0.5)/0.02)) * 0.5*(1+tanh((ilatch*rs-(v(CATHODE,ANODE)-vbr))/width)) * v(state) )
 cstate state 0 10f
 rstate state 0 1e12
 

@@ -249,6 +249,11 @@ Drawn core
 - **Well taps and well gaps.** The 20 um starving pfets and 25 um decoupling devices broke
   Magic's 15 um latch-up rule, and rounding slice widths left gaps in the n-well. A second n tap
   sits under every p row, and each slice paints its wells across its full width.
+- **Floating grid metal.** Pieces of the VSS fill in the lane grid that had no tie under a
+  riser's way were left floating (28 nodes). The extracted netlist then had no DC path at those
+  nodes, the operating point of every run with the drawn bank went through gmin and source
+  stepping, and at ff_hot it never converged. Pieces without a tie are left out, and the merge
+  step fails on any node that Magic marks as floating.
 - **Step ripple in the extracted bank.** The extracted bank at tt gave steps between 6.3 and
   10.6 ps and a residual of 3.3 ps about the fitted line, against 0.6 ps for the schematic. It
   follows the first-node wire spread of up to half a unit that the layout still has. Not fixed.
@@ -278,3 +283,15 @@ Channel bench
   channel now starts from every node of a closed-loop run of the reference, line and fold with
   the channel's own names, taken at the instant a clock edge starts, so the edges in flight are
   there from the first step.
+- **Operating point of the snapshot start.** The channel's operating point with all 377 nodes
+  of the settled run held by ``.ic`` did not converge by plain Newton or gmin stepping within
+  25 minutes, and ngspice fell back to its transient operating point, which ramps the supplies
+  and loses the state. With ``uic`` the kit devices' internal body nodes start at zero and the
+  first step fails. The channel now starts in reset, which the logic's reset drives through
+  DLL_RST: the line is static and the detector at rest, VCN is set to the closed loop's locked
+  value, and DLL_RST falls 0.3 of a period after the second clock edge. The bench checks the
+  phase error from two periods after the release to the fire edge, now on clock edge 14.
+- **SPAD model half in avalanche at the operating point.** The trigger term of the state
+  equation was 2 pA at TRIG = 0 against the 1 pA of the state's leak resistor, so the state
+  rested at two thirds and the SPAD conducted at DC. The trigger's switch is now 20 mV wide,
+  which leaves the idle state at zero.

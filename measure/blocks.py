@@ -112,18 +112,18 @@ vtrig trig 0 pwl(0 0 {pulses})"""
 
 # Nets of the settle run that the channel drives from its own sources or logic, and nets that are
 # ports of the channel, which keep their names outside it.
-OUTSIDE = {"clk", "clk_src", "vdd", "fold_en", "dll_rst"}
-PORTS = {"clk_buf"}
+# A channel run starts with DLL_RST high, which holds the line static and the detector in reset, so the
+# operating point is a plain one. DLL_RST falls this many periods after the clock's first rising edge, at the
+# release phase that the dll_lock bench runs by default.
+RELEASE = 1.3
 
 
-def locked_start(prefix, state):
-    """Initial conditions that put every node of the reference, line and fold where the settle run left them,
-    one clock edge before it would go on, so the loop starts locked with its edges in flight."""
-    nodes = [f"v({name if name in PORTS else prefix + '.' + name})={value:.6g}"
-             for name, value in sorted(state.items()) if name not in OUTSIDE]
-    if not nodes:
-        raise spice.SimulationError("no state to start from")
-    return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
+def reset_start(prefix, vcn):
+    """The control node's initial condition for a run that starts in reset: the closed loop's locked VCN.
+    Every other node starts from the operating point."""
+    if not 0 < vcn < 2.5:
+        raise spice.SimulationError(f"no locked VCN to start from: {vcn}")
+    return f".ic v({prefix}.vcn)={vcn:.6f}"
 
 
 def lock_vcn():
@@ -278,7 +278,7 @@ xbank hit hit_f fold_p fold_n vbn_b vbp_b {arbf} cck vdd 0 fine_bank
 cwhit hit_f 0 100f
 cwck cck 0 60f
 .option trtol=1
-.tran 2p {hit_time + 1.5e-9:.6e}
+.tran 2p {hit_time + 3e-9:.6e}
 .save v(hit_f) {" ".join(f"v({clock})" for clock in clocks)}
 .control
 run
@@ -334,8 +334,7 @@ rck ck_src ck 50
 
 def settle_deck(vcn, periods=50, kept=11):
     """The reference, line and fold with the channel's own instance and net names, closed-loop from an
-    open-loop VCN, run until the static phase error has settled. Every node is kept over the last periods,
-    so the state at the end, just before a clock edge, can start another run locked."""
+    open-loop VCN, run until the static phase error has settled, with the last periods kept."""
     end = 1e-9 + periods * PERIOD
     return f"""closed-loop lock with the channel's names
 {spice.head(["dll", "fold"])}
@@ -428,8 +427,7 @@ echo "coarse_crossing_ps = $&coarse_crossing_ps"
 
 def settled_lock(settled=10):
     """The open-loop VCN search, then the closed loop from there: the locked VCN, the static phase error of
-    the last periods, the delay from a clock edge to P0's rising edge, and every node's voltage at the end of
-    the run, which is the instant a clock edge starts."""
+    the last periods and the delay from a clock edge to P0's rising edge."""
     import numpy as np
     from measure import dll
 
@@ -446,11 +444,8 @@ def settled_lock(settled=10):
     clocks = time[0] + PERIOD * np.arange(0.5, settled + 1)
     clocks = 1e-9 + PERIOD * np.ceil((clocks - 1e-9) / PERIOD)
     clocks = clocks[clocks + PERIOD < time[-1]]
-    state = {name: float(values[-1]) for name, values in signals.items()
-             if name != "time" and "#" not in name and not name.startswith("i(")}
     return {"vcn": float(np.mean(dll.signal(signals, "vcn"))),
             "phase_error": float(np.mean(errors)),
             "phase_drift": float(np.max(errors) - np.min(errors)),
             "clock_to_p0": float(np.median([dll.first_after(p0_edges, clock) - clock for clock in clocks])),
-            "open_loop_vcn": lock["vcn_lock_v"],
-            "state": state}
+            "open_loop_vcn": lock["vcn_lock_v"]}
