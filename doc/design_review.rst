@@ -4,8 +4,15 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it. They worked concrete
 cases through the plan by hand and reported only faults they could show. The table keeps every
 finding with its failing case, its severity, the fix and the test or run that covers it. A
-second reading of the plan added the cases C1 to C5 below it. Figures quoted here come from
-the schematic; the run that made each is named in the datasheet in the README.
+second reading of the plan added the cases C1 to C5 below it. A third reading added the
+findings R16 to R49, from the netlists and block runs of the first cut and from the second
+revision of the plan.
+
+Figures in the rows R1 to R15 come from the schematic runs of the first cut that the README
+names. Figures in the rows R16 to R49 come from the latest ``signoff sim`` runs of the second
+revision at tt, ss_cold and ff_hot, and at the temperature ends where a bench runs them. Each
+names its bench. A figure marked (schematic) is from schematic cells alone, and one marked
+(extracted bank) is from schematic cells with the extracted fine_bank.
 
 .. list-table::
    :header-rows: 1
@@ -128,6 +135,369 @@ the schematic; the run that made each is named in the datasheet in the README.
      - Stops at eight different fine phases.
      - ``channel`` stop list (phases 0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83 and 0.21 of a
        period).
+   * - R16
+     - REF reached the detector from clk_rx with a 39 ps edge and P16 from a starved stage with a
+       159 ps edge (ss_cold), so they arrived at its inner node 70 and 107 ps after their
+       crossings. That gave about 35 ps of the 65 ps static phase error at ss_cold.
+     - Serious
+     - A stage 0 after REF's filter (``ref_filter``) drives P0, and the detector compares P0
+       with P16 on equal loads (``spice/dll.spice``).
+     - ``pfd`` prints both input delays on equal edges and loads for the row
+       ``detector_input_skew`` (2 ps). The latest runs hold no ``pfd`` figure. ``dll_lock``
+       prints ``phase_error_ps`` for ``lock_phase_error``, which is pending
+       (``cunal:spec:lock_phase_error``). It printed 10.1 ps at ss_cold 85 C and 1.7 ps at
+       ff_hot (schematic). Five of the six runs that the row reads did not finish within
+       15 minutes (R40).
+   * - R17
+     - The node between each pump switch and its source floated and decayed over the period, so
+       the charge balanced at -29.7 ps at ss_cold and +10.9 ps at tt 85 C, although up and down
+       currents agreed within 1.6%.
+     - Serious
+     - A current-steering pump (``cp``) whose two-stage replica amplifier holds the idle branch
+       at VCN, so no source node floats. Matched inverter chains drive the switches on both
+       sides.
+     - ``cp`` holds VCN at each corner's lock value (constants taken from ``dll_lock``) and
+       prints ``net_charge_ps`` for the row ``pump_net_charge`` (4 ps) and ``mismatch_pct``
+       for ``pump_current_match`` (2%). Both are missed (schematic): net charge 0.80 ps at tt,
+       13.9 ps at ss_cold and 1.75 ps at ff_hot, and a mismatch of 2.78% at ff_hot. Neither
+       row is in ``signoff/pending``. The bench runs the three corners but not the temperature
+       ends. The amplifier's step response (``amp_overshoot_pct``, ``amp_settle_ns``) is
+       printed and judged by no row.
+   * - R18
+     - Stage 1 was driven by REF's sharp edge and took 229 ps against 258 ps for stages 2 to 16
+       at ss_cold, so P1 to P15 sat 2 to 4 LSB off an even division. No row saw it.
+     - Serious
+     - Stage 0, as for R16. Stage 1 now sees a tap's edge like every other stage.
+     - ``dll_lock`` prints every stage's delay and ``stage_spread_ps`` for the row
+       ``stage_spacing`` (2 ps, stage 1 included). It printed 1.43 ps at ss_cold 85 C and
+       3.69 ps at ff_hot, from stage 1 (schematic), and the tt and ss_cold runs did not finish.
+       Open, and not in ``signoff/pending``.
+   * - R19
+     - At lock the starving n device had 0.09 to 0.16 V of overdrive, the line moved 22 to
+       41 ps per mV of VCN, and a mismatch run of 24 stages gave 8.7 and 5.9 ps a stage (two
+       seeds) against 3 ps.
+     - Serious
+     - Starving devices of 8/0.5 um (n) and 26/0.5 um (p, low threshold), and vtoi between VCN
+       and the line to set the gain (R42).
+     - Not covered in full. ``dll_lock`` prints ``vcn_lock_v`` but neither the line gain nor
+       the overdrive. ``jitter`` prints a stage's sensitivity to VCN, -0.243 ps per mV at
+       ss_cold -20 C and -0.236 ps per mV at 85 C (extracted bank). The row ``stage_sigma``
+       (``mismatch``, 8 samples at tt and ss_cold, 2 ps) has no figure, because the latest
+       ``mismatch`` run stopped after 76 s with exit code 143. Not in ``signoff/pending``.
+   * - R20
+     - ``dll_step`` started every corner from the tt lock voltage, which at ss_cold gives no
+       P16 edge within 2 T, and took the 10 periods before the step as its baseline without
+       checking them.
+     - Serious
+     - The bench locks from power-up at its own corner for 185 periods before the step, prints
+       ``delay_periods``, and fails unless the 10 periods before the step lie within 1 ps of
+       their mean (``measure/dll.py``).
+     - ``dll_step`` row ``stability`` at tt, ss_cold and ff_hot, met: delay 1.000, 0.997 and
+       1.000 T, overshoot 1.8%, 0% and 5.8% (schematic). ``tests/test_dll.py``
+       (``test_step_from_unsettled_baseline_fails``).
+   * - R21
+     - Two measures never returned and fell back to 0, and the 95% crossings fell before the
+       ramp ended, so ``settle_ns`` was 0 at every corner. IB_FE was 1.36 uA at ss_cold and
+       nothing judged it.
+     - Serious
+     - ``startup`` times settling from the supply's 95% point on a 20 ns and a 100 us ramp and
+       lists no measure that may fail. The front-end mirror output is a unit wide with a longer
+       L (2/3.5 um).
+     - ``startup`` rows ``startup`` (500 ns), ``bias_pump_current`` (8 to 16 uA) and
+       ``bias_front_end_current`` (1.6 to 2.8 uA) at tt, ss_cold and ff_hot. Both currents are
+       met (IB_FE 1.73 to 2.61 uA, schematic). ``startup`` is missed at ss_cold, where IB_CP
+       on the slow ramp settles 2296 ns after the supply's 95% point. Open, and not in
+       ``signoff/pending``.
+   * - R22
+     - The dual-rail AOI22 levels had 115 to 186 ps rising edges at ss_cold, so the fold
+       stopped toggling there and 12 of its 16 crossings were both rails touching 0 V. At tt
+       the rails crossed at 0.14 to 1.38 V.
+     - Serious
+     - The product-term fold, FOLD_P the OR of P(k)·P(k+9) over even k and FOLD_N over odd k,
+       in custom cells with balanced stages and an even stage count from each tap to a rail
+       (``spice/fold.spice``).
+     - ``fold`` prints each level's worst edge and the 16 crossing levels and times for the
+       rows ``fold_crossings`` (16 between 0.7 and 1.1 V), ``fold_crossing_low`` and
+       ``fold_crossing_high``. It gave no figure in the latest runs: every corner stopped on an
+       unknown subcircuit ``vcp_mirror``. No row judges the 60 ps edge bound. On the running
+       line, ``jitter`` found the rails crossing at 0.71 to 1.02 V at ss_cold -20 C but at
+       0.27 to 0.71 V at ss_cold 85 C, down to 0.16 V at tt -20 C and down to 0.01 and 0.05 V
+       at ff_hot (extracted bank). Open, and not in ``signoff/pending``.
+   * - R23
+     - The StrongARM decided wrongly at 0.45 V common mode with ±10 mV and never resolved at
+       0.15 V, and the first cut's fold crossed at 0.14 to 0.49 V four times a period at tt.
+     - Serious
+     - Fold crossings held between 0.7 and 1.1 V (R22). The arbiter is now a double-tail latch
+       whose latch runs on its own clocked tail.
+     - ``arbiter`` takes inputs of ±1 mV at 0.5, 0.7, 0.9 and 1.2 V common mode. It decided
+       correctly at 0.7 and 0.9 V at every corner and wrongly at 0.5 V at tt and ss_cold
+       (schematic). No row judges the decisions, and the crossing range is open (R22).
+   * - R24
+     - The clock driver's minimum first n device (5.4 ps) and the 4.5/0.15 um starving n device
+       (3.3 ps) gave about 6.5 ps of random delay an element against 3 ps.
+     - Serious
+     - The arbiter clock driver's first stage is 2/0.5 um (``ck_driver``), and the starving
+       devices are long (R19).
+     - The row ``element_sigma`` (``mismatch``, 8 samples at tt and ss_cold, 2 ps) has no
+       figure yet (R19). Open, and not in ``signoff/pending``.
+   * - R25
+     - The fold drew 2.44 mW and its sixteen replicas 0.99 mW at tt while a window was open,
+       0.49 mW averaged over a shot against 0.3 mW for fold, replica and counters together.
+     - Serious
+     - One ``hit_replica``, a copy of one term's path through the fold, between HIT and the
+       fine elements. The coarse arbiters take buffered taps.
+     - ``fold`` prints ``fold_power_mw``, which no row judges and which has no figure yet
+       (R22). ``power`` prints the parts. At tt it gave 3.47 mW above the locked idle while a
+       window is open and ``total_mw`` of 3.13 mW against the row ``power`` (2.0 mW,
+       extracted bank). Open, pending as ``cunal:spec:power``.
+   * - R26
+     - A unit of one 0.42 um n gate and one 0.42 um p gate gave 8.49 ps against
+       T/512 = 8.14 ps, and 0.42 um is the kit's narrowest device.
+     - Serious
+     - A fixed base load (0.42/0.15 um n and p gates) on both nodes of every line stage and
+       bank element, trimmed so that a unit, two 0.42/0.15 um n gates on the first node, is a
+       sixteenth of the loaded node.
+     - ``fine_bank`` fires all 33 elements from vtoi and prints ``step_error_pct`` for the row
+       ``bank_step`` (within 1%). It is missed: +10.9% at tt, -17.4% at ss_cold and +21.3% at ff_hot
+       (extracted bank). Open, and not in ``signoff/pending``. The fallback, a replica span
+       loop on the bank's current, is not built.
+   * - R27
+     - Sixteen three-level replicas were 576 devices, 22% of the channel and 17% of its run
+       time, where the coarse decision needs tracking within about 90 ps only.
+     - Minor
+     - Fixed with R25.
+     - The structure of ``spice/cunal.spice`` and ``spice/fold.spice``. No bench prints the
+       channel's device count.
+   * - R28
+     - Element i's units made with ``m`` share one mismatch draw, so its error grows as i
+       instead of the square root of i.
+     - Minor
+     - Each element's units are one kit device with ``mult`` (``spice/fine_bank.spice``). The
+       merged extraction of the drawn bank writes ``mult=N m=N`` on every merged line
+       (``layout/netlist.py``).
+     - ``tests/test_caps.py`` (``test_merged_lines_draw_mismatch_as_separate_devices``) checks
+       the rewrite. ``element_sigma`` has no figure yet (R24).
+   * - R29
+     - 32 fired arbiters moved the fold crossing by 1.2 ps, and the StrongARM's effective
+       sampling instant lay about 70 ps after its clock edge.
+     - Minor
+     - Each arbiter input carries a dummy MOS capacitor switched by the clock the other way
+       (R44). The channel bench places the wrap stop from the coarse arbiter's aperture, found
+       by bisection.
+     - ``fold_load`` row ``fold_kickback`` (within 0.5 ps), met at -0.01 to 0.03 ps
+       (schematic). ``arbiter`` prints ``arbiter_aperture_ps``. ``window_offset_c`` is still
+       taken between the arbiters' clock edges, with no aperture term.
+   * - R30
+     - The fold bench counted rail touches as crossings and printed 103 ps of edge error at
+       ss_cold, and the channel's c = 0.58 at ss_cold came from the first such touch.
+     - Minor
+     - ``measure/fold.py`` counts a stretch where both rails sit at one level once and counts
+       only crossings between 0.7 and 1.1 V. The bank run takes P0's own fold crossing, the
+       positive-going one nearest P0 plus the replica's delay (``measure/blocks.py``).
+     - ``tests/test_fold.py`` (``test_rail_touch_is_not_counted``): a touch at either rail
+       leaves 15 crossings in range and moves the lowest or highest level to that rail.
+   * - R31
+     - The first P16 edge came 5 ps before the second REF edge, the detector pumped for a whole
+       period, VCN fell 19 mV and the fold was dead for the first stops. This was the 17 LSB
+       first stop at tt.
+     - Serious
+     - The channel starts in reset. DLL_RST holds the line static and the detector at rest with
+       VCN at the locked value of a closed-loop settle run at the same corner, and falls 1.3
+       periods after the first clock edge. The bench fails unless the phase error before the
+       fire edge lies within 2 ps of that run's static error and drifts less than 1 ps.
+     - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps`` at every corner.
+       The latest runs hold no ``channel`` figure. ``tests/test_channel.py``
+       (``test_start_figures_flat_and_drifting``) checks the two figures.
+   * - R32
+     - A deck with XSPICE devices runs at trtol = 1, and the same channel deck at trtol = 7
+       moved HIT by 14.6 ps and CCK by 13.4 ps, while the analog-only timing decks ran at 7.
+     - Serious
+     - Every plain deck in ``benches/``, the transient decks of ``jitter`` and the block
+       decks in ``measure/blocks.py`` set trtol = 1, and the ``channel`` deck runs at 1
+       through its XSPICE devices. The decks of ``power`` keep the default.
+     - Not covered. No run at half the tolerance is recorded for any timing figure, and no row
+       in ``signoff/pending`` holds them.
+   * - R33
+     - ``ibias ib_fe 0 2u`` stood in for the bias cell, so the recharge row never saw the
+       corner's bias current (1.36 uA at ss_cold).
+     - Serious
+     - The bias cell feeds the front end in ``recharge``, as in the channel.
+     - ``recharge`` row ``recharge`` (20 ns) at every corner and both temperature ends, met at
+       4.65 to 9.27 ns, the worst at ss_cold -20 C (schematic).
+   * - R34
+     - The 33 bank elements put about 0.37 pF on VCN, about 17% of the loop's capacitance,
+       which ``dll_step`` had and ``dll_lock`` lacked.
+     - Serious
+     - VCN now drives vtoi alone, and the bank hangs on VBN_B and VBP_B. ``dll_lock`` and
+       ``dll_step`` both carry the bank's bias branch there: the gates of the 33 idle
+       elements' starving devices and a stand-in for the bank's decoupling.
+     - ``dll_lock`` rows ``lock_time``, ``lock_phase_error`` and ``lock_harmonic``, all pending
+       (``cunal:spec:lock_time``, ``cunal:spec:lock_phase_error``,
+       ``cunal:spec:lock_harmonic``). Five of the six runs that these rows read did not finish
+       within 15 minutes (R40).
+   * - R35
+     - A ghost or duplicate word outside a stop's slot left words = 9, so function and timing
+       passed, and nothing bounded ``window_offset_c``.
+     - Serious
+     - Rows of the project's own configuration, ``stray_words`` (at most 0) and
+       ``window_offset`` (0.15 to 0.85), on the ``channel`` bench. ``measure/channel.py``
+       gives each word to a stop's 45 ns slot or counts it as stray.
+     - ``channel`` at every corner. The latest runs hold no ``channel`` figure. ``fine_bank``
+       prints ``window_offset_c`` from the same bank deck: 0.54 at tt, 0.18 at ss_cold and
+       0.66 at ff_hot (extracted bank). ``tests/test_channel.py`` checks ``assign`` with
+       stray words and a word before its stop.
+   * - R36
+     - ``cosim_check`` printed its word and LASER edge without comparing them, and the README
+       quoted figures of benches that no row runs as current.
+     - Minor
+     - The rows ``cosim_word`` (3045), ``cosim_laser_edge`` (8), ``cosim_laser_count`` and
+       ``cosim_valid_count`` (1 each) judge ``cosim_check`` at tt.
+     - Those four rows, met. The README's datasheet still gives the first cut's sign-off run
+       and has not been renewed for the second revision.
+   * - R37
+     - ``total_mw`` was printed before the lock check that voids the run, and the ungated
+       logic clock was 0.9 mW of 2.15 mW.
+     - Minor
+     - ``power`` checks that FOLD_P crosses 16 times in every window period before it prints
+       anything. The logic's clock passes the kit's integrated clock gate
+       (``sky130_fd_sc_hd__dlclkp_1``).
+     - ``tests/test_logic.py`` (``test_synthesis_gates_every_clock_flop``,
+       ``test_ungated_clock_fails``) and ``tests/test_power.py``
+       (``test_locked_window_on_a_fold_that_stops``). With the gate in place, ``power`` still
+       prints ``logic_idle_mw`` of 0.91 mW at tt, with the clkbuf_16 that stands in for the
+       clock tree (extracted bank, logic on kit cells). The row ``power`` is pending
+       (``cunal:spec:power``).
+   * - R38
+     - ``tests/logic/tb_decode.sv`` held SWAP_ARBF and WRONG_EXPECT ifdefs, planted bugs inside
+       a product bench.
+     - Minor
+     - The planted bugs are patches in ``tests/cases``, each marked as a deliberate test bug
+       and applied to a copy of ``rtl/`` and ``tests/logic/``.
+     - ``tests/test_logic.py``: a test for each patch expects failures,
+       ``test_every_case_is_used`` checks that every patch has one, and
+       ``test_patch_that_does_not_apply_fails`` rejects a stale or unmarked patch.
+   * - R39
+     - The synthesis test checked only for more than 100 flops, the cosim wrapper test only
+       compiled, and nothing tested the wrap formula, the deck builders or the simulation
+       runner's failure detection.
+     - Minor
+     - Known-answer tests.
+     - ``tests/test_logic.py`` (``test_synthesis_counts``: every flop type and the clock gate
+       counted, ``test_cosim_wrapper_word``: word 3045). ``tests/test_spice.py`` checks the
+       deck pieces and that ``spice.run`` fails on a missing, garbled or infinite figure, an
+       ngspice error and a failed measure. ``tests/test_channel.py``
+       (``test_wrap_distance_known``) checks the distance that the row ``wrap_stop`` judges.
+       The placement formula in ``benches/channel.py`` has no test of its own.
+   * - R40
+     - About 2,700 MOS devices at about 6.5 us an iteration gave 75 minutes a channel corner,
+       five of six ``dll_lock`` runs did not finish within 40 minutes, and CI took 110 of its
+       120 minutes.
+     - Minor
+     - Budgets of 60 minutes a channel corner, 10 minutes a ``dll_lock`` run and 90 minutes
+       for CI on 8 cores. One replica replaces sixteen (R27), and ``dll_lock`` runs
+       ``.tran 20p 700n``.
+     - Not met. In the latest runs seven of the twelve ``dll_lock`` runs did not finish within
+       15 minutes, and the bench took 1449 s in all. The latest runs hold no ``channel``
+       figure. No closing note records the times yet, and no row in ``signoff/pending`` holds
+       them.
+   * - R41
+     - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
+       about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about
+       4 LSB short.
+     - Serious
+     - vtoi gives the bank its own VBN_B and VBP_B, decoupled in the bank by 80 n and 160 p MOS
+       capacitors of 10/4 um (``spice/fine_bank.spice``, drawn in the core).
+     - ``fine_bank`` fires all 33 elements from the real bias network and prints the kicks,
+       the steps of elements 0, 15 and 30, and ``span_error_lsb`` for the row ``bank_span``
+       (within 0.5 LSB). It printed kicks of 4.2 to 8.2 mV over the corners and steps of
+       9.91, 7.82 and 10.1 ps at tt (extracted bank). ``span_error_lsb`` is 32 times the
+       fitted step's error, so ``bank_span`` misses with ``bank_step`` (R26). Open, and not in
+       ``signoff/pending``.
+   * - R42
+     - With the delay going as Vov to the power of about -2, long starving devices alone still
+       give about 26 ps per mV, and 15 ps per mV would need 0.55 V of overdrive with VCN near 1.1 V
+       at ss_cold.
+     - Serious
+     - ``vtoi``: a 40/1 um low-threshold n device degenerated by a 7.6 kohm res_high_po
+       resistor (0.28 V at lock) on VCN, mirrored to the line's VBN and VBP and to the bank's
+       VBN_B and VBP_B.
+     - As R19. ``dll_lock`` prints ``vcn_lock_v`` (0.99 V at ss_cold 85 C, 0.71 V at ff_hot,
+       0.82 V at tt, schematic) but no line gain, and ``stage_sigma`` has no figure yet.
+   * - R43
+     - With about 100 starving gates (4.2 pF) on VCN and 10 uA the loop gain was 0.036 to 0.062
+       a cycle, and acquisition from minimum delay takes about 9.4/g cycles, up to 1.3 us.
+     - Serious
+     - Only vtoi's gate on VCN, and the control capacitor in ``cp`` sized for a loop gain of
+       0.15 a cycle at tt.
+     - ``dll_step`` prints ``loop_gain``: 0.074 at tt, 0.084 at ss_cold and 0.056 at ff_hot
+       (schematic), below the 0.1 to 0.4 aimed at. ``dll_lock`` row ``lock_time`` is pending
+       (``cunal:spec:lock_time``). It printed 542 ns at ss_cold 85 C, 288 ns at ff_hot, and
+       305 and 309 ns at tt with the reset released at other phases (schematic). The other
+       runs did not finish (R40).
+   * - R44
+     - A fired fine arbiter keeps its input pair on until CLEAR, so a crossing at sample 30
+       drove 15 to 30 fF more than one at sample 1 and arrived 5 to 10 ps later at ss_cold.
+     - Serious
+     - Each arbiter input carries a 0.42 um dummy MOS capacitor that has a channel while CK is
+       low and none while it is high, so the input loads the fold the same before and after a
+       decision.
+     - ``fold_load`` fires all 32 arbiters in sequence across a crossing for the row
+       ``fold_crossing_shift`` (within 2 ps), met at -0.20 to -0.29 ps (schematic fold and arbiters
+       on ideal taps).
+   * - R45
+     - P16 within 5 ps of P0 would fail a corner built to the plan's own 6 ps of pump and
+       detector error, and 2% of 10 uA over 200 ps is 0.04 fC (4 ps), not 0.03 fC.
+     - Minor
+     - The channel bench checks the phase error before the fire edge against the static error
+       of its own closed-loop settle run at that corner (within 2 ps, drift under 1 ps),
+       rather than against the ``dll_lock`` figure. The pump row allows 4 ps.
+     - ``channel`` (no figure in the latest runs, R31) and ``cp`` row ``pump_net_charge``
+       (missed at ss_cold, R17).
+   * - R46
+     - P0 and P16 drove the detector and P1 to P15 did not, which made stage 16 8 to 15 ps
+       slow, and every tap drives two fold inputs.
+     - Minor
+     - P1 to P15 carry a dummy detector input and P16 its fold and coarse dummies, a stage 17
+       loads P16, and every inner node carries four tap buffer inputs (``spice/dll.spice``).
+     - ``dll_lock`` prints every stage's delay for the row ``stage_spacing``, which is open
+       (R18).
+   * - R47
+     - A hit in period 127.9 needs the clock to about period 132, past a gate closed two
+       periods after the window, and the channel would never restart.
+     - Minor
+     - The clock gate is enabled by SHOT, a running shot or a conversion not yet back in
+       READY, and a shot ends only when no hit is left in the synchroniser
+       (``rtl/cunal_logic.sv``).
+     - ``tests/logic/tb_shot.sv`` (run by ``tests/test_logic.py``) places a hit at period
+       127.9, checks the last gated clock edge and runs a second shot after it.
+       ``test_shot_end_with_hit_pending_fails`` and ``test_ungated_clock_fails`` show that the
+       bench fails when the gate closes early or never closes.
+   * - R48
+     - If the first P16 edge only enabled the detector, the first comparison would ask for INC
+       with VCN at the rail, and the line would stay at its minimum delay.
+     - Minor
+     - The detector's P16 side is live from the release of DLL_RST, its P0 side is held until
+       the first P16 edge arms it, and that edge sets DEC (``pfd``).
+     - ``dll_lock`` at tt with DLL_RST released at 0.05, 0.55 and 0.8 of a period, row
+       ``lock_release_phase`` (1000 ns). It locked in 305 ns at 0.05 and 309 ns at 0.8, and at
+       0.55 the phase error was still outside 15 ps at the end of the 700 ns run (schematic).
+       Open, and not in ``signoff/pending``.
+   * - R49
+     - A unit is 1.5 to 2 fF and narrow first metal about 0.1 fF per um, so one extra micron on
+       one element's net is 5 to 7% of a step, and four point-symmetric groups cannot be formed
+       for odd counts.
+     - Minor
+     - The drawn core (``layout/fine_bank.tcl``) builds each unit from two half devices as
+       comb fingers placed point-symmetrically about the array centre, pads every first-node
+       track to the same weighted wire and shields the lanes with VSS lines. The extraction
+       merges parallel devices (``layout/netlist.py``).
+     - ``bank_caps`` (``signoff/fine_bank.toml``) prints every element's extracted first-node
+       capacitance for the rows ``bank_wire_spread`` (0.75 units) and ``bank_devices``
+       (1,400), and the fault ``tests/faults/long_first_node.patch`` must fail
+       ``bank_wire_spread``. The latest runs hold no ``bank_caps`` figure. ``fine_bank``
+       printed a step residual of 3.25 ps at tt, 2.34 ps at ss_cold and 2.65 ps at ff_hot
+       about the fitted line (extracted bank). The pending row ``fine_bank_layout`` still
+       says that the core is not drawn.
 
 Cases from a second reading
 ---------------------------
