@@ -30,12 +30,10 @@ aperture = spice.run(blocks.aperture_deck(), "aperture", ["aperture_ps"])["apert
 wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
 
 # STOPS
-# The clock's first rising edge is at zero. DLL_RST, which is the logic's reset, holds the line until
-# blocks.RELEASE periods, with VCN at the closed loop's locked value, so the loop starts locked; its
-# phase error is judged from two periods after the release up to the fire edge, on clock edge 14.
-# Stops lie 12 periods (50 ns) apart at eight fine phases, the first in period 0, and the last at the
-# wrap.
-FIRE_EDGE = 14
+# The clock's first edge starts at zero, where the settle run left its own clock, so the channel
+# starts locked. Fire edge on clock edge 9. Stops lie 12 periods (50 ns) apart at eight fine phases,
+# the first in period 0, and the last at the wrap.
+FIRE_EDGE = 9
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
 CLOCK_START = 0.0
 stops = [CLOCK_START + (FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(min(count, 8))]
@@ -45,7 +43,6 @@ end = stops[-1] + 30e-9
 # SHOT a quarter period after clock edge 1. The logic takes it on edge 2 and raises LASER
 # on the eighth edge from there.
 shot = CLOCK_START + (FIRE_EDGE - 8 + 0.25) * PERIOD
-release = CLOCK_START + blocks.RELEASE * PERIOD
 
 arbc = [f"arbc{k}" for k in range(16)]
 arbf = [f"arbf{i}" for i in range(32)]
@@ -64,15 +61,15 @@ vdd vdd 0 {{vdd}}
 * CLOCK, RESET AND SHOT
 vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_START} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
 rclk clk_src clk 50
-* The logic's reset holds DLL_RST high until the release.
-vrst rst_src 0 pwl(0 0 {release:.6e} 0 {release + 20e-12:.6e} {{vdd}})
+* A reset of a few ps starts the logic.
+vrst rst_src 0 pwl(0 0 2p 0 4p {{vdd}})
 rrst rst_src rst_n 50
 vshot shot_src 0 pwl(0 0 {shot:.6e} 0 {shot + 30e-12:.6e} {{vdd}})
 rshot shot_src shot 50
 
 * CHANNEL
 xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" ".join(arbf)} vdd vdd_fe 0 cunal
-{blocks.reset_start("xc", vcn)}
+{blocks.locked_start("xc", lock["state"])}
 
 * LOGIC
 .model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p)
@@ -81,13 +78,16 @@ xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" 
 ain [det hit shot rst_n clk_buf {" ".join(arbc[::-1] + arbf[::-1])}] [{" ".join(logic_in)}] to_digital
 alogic [{" ".join(logic_in)}] [{" ".join(logic_out)}] conversion
 aout [{" ".join(logic_out)}] [dll_rst_a hold_a fold_en_a clear_a arm_a laser valid {" ".join(word[::-1])}] to_analog
-* Logic outputs reach the channel through the resistance of a small driver.
-rd1 dll_rst_a dll_rst 500
+* Logic outputs reach the channel through the resistance of a small driver. DLL_RST, which is the
+* logic's reset inverted, would also reset the loop as the logic starts and pull VCN to the supply,
+* so the channel's pin is held low and the logic's output drives its load alone.
+vdll_rst dll_rst 0 0
+rd1 dll_rst_a dll_rst_logic 500
 rd2 hold_a hold 500
 rd3 fold_en_a fold_en 500
 rd4 clear_a clear 500
 rd5 arm_a arm 500
-cd1 dll_rst 0 5f
+cd1 dll_rst_logic 0 5f
 cd2 hold 0 5f
 cd3 fold_en 0 5f
 cd4 clear 0 5f
@@ -121,7 +121,7 @@ if abs(fire[0] - (CLOCK_START + FIRE_EDGE * PERIOD)) > PERIOD / 2:
 # LOCKED START
 taps = channel.read_table(FOLDER / "taps.txt")
 start_edges, start_errors = dll.phase_errors(taps["time"], taps["xc.p0"], taps["xc.p16"], VDD / 2,
-                                             release + 2 * PERIOD)
+                                             CLOCK_START + PERIOD)
 before = start_errors[start_edges < fire[0]]
 start_offset, start_drift = channel.start_figures(before, settled_error)
 print(f"settled_phase_error_ps = {settled_error * 1e12:.3f}")

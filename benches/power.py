@@ -23,8 +23,7 @@ for path in (LOGIC_JSON, LOGIC_SPICE):
         raise SystemExit(f"{path} is missing; run make power_netlist")
 
 # ANALOG SCHEDULE
-# Times in periods. Averages start on a clock edge and span whole periods. DLL_RST holds the line
-# with VCN at its locked value until blocks.RELEASE, so the loop is locked from the idle average on.
+# Times in periods. Averages start on a clock edge and span whole periods.
 ANALOG_IDLE = (3, 2)
 ANALOG_OPEN = 5.3
 ANALOG_OPENING = (5, 3)
@@ -70,7 +69,7 @@ def step(name, levels):
     return f"v{name} {name}_src 0 pwl({' '.join(points)})\nr{name} {name}_src {name} {DRIVER_OHMS}"
 
 
-def analog_deck(vcn, loads):
+def analog_deck(state, loads):
     arbc = [f"arbc{k}" for k in range(16)]
     arbf = [f"arbf{i}" for i in range(32)]
     load_lines = "\n".join(f"cl_{name} {name} 0 {loads[name.upper()] * 1e15:.3f}f"
@@ -90,11 +89,11 @@ rclk clk_src clk 50
 {step("fold_en", [(0, False), (ANALOG_OPEN, True), (ANALOG_CLOSE, False)])}
 {step("arm", [(0, False), (ANALOG_ARM, True), (ANALOG_CLOSE, False)])}
 {step("clear", [(0, True), (0.25, False), (ANALOG_CLEAR[0], True), (ANALOG_CLEAR[1], False)])}
-{step("dll_rst", [(0, True), (blocks.RELEASE, False)])}
+rdll_rst dll_rst 0 {DRIVER_OHMS}
 
 * CHANNEL
 xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" ".join(arbf)} vdd vdd_fe 0 cunal
-{blocks.reset_start("xc", vcn)}
+{blocks.locked_start("xc", state)}
 
 * LOGIC INPUT LOADS
 {load_lines}
@@ -197,7 +196,7 @@ inputs["CLK_BUF"] = capacitances[("sky130_fd_sc_hd__clkbuf_16", "A")] + power.wi
 # ANALOG RUN
 lock = blocks.settled_lock()
 checks = ["vcn_start_v", "vcn_end_v", "hit_before_v", "hit_delay_ps", "det_delay_ps"]
-found = spice.run(analog_deck(lock["vcn"], inputs), "analog", checks)
+found = spice.run(analog_deck(lock["state"], inputs), "analog", checks)
 if found["hit_before_v"] > VDD / 2:
     raise SystemExit("HIT was set before the trigger")
 table = channel.read_table(FOLDER / "analog_power.txt")

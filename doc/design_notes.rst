@@ -283,14 +283,20 @@ Channel bench
   channel now starts from every node of a closed-loop run of the reference, line and fold with
   the channel's own names, taken at the instant a clock edge starts, so the edges in flight are
   there from the first step.
-- **Operating point of the snapshot start.** The channel's operating point with all 377 nodes
-  of the settled run held by ``.ic`` did not converge by plain Newton or gmin stepping within
-  25 minutes, and ngspice fell back to its transient operating point, which ramps the supplies
-  and loses the state. With ``uic`` the kit devices' internal body nodes start at zero and the
-  first step fails. The channel now starts in reset, which the logic's reset drives through
-  DLL_RST: the line is static and the detector at rest, VCN is set to the closed loop's locked
-  value, and DLL_RST falls 0.3 of a period after the second clock edge. The bench checks the
-  phase error from two periods after the release to the fire edge, now on clock edge 14.
+- **Operating point of the snapshot start.** The channel's operating point with the 377 nodes
+  of the settled run held by ``.ic`` went through gmin and source stepping into ngspice's
+  transient operating point, which ramps the supplies and loses the state, and the 2-stop run at
+  tt took 52 minutes. Four things met there: the floating grid metal of the drawn bank, the SPAD
+  model resting half in avalanche (below), IB_FE held at the 7 nV that the unloaded settle run
+  leaves it, and DLL_RST, which the logic raises while its own reset is low, so the pump's reset
+  device fought the held VCN. IB_FE is no longer taken from the settle run, and the channel
+  bench holds the DLL_RST pin low while the logic's output drives its load alone. The operating
+  point then converges by dynamic gmin stepping in about two minutes.
+- **Start from reset.** Holding DLL_RST for 1.3 periods instead gave a static line and a plain
+  operating point, but the pump's reset device pulls VCN to the supply, so the loop started
+  from its reset delay and sat 1.83 ns off for the whole 142 ns run at tt. A static line with
+  VCN alone set locked made the first P16 edge 55 ps early and VCN fell 80 mV. Both were dropped
+  for the snapshot start.
 - **SPAD model half in avalanche at the operating point.** The trigger term of the state
   equation was 2 pA at TRIG = 0 against the 1 pA of the state's leak resistor, so the state
   rested at two thirds and the SPAD conducted at DC. The trigger's switch is now 20 mV wide,

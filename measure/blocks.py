@@ -112,18 +112,20 @@ vtrig trig 0 pwl(0 0 {pulses})"""
 
 # Nets of the settle run that the channel drives from its own sources or logic, and nets that are
 # ports of the channel, which keep their names outside it.
-# A channel run starts with DLL_RST high, which holds the line static and the detector in reset, so the
-# operating point is a plain one. DLL_RST falls this many periods after the clock's first rising edge, at the
-# release phase that the dll_lock bench runs by default.
-RELEASE = 1.3
+# Nodes of the settle run that a channel run drives itself or loads otherwise. IB_FE feeds the front
+# end in the channel and nothing in the settle run.
+OUTSIDE = {"clk", "clk_src", "vdd", "fold_en", "dll_rst", "ib_fe"}
+PORTS = {"clk_buf"}
 
 
-def reset_start(prefix, vcn):
-    """The control node's initial condition for a run that starts in reset: the closed loop's locked VCN.
-    Every other node starts from the operating point."""
-    if not 0 < vcn < 2.5:
-        raise spice.SimulationError(f"no locked VCN to start from: {vcn}")
-    return f".ic v({prefix}.vcn)={vcn:.6f}"
+def locked_start(prefix, state):
+    """Initial conditions that put every node of the reference, line and fold where the settle run left them,
+    one clock edge before it would go on, so the loop starts locked with its edges in flight."""
+    nodes = [f"v({name if name in PORTS else prefix + '.' + name})={value:.6g}"
+             for name, value in sorted(state.items()) if name not in OUTSIDE]
+    if not nodes:
+        raise spice.SimulationError("no state to start from")
+    return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
 
 
 def lock_vcn():
@@ -334,7 +336,8 @@ rck ck_src ck 50
 
 def settle_deck(vcn, periods=50, kept=11):
     """The reference, line and fold with the channel's own instance and net names, closed-loop from an
-    open-loop VCN, run until the static phase error has settled, with the last periods kept."""
+    open-loop VCN, run until the static phase error has settled. Every node is kept over the last periods,
+    so the state at the end, just before a clock edge, can start another run locked."""
     end = 1e-9 + periods * PERIOD
     return f"""closed-loop lock with the channel's names
 {spice.head(["dll", "fold"])}
@@ -427,7 +430,8 @@ echo "coarse_crossing_ps = $&coarse_crossing_ps"
 
 def settled_lock(settled=10):
     """The open-loop VCN search, then the closed loop from there: the locked VCN, the static phase error of
-    the last periods and the delay from a clock edge to P0's rising edge."""
+    the last periods, the delay from a clock edge to P0's rising edge, and every node's voltage at the end of
+    the run, which is the instant a clock edge starts."""
     import numpy as np
     from measure import dll
 
@@ -444,8 +448,11 @@ def settled_lock(settled=10):
     clocks = time[0] + PERIOD * np.arange(0.5, settled + 1)
     clocks = 1e-9 + PERIOD * np.ceil((clocks - 1e-9) / PERIOD)
     clocks = clocks[clocks + PERIOD < time[-1]]
+    state = {name: float(values[-1]) for name, values in signals.items()
+             if name != "time" and "#" not in name and not name.startswith("i(")}
     return {"vcn": float(np.mean(dll.signal(signals, "vcn"))),
             "phase_error": float(np.mean(errors)),
             "phase_drift": float(np.max(errors) - np.min(errors)),
             "clock_to_p0": float(np.median([dll.first_after(p0_edges, clock) - clock for clock in clocks])),
-            "open_loop_vcn": lock["vcn_lock_v"]}
+            "open_loop_vcn": lock["vcn_lock_v"],
+            "state": state}

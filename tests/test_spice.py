@@ -108,15 +108,19 @@ def test_ideal_taps_in_order_and_complementary(signoff_environment):
     assert sources[9].split("pulse(")[1].split()[:3] == ["{vdd}", "0", str(1e-9 + tau)]
 
 
-def test_reset_start_sets_the_control_node_alone(signoff_environment):
-    text = blocks.reset_start("xc", 0.81234)
-    assert text == ".ic v(xc.vcn)=0.812340"
+def test_locked_start_moves_the_state_into_the_channel(signoff_environment):
+    state = {"vcn": 0.81234, "xdll.xpfd.idle": 0.01, "clk": 1.62, "clk_buf": 0.0, "fold_en": 0.0, "p3": 1.62,
+             "ib_fe": 7e-9}
+    text = blocks.locked_start("xc", state)
+    assert text.startswith(".ic ")
+    assert "v(xc.vcn)=0.81234" in text and "v(xc.xdll.xpfd.idle)=0.01" in text and "v(xc.p3)=1.62" in text
+    assert "v(clk_buf)=0" in text
+    assert "clk)" not in text.replace("clk_buf", "") and "fold_en" not in text and "ib_fe" not in text
 
 
-def test_reset_start_needs_a_control_voltage(signoff_environment):
-    for garbled in (float("nan"), 0.0, -0.8, 3.0):
-        with pytest.raises(SimulationError):
-            blocks.reset_start("xc", garbled)
+def test_locked_start_needs_a_state(signoff_environment):
+    with pytest.raises(SimulationError):
+        blocks.locked_start("xc", {"clk": 1.0, "ib_fe": 0.0})
 
 
 # SIMULATION RUNNER
