@@ -34,6 +34,11 @@ set leaf(arbiter_latch) {
      {MP10 pfet_01v8 1.68 0.15 net3 out_n VDD}}
 }
 
+# The arbiter's input gates get no channel track. The two gates on INP, and the two on INN, are
+# joined on m2 just above their contacts, and each fold lane drops onto its pair from above, so the
+# fold rails see no leg or track of their own in the channel.
+set rail_gates {INP INN}
+
 # Decoupling: the schematic's 80 n and 160 p capacitors of 10/4 um, drawn as tiers of wider
 # devices of the same length. The layout check merges parallel devices, so only the totals
 # have to agree.
@@ -148,7 +153,7 @@ proc track_order {nets below} {
 }
 
 proc tier {name nrow prow} {
-    global shape rail tap_space track_step tracks size
+    global shape rail tap_space track_step tracks size rail_gates jumpers
     set legs {}
 
     # device columns
@@ -193,7 +198,7 @@ proc tier {name nrow prow} {
         lassign $item kind x type w l left gate right
         set half [pad_half [nm $l]]
         foreach net [list $left $gate $right] at [list [expr {$x - $half - 270}] $x [expr {$x + $half + 270}]] {
-            if {[supply $net]} { continue }
+            if {[supply $net] || $net in $rail_gates} { continue }
             if {$net ni $nets} { lappend nets $net }
             lappend legs [list $kind $net $at]
         }
@@ -246,8 +251,13 @@ proc tier {name nrow prow} {
         }
         set y1 [expr {$y0 + $wide}]
 
-        # gate leg
-        if {![supply $gate]} {
+        # gate leg, or the pad of a rail gate
+        if {$gate in $rail_gates} {
+            set via_y [expr {$pad_y + 170}]
+            rect m1 [expr {$x - 130}] $pad_y [expr {$x + 130}] [expr {$via_y + 160}]
+            via1 $x $via_y
+            lappend pads($gate) [list $x $via_y]
+        } elseif {![supply $gate]} {
             set end [expr {$kind eq "n" ? $track($gate) + 160 : $track($gate) - 160}]
             rect m1 [expr {$x - 130}] $pad_y [expr {$x + 130}] $end
             via1 $x $track($gate)
@@ -276,6 +286,14 @@ proc tier {name nrow prow} {
             via1 $leg $track($net)
             lappend reach($net) $leg
         }
+    }
+
+    # rail gate jumpers
+    foreach gate [array names pads] {
+        set xs [lmap pad $pads($gate) { lindex $pad 0 }]
+        set y [lindex $pads($gate) 0 1]
+        rect m2 [expr {[tcl::mathfunc::min {*}$xs] - 190}] [expr {$y - 150}] [expr {[tcl::mathfunc::max {*}$xs] + 190}] [expr {$y + 150}]
+        set jumpers($name,$gate) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y]
     }
 
     # tracks
@@ -323,7 +341,7 @@ proc pin {name layer x y} {
 set lane_pitch 700
 
 proc stack {name parts stubs {least 0}} {
-    global size tracks rail lane_pitch points slice_track layers
+    global size tracks rail lane_pitch points slice_track layers kept
     load $name
     set layers($name) {}
     set y_top 0
@@ -394,8 +412,8 @@ proc stack {name parts stubs {least 0}} {
         lappend items [list $supply [expr {[lindex $rails 0] + $rail / 2}] [expr {[lindex $rails end] + $rail / 2}] $vias]
     }
 
-    # first fit, longest first
-    set lanes {}
+    # first fit, longest first, around the lanes kept for drawing by hand
+    set lanes [expr {[info exists kept($name)] ? $kept($name) : {}}]
     foreach item [lsort -decreasing -command {apply {{a b} {
             expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $items] {
         lassign $item net low high vias
@@ -557,14 +575,69 @@ set leaf(decap) [list \
     [lmap j [lsearch -all [lrepeat $decap_columns 0] 0] { list XDCP$j pfet_01v8 $decap_p_width $decap_length VDD VBP_B VDD }]]
 foreach cell {starved_mid starved_bias ck_driver arbiter_input arbiter_latch fold_driver decap} { tier $cell {*}$leaf($cell) }
 
-stack bank_slice {
+# Origin of each part of a stack, as stack places them.
+proc origins {parts} {
+    global size rail
+    set y_top 0
+    set flip 0
+    set found {}
+    foreach part $parts {
+        lassign $size([lindex $part 0]) w h
+        if {$flip} {
+            set origin [expr {$y_top - $rail + $h}]
+            set y_top $origin
+        } else {
+            set origin [expr {$y_top == 0 ? 0 : $y_top - $rail}]
+            set y_top [expr {$origin + $h}]
+        }
+        lappend found $origin
+        set flip [expr {!$flip}]
+    }
+    return $found
+}
+
+# FOLD RAILS
+# FOLD_P and FOLD_N cross every bank slice on m4 over the two n rows beside the rail that the
+# arbiter's input and latch tiers share, with a VSS line over that rail between them. Each rail
+# is reached from its input jumper by an m2 riser in the third lane slot or its mirror about
+# the tail device, beside the outer input device, MN2 or MN3. The lanes keep clear of the
+# risers' via stacks.
+set slice_parts {
     {starved_mid {IN IN OUT e MID MID net1 net1 net2 net2 net3 net3 net4 net4}}
     {starved_bias {OUT e VBN VBN_B VBP VBP_B net1 net1 net2 net2 net3 net3 net4 net4}}
     {ck_driver {IN e OUT k}}
     {arbiter_input {CK k INP FOLD_P INN FOLD_N di_n di_n out_p out_p out_n out_n}}
     {arbiter_latch {di_n di_n out_p out_p out_n out_n Q ARBF}}
-} {IN top+6000 edge MID -1000 edge VBN_B here bus VBP_B here bus FOLD_P top+1500 bus FOLD_N top+2700 bus
-   ARBF top+5000 edge}
+}
+set fold_space 830
+set input_origin [lindex [origins $slice_parts] 3]
+set jumper_y [expr {$input_origin - [lindex $jumpers(arbiter_input,INP) 2]}]
+if {$jumper_y != $input_origin - [lindex $jumpers(arbiter_input,INN) 2]} { error "the input jumpers are not level" }
+set fold_y(VSS) [expr {$input_origin - $rail / 2}]
+set fold_y(FOLD_P) [expr {$fold_y(VSS) - $fold_space}]
+set fold_y(FOLD_N) [expr {$fold_y(VSS) + $fold_space}]
+set fold_x(FOLD_P) [expr {500 + 2 * $lane_pitch}]
+set fold_x(FOLD_N) [expr {[lindex $jumpers(arbiter_input,INP) 1] + [lindex $jumpers(arbiter_input,INN) 0] - $fold_x(FOLD_P)}]
+set kept(bank_slice) {}
+foreach net {FOLD_P FOLD_N} {
+    for {set lane 0} {$lane < 20} {incr lane} {
+        if {abs(500 + $lane * $lane_pitch - $fold_x($net)) < 300} {
+            lappend kept(bank_slice) [list $lane [expr {$fold_y($net) - 400}] [expr {$fold_y($net) + 400}]]
+        }
+    }
+}
+stack bank_slice $slice_parts {IN top+6000 edge MID -1000 edge VBN_B here bus VBP_B here bus ARBF top+5000 edge}
+
+# The FOLD_P riser runs on towards FOLD_N to give both risers the same length.
+foreach net {FOLD_P FOLD_N} end [list [expr {$fold_y(FOLD_N) - 600}] [expr {$fold_y(FOLD_N) + 190}]] {
+    set x $fold_x($net)
+    rect m2 [expr {$x - 150}] [expr {$jumper_y - 150}] [expr {$x + 150}] $end
+    via2 $x $fold_y($net)
+    via3 $x $fold_y($net)
+    centred m3 $x $fold_y($net) 340 720
+}
+via3 [lindex $points(bank_slice,VSS) 0] $fold_y(VSS)
+
 set bias_n [lindex $points(bank_slice,VBN_B) 1]
 set bias_p [lindex $points(bank_slice,VBP_B) 1]
 # The coarse slice is widened past its tiers to find lanes for the starving nets.
@@ -954,47 +1027,36 @@ foreach row {upper lower} {
 pin HIT_F m3 $split_x 0
 
 # FOLD PAIR
-# FOLD_P and FOLD_N run side by side between VSS shields along each arbiter row. The pin of
-# FOLD_P sits one loop out, and the nearer rail's stub runs on past its bus, so that both rails
-# are the same length to every arbiter.
-set fold_p_x [expr {$split_x - 2000}]
-set fold_n_x [expr {$fold_p_x - 1200}]
-set pin_p_x [expr {$fold_n_x - 1200}]
-lassign $points(bank_slice,FOLD_P) lane_p
-lassign $points(bank_slice,FOLD_N) lane_n
-lassign $points(bank_slice,VSS) lane_vss
-set fold_p [expr {$slice_height + 1500}]
-set fold_n [expr {$slice_height + 2700}]
-set overrun [expr {($fold_n - $slice_track(bank_slice,FOLD_N)) - ($fold_p - $slice_track(bank_slice,FOLD_P))}]
+# The rails and their VSS line turn down the left side nested, each a wide pitch outside the
+# line below it, to meet their images from the other row, with a VSS line inside and outside
+# the pair. FOLD_N turns two pitches further out and two spaces higher, so FOLD_P runs on past
+# the row's end by the length that FOLD_N spends in its turn.
+set fold_pitch 3000
+# FOLD_N passes over the latch's legs and FOLD_P over the input's, which load FOLD_N more. FOLD_P
+# and the VSS line beside it run this much further to bring FOLD_P up to FOLD_N, as extracted.
+set fold_trim 19000
+set fold_turn [expr {$split_x - 1500}]
+set fold_lines [list [list VSS [expr {$fold_y(FOLD_P) - $fold_space}]] [list FOLD_P $fold_y(FOLD_P)] [list VSS $fold_y(VSS)] \
+    [list FOLD_N $fold_y(FOLD_N)] [list VSS [expr {$fold_y(FOLD_N) + $fold_space}]]]
 foreach row {upper lower} {
-    set fold_right [expr {[slice_x $row 15] + max($lane_p, $lane_n) + 600}]
-    foreach y [list $fold_p $fold_n] x0 [list $fold_p_x $fold_n_x] x1 [list [expr {$fold_right + 1200}] $fold_right] {
+    set fold_right [expr {[slice_x $row 15] + $slice_width + 600}]
+    foreach line $fold_lines j {0 1 2 3 4} {
+        lassign $line net y
+        set x [expr {$fold_turn - $j * $fold_pitch}]
         set y [mirror $row [expr {$row_base + $y}]]
-        rect m4 [expr {$x0 - 200}] [expr {$y - 200}] $x1 [expr {$y + 200}]
-        rect m4 [expr {$x0 - 200}] 0 [expr {$x0 + 200}] $y
-    }
-    foreach y [list [expr {$slice_height + 300}] [expr {$slice_height + 3900}]] {
-        set y [mirror $row [expr {$row_base + $y}]]
-        rect m4 [expr {$fold_p_x + 700}] [expr {$y - 200}] [expr {$fold_right + 1200}] [expr {$y + 200}]
-    }
-    for {set j 0} {$j < 16} {incr j} {
-        set x0 [slice_x $row $j]
-        set x [expr {$x0 + $lane_vss}]
-        rect m3 [expr {$x - 170}] [mirror $row [expr {$row_base + $slice_height - 400}]] [expr {$x + 170}] [mirror $row [expr {$row_base + $slice_height + 4070}]]
-        foreach y [list [expr {$slice_height + 300}] [expr {$slice_height + 3900}]] { via3 $x [mirror $row [expr {$row_base + $y}]] }
-        if {$overrun > 0} {
-            set x [expr {$x0 + $lane_p}]
-            rect m3 [expr {$x - 170}] [mirror $row [expr {$row_base + $fold_p}]] [expr {$x + 170}] [mirror $row [expr {$row_base + $fold_p + $overrun}]]
-        } else {
-            set x [expr {$x0 + $lane_n}]
-            rect m3 [expr {$x - 170}] [mirror $row [expr {$row_base + $fold_n}]] [expr {$x + 170}] [mirror $row [expr {$row_base + $fold_n - $overrun}]]
+        rect m4 [expr {$x - 150}] 0 [expr {$x + 150}] $y
+        if {$net eq "VSS"} {
+            via2 $x 0
+            via3 $x 0
         }
+        if {$j == 0 || $j == 4} { continue }
+        set end [expr {$fold_right + ($net eq "FOLD_N" ? 0 : 2 * $fold_pitch + 2 * $fold_space + $fold_trim)}]
+        rect m4 [expr {$x - 150}] [expr {$y - 150}] $end [expr {$y + 150}]
+        if {$net ne "VSS"} { set fold_pin($net) $x }
     }
 }
-rect m3 [expr {$pin_p_x - 200}] -200 [expr {$fold_p_x + 200}] 200
-via3 $fold_p_x 0
-pin FOLD_P m3 $pin_p_x 0
-pin FOLD_N m4 $fold_n_x 0
+pin FOLD_P m4 $fold_pin(FOLD_P) 0
+pin FOLD_N m4 $fold_pin(FOLD_N) 0
 
 # BIAS
 # VBN_B and VBP_B run along the starving tier of each row, past the coarse element, to the lanes
@@ -1015,7 +1077,7 @@ foreach net {VBN_B VBP_B} y [list $bias_n $bias_p] {
 # Each slice's VSS and VDD lanes, and those of the decoupling bank, climb to m5 buses that run
 # along the rows to two m4 spines on the left. The array's centre tap row, the shield straps and
 # the VSS spine meet on one m2 line at the centre.
-set vdd_x [expr {$pin_p_x - 3000}]
+set vdd_x [expr {$fold_turn - 4 * $fold_pitch - 3000}]
 set vss_x [expr {$vdd_x - 3000}]
 set slices {}
 for {set j 0} {$j < 16} {incr j} {
