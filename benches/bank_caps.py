@@ -46,3 +46,11 @@ print(f"worst_element = {worst}")
 print(f"devices = {count}")
 print(f"capacitors = {len(found)}")
 print(f"coarse_wire_offset_ff = {(values[COARSE] - wire - COARSE_UNITS * strap) * 1e15:.4f}")
+
+# FOLD PAIR AND HIT_F
+for name, value in caps.fold_rails(found).items():
+    print(f"{name}_ff = {value * 1e15:.4f}")
+hit_f = caps.net_capacitance(found, "HIT_F")
+if not hit_f > 0:
+    raise caps.MeasurementError("no capacitance on HIT_F")
+print(f"hit_f_ff = {hit_f * 1e15:.4f}")

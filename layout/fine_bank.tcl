@@ -631,7 +631,7 @@ stack bank_slice $slice_parts {IN top+6000 edge MID -1000 edge VBN_B here bus VB
 # The FOLD_P riser runs on towards FOLD_N to give both risers the same length.
 foreach net {FOLD_P FOLD_N} end [list [expr {$fold_y(FOLD_N) - 600}] [expr {$fold_y(FOLD_N) + 190}]] {
     set x $fold_x($net)
-    rect m2 [expr {$x - 150}] [expr {$jumper_y - 150}] [expr {$x + 150}] $end
+    rect m2 [expr {$x - 190}] [expr {$jumper_y - 150}] [expr {$x + 190}] $end
     via2 $x $fold_y($net)
     via3 $x $fold_y($net)
     centred m3 $x $fold_y($net) 340 720
@@ -1045,10 +1045,7 @@ foreach row {upper lower} {
         set x [expr {$fold_turn - $j * $fold_pitch}]
         set y [mirror $row [expr {$row_base + $y}]]
         rect m4 [expr {$x - 150}] 0 [expr {$x + 150}] $y
-        if {$net eq "VSS"} {
-            via2 $x 0
-            via3 $x 0
-        }
+        if {$net eq "VSS"} { via23 $x 0 }
         if {$j == 0 || $j == 4} { continue }
         set end [expr {$fold_right + ($net eq "FOLD_N" ? 0 : 2 * $fold_pitch + 2 * $fold_space + $fold_trim)}]
         rect m4 [expr {$x - 150}] [expr {$y - 150}] $end [expr {$y + 150}]

@@ -79,3 +79,34 @@ def spread(residual):
     """Worst difference between two elements' wire parts, and the element farthest from the fit."""
     residual = np.asarray(residual, dtype=float)
     return float(residual.max() - residual.min()), int(np.argmax(np.abs(residual)))
+
+
+def between(caps, net, other):
+    """Capacitance between the pieces of net and every net whose name fully matches the
+    pattern other (pieces stripped), in farads."""
+    net = net.lower()
+    pattern = re.compile(other, re.I)
+    total = 0.0
+    for a, b, farads in caps:
+        for mine, theirs in ((a, b), (b, a)):
+            if piece_of(mine, net) and not piece_of(theirs, net):
+                if pattern.fullmatch(re.sub(r"__\d+$", "", theirs)):
+                    total += farads
+    return total
+
+
+def fold_rails(caps):
+    """Loads of the fold pair: each rail's total, the pair's own coupling, the worst rail's
+    coupling to the arbiter clocks and to the arbiter outputs, and the rails' mismatch."""
+    rails = {net: net_capacitance(caps, net) for net in ("FOLD_P", "FOLD_N")}
+    missing = [net for net, value in rails.items() if not value > 0]
+    if missing:
+        raise MeasurementError("no capacitance on " + " ".join(missing) + ", so the netlist is not extracted")
+    return {
+        "fold_p": rails["FOLD_P"],
+        "fold_n": rails["FOLD_N"],
+        "fold_pair": between(caps, "FOLD_P", "FOLD_N"),
+        "fold_mismatch": abs(rails["FOLD_P"] - rails["FOLD_N"]),
+        "fold_k": max(between(caps, net, r"k\d+") for net in rails),
+        "fold_arbf": max(between(caps, net, r"arbf\d+") for net in rails),
+    }

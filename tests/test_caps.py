@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.caps import MeasurementError, capacitors, devices, first_nodes, net_capacitance, number, spread, wire_fit
+from measure.caps import (MeasurementError, between, capacitors, devices, first_nodes, fold_rails, net_capacitance, number, spread,
+                          wire_fit)
 
 NETLIST = """* extracted
 .subckt fine_bank m0 m1 VSS
@@ -138,3 +139,54 @@ def test_merged_lines_draw_mismatch_as_separate_devices():
     assert ".ends fine_bank" in text
     with pytest.raises(SystemExit):
         tool.rewrite(MERGED, ["HIT", "VSS"])
+
+
+# FOLD PAIR
+FOLD = """.subckt fine_bank FOLD_P FOLD_N VSS
+C0 FOLD_P VSS 40f
+C1 FOLD_N VSS 50f
+C2 FOLD_P FOLD_N 2f
+C3 FOLD_P__1 k3 1.5f
+C4 k12 FOLD_P 0.5f
+C5 FOLD_N ARBF7 3f
+C6 FOLD_N xa7_out_n 4f
+C7 FOLD_P__1 FOLD_P 9f
+C8 kx FOLD_N 6f
+.ends
+"""
+
+
+def test_fold_rails_known():
+    found = capacitors(FOLD)
+    figures = fold_rails(found)
+    assert figures["fold_p"] == pytest.approx(44e-15)
+    assert figures["fold_n"] == pytest.approx(65e-15)
+    assert figures["fold_pair"] == pytest.approx(2e-15)
+    assert figures["fold_mismatch"] == pytest.approx(21e-15)
+    # k3 and k12 on FOLD_P; kx is no arbiter clock
+    assert figures["fold_k"] == pytest.approx(2e-15)
+    assert figures["fold_arbf"] == pytest.approx(3e-15)
+
+
+def test_fold_worst_rail_in_both_orders():
+    swapped = FOLD.replace("FOLD_P", "TEMP").replace("FOLD_N", "FOLD_P").replace("TEMP", "FOLD_N")
+    figures = fold_rails(capacitors(FOLD))
+    back = fold_rails(capacitors(swapped))
+    assert back["fold_p"] == pytest.approx(figures["fold_n"])
+    assert back["fold_n"] == pytest.approx(figures["fold_p"])
+    for name in ("fold_pair", "fold_mismatch", "fold_k", "fold_arbf"):
+        assert back[name] == pytest.approx(figures[name])
+
+
+def test_between_both_orders_and_pieces():
+    found = capacitors(FOLD)
+    assert between(found, "FOLD_N", "FOLD_P") == pytest.approx(between(found, "FOLD_P", "FOLD_N"))
+    assert between(found, "fold_p", r"k\d+") == pytest.approx(2e-15)
+    assert between(found, "FOLD_P", "VSS") == pytest.approx(40e-15)
+
+
+def test_fold_missing_rail_fails():
+    with pytest.raises(MeasurementError):
+        fold_rails(capacitors(FOLD.replace("FOLD_N", "OTHER")))
+    with pytest.raises(MeasurementError):
+        fold_rails(capacitors("C0 a b 1f\n"))
