@@ -34,10 +34,16 @@ set leaf(arbiter_latch) {
      {MP10 pfet_01v8 1.68 0.15 net3 out_n VDD}}
 }
 
-# The arbiter's input gates get no channel track. The two gates on INP, and the two on INN, are
-# joined on m2 just above their contacts, and each fold lane drops onto its pair from above, so the
-# fold rails see no leg or track of their own in the channel.
+# The arbiter's input gates get no channel track. Their contacts face the VSS rail, away from
+# the legs of the devices' CK diffusion, and the two gates on INP, and the two on INN, are joined
+# on m2 between the n row and the rail. The row stands off the rail far enough for the fold
+# rails to pass between (see FOLD RAILS), so the rails meet no leg or track in the channel.
 set rail_gates {INP INN}
+set jumper_level 800
+set fold_level(FOLD_N) 100
+set fold_level(VSS) $jumper_level
+set fold_level(FOLD_P) 1500
+set rail_gate_row 1950
 
 # Decoupling: the schematic's 80 n and 160 p capacitors of 10/4 um, drawn as tiers of wider
 # devices of the same length. The layout check merges parallel devices, so only the totals
@@ -152,8 +158,13 @@ proc track_order {nets below} {
     return $order
 }
 
+proc gate_side {kind gate} {
+    global rail_gates
+    return [expr {$kind eq "p" || $gate in $rail_gates ? "bottom" : "top"}]
+}
+
 proc tier {name nrow prow} {
-    global shape rail tap_space track_step tracks size rail_gates jumpers
+    global shape rail tap_space track_step tracks size rail_gates jumpers jumper_level rail_gate_row
     set legs {}
 
     # device columns
@@ -171,16 +182,20 @@ proc tier {name nrow prow} {
     }
     set cell_width [expr {max($width(n), $width(p)) + 160}]
 
-    # n row above the VSS rail, gate contacts on top
+    # n row above the VSS rail, gate contacts on top but for rail gates
     set n_bottom [expr {$rail - 95 + $tap_space}]
+    foreach item $places {
+        lassign $item kind x type w l left gate
+        if {$kind eq "n" && $gate in $rail_gates} { set n_bottom $rail_gate_row }
+    }
     set n_top $n_bottom
     foreach item $places {
         lassign $item kind x type w l
         if {$kind eq "n"} { set n_top [expr {max($n_top, $n_bottom + [nm $w] + 390)}] }
     }
     foreach item $places {
-        lassign $item kind x type w l
-        device $type $w $l [expr {$kind eq "n" ? "top" : "bottom"}]
+        lassign $item kind x type w l left gate
+        device $type $w $l [gate_side $kind $gate]
     }
     set p_pad 0
     foreach item $places {
@@ -234,7 +249,7 @@ proc tier {name nrow prow} {
     load $name
     foreach item $places {
         lassign $item kind x type w l left gate right
-        set side [expr {$kind eq "n" ? "top" : "bottom"}]
+        set side [gate_side $kind $gate]
         set cell [device $type $w $l $side]
         lassign $shape($cell) diff contact
         set half [pad_half [nm $l]]
@@ -243,7 +258,11 @@ proc tier {name nrow prow} {
         if {$kind eq "n"} {
             set y0 $n_bottom
             place $cell $x [expr {$y0 - [lindex $diff 1]}]
-            set pad_y [expr {$y0 + [lindex $contact 1] - [lindex $diff 1] - 30}]
+            if {$side eq "top"} {
+                set pad_y [expr {$y0 + [lindex $contact 1] - [lindex $diff 1] - 30}]
+            } else {
+                set pad_y [expr {$y0 + [lindex $contact 3] - [lindex $diff 1] + 30}]
+            }
         } else {
             set y0 $p_bottom
             place $cell $x [expr {$y0 - [lindex $diff 1]}]
@@ -253,8 +272,8 @@ proc tier {name nrow prow} {
 
         # gate leg, or the pad of a rail gate
         if {$gate in $rail_gates} {
-            set via_y [expr {$pad_y + 170}]
-            rect m1 [expr {$x - 130}] $pad_y [expr {$x + 130}] [expr {$via_y + 160}]
+            set via_y $jumper_level
+            rect m1 [expr {$x - 130}] [expr {$via_y - 160}] [expr {$x + 130}] $pad_y
             via1 $x $via_y
             lappend pads($gate) [list $x $via_y]
         } elseif {![supply $gate]} {
@@ -597,11 +616,10 @@ proc origins {parts} {
 }
 
 # FOLD RAILS
-# FOLD_P and FOLD_N cross every bank slice on m4 over the two n rows beside the rail that the
-# arbiter's input and latch tiers share, with a VSS line over that rail between them. Each rail
-# is reached from its input jumper by an m2 riser in the third lane slot or its mirror about
-# the tail device, beside the outer input device, MN2 or MN3. The lanes keep clear of the
-# risers' via stacks.
+# FOLD_P and FOLD_N cross every bank slice on m4 in the room between the arbiter's input n row
+# and its VSS rail: FOLD_N over the rail, a VSS line over the input jumpers, FOLD_P beside the
+# n row. Each rail is reached from its jumper by an m2 riser of the same length, in the third
+# lane slot or its mirror about the tail device. The lanes keep clear of the risers' via stacks.
 set slice_parts {
     {starved_mid {IN IN OUT e MID MID net1 net1 net2 net2 net3 net3 net4 net4}}
     {starved_bias {OUT e VBN VBN_B VBP VBP_B net1 net1 net2 net2 net3 net3 net4 net4}}
@@ -609,13 +627,11 @@ set slice_parts {
     {arbiter_input {CK k INP FOLD_P INN FOLD_N di_n di_n out_p out_p out_n out_n}}
     {arbiter_latch {di_n di_n out_p out_p out_n out_n Q ARBF}}
 }
-set fold_space 830
 set input_origin [lindex [origins $slice_parts] 3]
-set jumper_y [expr {$input_origin - [lindex $jumpers(arbiter_input,INP) 2]}]
-if {$jumper_y != $input_origin - [lindex $jumpers(arbiter_input,INN) 2]} { error "the input jumpers are not level" }
-set fold_y(VSS) [expr {$input_origin - $rail / 2}]
-set fold_y(FOLD_P) [expr {$fold_y(VSS) - $fold_space}]
-set fold_y(FOLD_N) [expr {$fold_y(VSS) + $fold_space}]
+foreach net {FOLD_P VSS FOLD_N} { set fold_y($net) [expr {$input_origin - $fold_level($net)}] }
+set fold_space [expr {$fold_level(FOLD_P) - $fold_level(VSS)}]
+if {$fold_level(VSS) - $fold_level(FOLD_N) != $fold_space} { error "the fold rails are not evenly spaced" }
+set jumper_y [expr {$input_origin - $jumper_level}]
 set fold_x(FOLD_P) [expr {500 + 2 * $lane_pitch}]
 set fold_x(FOLD_N) [expr {[lindex $jumpers(arbiter_input,INP) 1] + [lindex $jumpers(arbiter_input,INN) 0] - $fold_x(FOLD_P)}]
 set kept(bank_slice) {}
@@ -628,10 +644,11 @@ foreach net {FOLD_P FOLD_N} {
 }
 stack bank_slice $slice_parts {IN top+6000 edge MID -1000 edge VBN_B here bus VBP_B here bus ARBF top+5000 edge}
 
-# The FOLD_P riser runs on towards FOLD_N to give both risers the same length.
-foreach net {FOLD_P FOLD_N} end [list [expr {$fold_y(FOLD_N) - 600}] [expr {$fold_y(FOLD_N) + 190}]] {
+foreach net {FOLD_P FOLD_N} jumper {INP INN} {
     set x $fold_x($net)
-    rect m2 [expr {$x - 190}] [expr {$jumper_y - 150}] [expr {$x + 190}] $end
+    lassign $jumpers(arbiter_input,$jumper) x0 x1
+    rect m2 [expr {min($x, $x0) - 190}] [expr {$jumper_y - 150}] [expr {max($x, $x1) + 190}] [expr {$jumper_y + 150}]
+    rect m2 [expr {$x - 190}] [expr {min($jumper_y, $fold_y($net)) - 150}] [expr {$x + 190}] [expr {max($jumper_y, $fold_y($net)) + 150}]
     via2 $x $fold_y($net)
     via3 $x $fold_y($net)
     centred m3 $x $fold_y($net) 340 720
@@ -1032,9 +1049,9 @@ pin HIT_F m3 $split_x 0
 # the pair. FOLD_N turns two pitches further out and two spaces higher, so FOLD_P runs on past
 # the row's end by the length that FOLD_N spends in its turn.
 set fold_pitch 3000
-# FOLD_N passes over the latch's legs and FOLD_P over the input's, which load FOLD_N more. FOLD_P
-# and the VSS line beside it run this much further to bring FOLD_P up to FOLD_N, as extracted.
-set fold_trim 19000
+# FOLD_N lies over the VSS rail and its riser's via stack beside other lanes, which load it a
+# little more. FOLD_P and the VSS line beside it run this much further to match, as extracted.
+set fold_trim 9000
 set fold_turn [expr {$split_x - 1500}]
 set fold_lines [list [list VSS [expr {$fold_y(FOLD_P) - $fold_space}]] [list FOLD_P $fold_y(FOLD_P)] [list VSS $fold_y(VSS)] \
     [list FOLD_N $fold_y(FOLD_N)] [list VSS [expr {$fold_y(FOLD_N) + $fold_space}]]]
