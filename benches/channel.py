@@ -31,9 +31,11 @@ wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit
 
 # STOPS
 # The clock's first edge starts at zero, where the settle run left its own clock, so the channel
-# starts locked. Fire edge on clock edge 9. Stops lie 12 periods (50 ns) apart at eight fine phases,
-# the first in period 0, and the last at the wrap.
-FIRE_EDGE = 9
+# starts locked. The start is judged on the edges before the window opens, because opening it
+# moves the phase error by a few ps, and SHOT comes late enough to leave four of them. Fire edge on
+# clock edge 12. Stops lie 12 periods (50 ns) apart at eight fine phases, the first in period 0, and
+# the last at the wrap.
+FIRE_EDGE = 12
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
 CLOCK_START = 0.0
 stops = [CLOCK_START + (FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(min(count, 8))]
@@ -120,20 +122,25 @@ if abs(fire[0] - (CLOCK_START + FIRE_EDGE * PERIOD)) > PERIOD / 2:
 
 # LOCKED START
 taps = channel.read_table(FOLDER / "taps.txt")
+arbiters = channel.read_table(FOLDER / "arbiters.txt")
 start_edges, start_errors = dll.phase_errors(taps["time"], taps["xc.p0"], taps["xc.p16"], VDD / 2,
                                              CLOCK_START + PERIOD)
-before = start_errors[start_edges < fire[0]]
+opening = channel.rising_edges(arbiters["time"], arbiters["fold_en"], VDD / 2)
+if opening.size == 0:
+    raise SystemExit("the window never opened")
+before = start_errors[start_edges < opening[0]]
 start_offset, start_drift = channel.start_figures(before, settled_error)
+at_fire = start_errors[start_edges < fire[0]][-1]
 print(f"settled_phase_error_ps = {settled_error * 1e12:.3f}")
 print(f"start_phase_offset_ps = {start_offset * 1e12:.3f}")
 print(f"start_drift_ps = {start_drift * 1e12:.3f}")
+print(f"fire_phase_offset_ps = {(at_fire - settled_error) * 1e12:.3f}")
 
 # WRAP STOP
 if count > 8:
     distance = channel.wrap_distance(taps, stops[-1], VDD, aperture * 1e-12)
     print(f"wrap_distance_ps = {distance * 1e12:.2f}")
 
-arbiters = channel.read_table(FOLDER / "arbiters.txt")
 codes = []
 for index, (stop, words) in enumerate(zip(stops, per_stop)):
     shown = " ".join(str(w) for w in words) or "none"

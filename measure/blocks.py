@@ -181,7 +181,7 @@ xbank hit hit_f fold_p fold_n vbn_b vbp_b {arbf} cck vdd 0 fine_bank
 cwhit hit_f 0 100f
 cwck cck 0 60f
 .option trtol=1
-.tran 10p {hit_time + 3.5e-9}
+.tran 10p {hit_time + 8.5e-9}
 .save v(p0) v(c0) v(c8) v(det) v(hit) v(hit_f) v(cck) v(fold_p) v(fold_n) v(vbn_b) v(vbp_b) {" ".join(f"v(xbank.k{i})" for i in range(32))} {" ".join(f"v(arbf{i})" for i in range(32))} {" ".join(f"v(arbc{k})" for k in range(16))}
 .control
 run
@@ -220,8 +220,8 @@ echo "coarse_delay_ps = $&coarse_delay_ps"
 echo "window_offset_c = $&c"
 echo "kick_n_mv = $&kick_n_mv"
 echo "kick_p_mv = $&kick_p_mv"
-{chr(10).join(f"meas tran q{i} find v(arbf{i}) at={hit_time + 3.4e-9}" for i in range(32))}
-{chr(10).join(f"meas tran c{k} find v(arbc{k}) at={hit_time + 3.4e-9}" for k in range(16))}
+{chr(10).join(f"meas tran q{i} find v(arbf{i}) at={hit_time + 8.2e-9}" for i in range(32))}
+{chr(10).join(f"meas tran c{k} find v(arbc{k}) at={hit_time + 8.2e-9}" for k in range(16))}
 {chr(10).join(f'echo "arbf{i}_v = $&q{i}"' for i in range(32))}
 {chr(10).join(f'echo "arbc{k}_v = $&c{k}"' for k in range(16))}
 .endc
