@@ -254,6 +254,25 @@ Drawn core
   nodes, the operating point of every run with the drawn bank went through gmin and source
   stepping, and at ff_hot it never converged. Pieces without a tie are left out, and the merge
   step fails on any node that Magic marks as floating.
+- **Fold rails coupled to each other.** FOLD_P and FOLD_N ran as m4 rails 0.8 um apart, with
+  adjacent m3 lanes and joins 1.2 um apart, and coupled 83.5 fF. Because the rails swing in
+  opposite directions this counted twice, and with the lanes that climbed through the latch tier
+  (about 3.5 fF an arbiter on each rail) and the arbiter clocks beside them the rails carried 245
+  and 284 fF. At ss_cold the fold then swung them only between 0.17 and 0.95 V and the fine code
+  was lost. The rails now run inside each slice between the input row and its VSS rail with a
+  VSS line between them everywhere, the input gates are joined by jumpers below the row, and the
+  rows meet in nested turns at a 3 um pitch. The extraction gives 116.9 and 116.8 fF, 1.1 fF
+  between the rails and 3.3 fF of arbiter clock on the worse rail (``bank_caps`` at tt).
+- **Stacked vias below the m3 minimum area.** Via2 and via3 islands were smaller than
+  0.24 um2, and risers narrower than their via pads left 40 nm notches. The islands are
+  0.34 x 0.72 um and the risers are as wide as the pads.
+- **Window offset of 0.13 at ss_cold.** With the new rails the fold's delay fell and c came out
+  0.13 at ss_cold (0.48 at tt, 0.58 at ff_hot, ``fine_bank``), below the 0.15 it must hold. One
+  unit moves c by 0.025 to 0.038, so the coarse element carries 18 units instead of 15, which
+  gives 0.21, 0.58 and 0.69 (``fine_bank`` on the extracted bank).
+- **Arbiter read before it decided.** The bank bench read the arbiters 3.4 ns after the hit, and
+  at ss_cold the one whose inputs met at the fold crossing still sat at 0.39 V. The logic reads
+  them two clock edges later, so the bench now reads them 8.2 ns after the hit.
 - **Step ripple in the extracted bank.** The extracted bank at tt gave steps between 6.3 and
   10.6 ps and a residual of 3.3 ps about the fitted line, against 0.6 ps for the schematic. It
   follows the first-node wire spread of up to half a unit that the layout still has. Not fixed.

@@ -58,7 +58,7 @@ set decap_length 4
 set unit_w 0.42
 set unit_l 0.15
 set elements 32
-set coarse_halves 30
+set coarse_halves 36
 
 # HELPERS
 # Coordinates are integer nm. Magic's internal grid is 5 nm.

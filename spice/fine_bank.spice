@@ -139,10 +139,10 @@ xc31 e31 k31 VDD VSS ck_driver
 xa31 k31 FOLD_P FOLD_N ARBF31 VDD VSS arbiter
 
 * COARSE CLOCK
-* Driven from HIT ahead of the replica, with its units set so that CCK samples the taps
+* Driven from HIT ahead of the replica, with its 18 units set so that CCK samples the taps
 * at the middle of the fine window.
 xe32 HIT e32 m32 VBN_B VBP_B VDD VSS starved_pair
-xu32 VSS m32 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=30 m=30 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xu32 VSS m32 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 mult=36 m=36 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xc32 e32 CCK VDD VSS fold_driver
 
 .ends fine_bank
