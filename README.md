@@ -12,8 +12,8 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
  ANODE --> frontend --DET--> hit_latch --HIT--> fine_bank: 32 elements --> 32 fine arbiters --ARBF[31:0]--+
   (VDD_FE)   ^ HOLD             ^ ARM, CLEAR     coarse_clock element --> 16 coarse arbiters --ARBC[15:0]--+
                                                                       ^ taps through fold_replica          |
- CLK --> clk_rx --REF--> dll: 16 starved stages, pfd, cp --P[15:0]--> fold --FOLD_P/N--> fine arbiters     v
-                           ^ DLL_RST     VCN --> fine_bank's own VCP_B mirror           logic --> WORD[15:0], VALID, LASER
+ CLK --> clk_rx --REF--> dll: stage 0, 16 starved stages, pfd, cp --P[15:0]--> fold --FOLD_P/N--> fine arbiters v
+                           ^ DLL_RST     VCN --> vtoi --> VBN_B, VBP_B to fine_bank     logic --> WORD[15:0], VALID, LASER
  bias --> cp, frontend                                         ^ FOLD_EN
 ```
 
@@ -80,8 +80,9 @@ judges each figure against the specification's limits (`signoff/cunal.limits.tom
 the locked file). Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand in
 `signoff/pending` the verdict is `SIGNOFF OPEN`.
 
-Other tools used from the machine: ngspice 45 (with d_cosim and its Icarus shim), xschem, Icarus
-Verilog, Yosys and Python 3 with numpy, scipy and pytest (installed from `requirements.txt`).
+Other tools used from the machine: ngspice 45 (with d_cosim and its Icarus shim), xschem, Magic
+(the drawn delay bank and its extraction), Icarus Verilog, Yosys and Python 3 with numpy, scipy and
+pytest (installed from `requirements.txt`). signoff runs Magic and netgen for the bank's DRC and LVS.
 
 ## Use
 
