@@ -29,12 +29,12 @@ C {sky130_fd_pr/res_high_po_0p35.sym} -780 -700 0 0 {name=RB L=20 model=res_high
 C {lab_pin.sym} -800 -700 0 0 {name=l7 sig_type=std_logic lab=VSS}
 N -780 -670 -780 -640 {}
 C {lab_pin.sym} -780 -640 0 1 {name=l8 sig_type=std_logic lab=IB_CP}
-T {lvt, 0.2 V overdrive: the bias output keeps headroom} -740 -918 0 0 0.25 0.25 {}
-T {at ss_cold early in the supply ramp} -740 -893 0 0 0.25 0.25 {}
+T {lvt: vbp sits 0.8 V below VDD at ss_cold, so the bias} -740 -918 0 0 0.25 0.25 {}
+T {output keeps its headroom early in the supply ramp} -740 -893 0 0 0.25 0.25 {}
 T {cascode, gate at the foot of RB} -740 -808 0 0 0.25 0.25 {}
-T {0.24 V across RB at 10 uA leaves MPB and its copies 0.3 V,} -740 -708 0 0 0.25 0.25 {}
-T {enough to stay saturated with the top of the VCN window} -740 -683 0 0 0.25 0.25 {}
-T {70 mV from MPSC; no loop, so no start-up state without current} -740 -658 0 0 0.25 0.25 {}
+T {0.22 to 0.27 V across RB leaves 0.3 to 0.4 V across MPB and} -740 -708 0 0 0.25 0.25 {}
+T {its copies; the cascode gate needs no other branch, so there} -740 -683 0 0 0.25 0.25 {}
+T {is no start-up state without current} -740 -658 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 -900 0 0 {name=MPC W=24 L=2 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N -280 -930 -280 -950 {}
 C {lab_pin.sym} -280 -950 0 1 {name=l9 sig_type=std_logic lab=VDD}
@@ -61,7 +61,7 @@ C {lab_pin.sym} -340 -550 0 0 {name=l18 sig_type=std_logic lab=vbnc}
 N -280 -520 -280 -500 {}
 C {lab_pin.sym} -280 -500 0 1 {name=l19 sig_type=std_logic lab=VSS}
 T {n reference, diode taken above its cascode} -240 -658 0 0 0.25 0.25 {}
-T {0.15 V overdrive, L = 2 for match} -240 -558 0 0 0.25 0.25 {}
+T {L = 2 for match} -240 -558 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -900 0 0 {name=MPN W=24 L=2 nf=1 mult=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0.0121 nrs=0.0121 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 N 220 -930 220 -950 {}
 C {lab_pin.sym} 220 -950 0 1 {name=l20 sig_type=std_logic lab=VDD}
@@ -92,8 +92,8 @@ C {lab_pin.sym} 320 -250 0 1 {name=l29 sig_type=std_logic lab=VDD}
 N 280 -250 260 -250 {}
 C {lab_pin.sym} 260 -250 0 0 {name=l30 sig_type=std_logic lab=IB_CP}
 T {up source, copy of MPB} 360 -358 0 0 0.25 0.25 {}
-T {cascode: holds the up current within 1% over the VCN window} 360 -258 0 0 0.25 0.25 {}
-T {and keeps the large source drain off the switches} 360 -233 0 0 0.25 0.25 {}
+T {cascode: up and down within 1.3% over the VCN window,} 360 -258 0 0 0.25 0.25 {}
+T {and the large source drain kept off the switches} 360 -233 0 0 0.25 0.25 {}
 N 320 -220 320 -150 {}
 N 220 -150 460 -150 {}
 C {lab_pin.sym} 320 -150 0 1 {name=l31 sig_type=std_logic lab=sp}
