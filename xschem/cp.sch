@@ -368,7 +368,7 @@ N 1820 710 1820 740 {}
 C {lab_pin.sym} 1820 740 0 1 {name=l124 sig_type=std_logic lab=VCN}
 T {pulls VCN to VDD in reset} 1860 672 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 700 0 0 {name=C1 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
-T {control capacitor, loop gain 0.15 at tt} 2230 708 0 0 0.25 0.25 {}
+T {control capacitor: loop gain 0.07 a cycle at tt and ss_cold} 2230 708 0 0 0.25 0.25 {}
 N 2200 670 2200 640 {}
 C {lab_pin.sym} 2200 640 0 1 {name=l125 sig_type=std_logic lab=VCN}
 N 2200 730 2200 760 {}
