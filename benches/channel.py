@@ -32,10 +32,10 @@ wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit
 # STOPS
 # The clock's first edge starts at zero, where the settle run left its own clock, so the channel
 # starts locked. The start is judged on the edges before the window opens, because opening it
-# moves the phase error by a few ps, and SHOT comes late enough to leave four of them. Fire edge on
-# clock edge 12. Stops lie 12 periods (50 ns) apart at eight fine phases, the first in period 0, and
+# moves the phase error by a few ps, and SHOT comes late enough to leave eight of them. Fire edge on
+# clock edge 16. Stops lie 12 periods (50 ns) apart at eight fine phases, the first in period 0, and
 # the last at the wrap.
-FIRE_EDGE = 12
+FIRE_EDGE = 16
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
 CLOCK_START = 0.0
 stops = [CLOCK_START + (FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(min(count, 8))]
