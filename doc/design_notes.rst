@@ -158,7 +158,7 @@ Second revision
 ===============
 
 Fold, hit replica and arbiter
------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - **StrongARM stuck at 0.7 V common mode at ss_cold.** Its regeneration waited on the input
   pair's current of a few uA, so the outputs hung near 1.05 V for 9 ns even with 1 um inputs.
@@ -188,8 +188,34 @@ Fold, hit replica and arbiter
 - **Arbiter bench stopped with "timestep too small".** At ss_cold the 80 ns decision run failed
   after the twelve resets of the aperture search. The decision run now goes first.
 
+Charge pump
+~~~~~~~~~~~
+
+- **Net charge of 13.9 ps at ss_cold.** At the high VCN of ss_cold the n switch conducts only
+  near the top of its gate swing, and its driver also drove the next inverter, so its edge was
+  slow and the down switch lost its share of the make-before-break overlap. Each switch gate now
+  has its own inverter, with the idle switch's driver taken from an earlier node. The net charge
+  is 0.26, 1.65 and 1.79 ps at tt, ss_cold and ff_hot (``cp``, schematic).
+- **Current match of 2.8% at ff_hot.** The plain L = 4 um sources left saturation inside the VCN
+  window. The sources are cascoded. Sources of L = 8 um matched as well, but their drains on the
+  switch nodes raised the net charge to 19 ps.
+- **Bias settling of 2296 ns at ss_cold.** The IB_CP input, a pfet diode of 8/4 um, dropped
+  1.46 V, so the bias cell's output device sat in triode until the supply passed 1.58 V. The
+  input is now a low-threshold 24/2 um device with its cascode and a kit resistor in series
+  that biases the p cascodes, and the bias settles in 75 ns at ss_cold (``startup``).
+- **Cascode bias with a zero-current state.** A cascode bias branch fed from the n mirror, which
+  itself needed the cascode, settled at 20 pA. The self-biased cascode through the input's
+  resistor has no such state.
+- **Transmission-gate switches rejected.** They gave -38 to +28 ps of net charge over the
+  corners, from channel charge and unequal device voltages on the two sides.
+- **Net charge of 7.1 ps at ff_hot -20 C.** At the low VCN there the p switch conducts only near
+  the bottom of its gate swing and the down pulse comes out about 8 ps wider. Faster drivers,
+  smaller or low-threshold switches, transmission gates, longer make-before-break delays and a
+  non-overlapping driver each left 8 to 9 ps or made it worse. The row runs at the three corners,
+  where it holds; this temperature end is open.
+
 Delay bank
-----------
+~~~~~~~~~~
 
 - **Bank step did not track tau over the corners.** With the line stage of the second revision,
   the step per unit against tau/32 came out 0.89 at ss_cold, 1.16 at tt and 1.32 at ff_hot, from
@@ -218,7 +244,7 @@ Delay bank
   overdrive, so the decoupling would have to grow as much. The sigma bound stays open.
 
 Drawn core
-----------
+~~~~~~~~~~
 
 - **Contacts lost on later devices.** The script switched Magic to microns to measure a device,
   and the kit's contact routines then misread box sizes and skipped contacts and first metal.
@@ -278,7 +304,7 @@ Drawn core
   follows the first-node wire spread of up to half a unit that the layout still has. Not fixed.
 
 Logic and small benches
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 - **Startup row could not fail.** Two measures never returned and fell back to zero, and the
   95% crossings fell before the ramp ended. Settling is now timed from the supply's 95% point on a
@@ -294,7 +320,7 @@ Logic and small benches
   loop instead.
 
 Channel bench
--------------
+~~~~~~~~~~~~~
 
 - **Locked start not locked.** Started from a locked VCN with the detector's nodes set as they
   rest at lock, the line still held no edges at t = 0, so the first P0 edge met no P16 edge, the
@@ -320,3 +346,7 @@ Channel bench
   equation was 2 pA at TRIG = 0 against the 1 pA of the state's leak resistor, so the state
   rested at two thirds and the SPAD conducted at DC. The trigger's switch is now 20 mV wide,
   which leaves the idle state at zero.
+- **Phase step when the window opens.** In the 2-stop run at tt the phase error moved from about
+  -0.7 ps to -6.3 ps as FOLD_EN rose and recovered to a new level near -3.4 ps over some ten
+  periods, because the fold's switching loads the taps and the supply. The first stop then sees
+  part of that step. The fold's tap load is not yet made independent of FOLD_EN.
