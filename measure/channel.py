@@ -25,8 +25,11 @@ def read_table(path):
         raise MeasurementError(f"{path}: {error}") from None
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: values that are not finite")
-    if np.any(np.diff(data[:, 0]) <= 0):
+    # Steps below the printed precision near a breakpoint repeat a time; the last row of a repeat stands.
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
         raise MeasurementError(f"{path}: time does not increase")
+    data = data[np.append(step > 0, True)]
     return {name: data[:, column] for column, name in enumerate(header)}
 
 

@@ -54,6 +54,14 @@ def test_read_table_round_trip(tmp_path):
     assert table["valid"][1] == pytest.approx(1.8)
 
 
+def test_read_table_keeps_the_last_row_of_a_repeated_time(tmp_path):
+    path = tmp_path / "words.txt"
+    path.write_text("time valid\n0 0\n1e-9 0.2\n1e-9 1.8\n2e-9 0\n")
+    table = channel.read_table(path)
+    assert list(table["time"]) == [0.0, 1e-9, 2e-9]
+    assert list(table["valid"]) == [0.0, 1.8, 0.0]
+
+
 @pytest.mark.parametrize("text", ["", "time valid\n", "time valid\n0 1\n1e-9\n", "time valid\n0 1\n1e-9 nan\n", "time valid\n1e-9 0\n0 1\n", "time valid\n0 x\n"])
 def test_read_table_garbled_fails(tmp_path, text):
     path = tmp_path / "words.txt"
