@@ -21,7 +21,9 @@ def parse(text, bench, corner):
     if len(lines) != 1:
         raise CrossingError(f"{bench} at {corner}: {len(lines)} result lines")
     figures = {}
-    for item in lines[0][len(head):].split(","):
+    # signoff sim shortens a long line to its first figures and "and N more"
+    body = re.sub(r" and \d+ more$", "", lines[0][len(head):].rstrip())
+    for item in body.split(","):
         match = re.fullmatch(r"\s*([A-Za-z_]\w*)=(\S+)\s*", item)
         if not match:
             raise CrossingError(f"{bench} at {corner}: unreadable figure '{item.strip()}'")

@@ -32,3 +32,9 @@ def test_table_shows_errors_and_figures():
     text = table([("pfd", [("ss_hot", {"reset_ps": 172.54}, ""), ("tt_rc_low", {}, "no line")])])
     assert "| pfd | ss_hot | reset_ps = 172.5 |" in text
     assert "| pfd | tt_rc_low | no line |" in text
+
+
+def test_parse_takes_the_figures_of_a_shortened_line():
+    text = "arbiter ss_hot: clock_2=3.0263e-08, arbiter_correct_cm0_7=1, d4_2=1.62 and 20 more\n"
+    figures = parse(text, "arbiter", "ss_hot")
+    assert figures == {"clock_2": 3.0263e-08, "arbiter_correct_cm0_7": 1.0, "d4_2": 1.62}
