@@ -19,58 +19,68 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
 
 ## Results
 
-Every figure below is from the schematic (xschem leaf cells with junction areas, hand-written
-SPICE above them, estimated wire loads on the long nets), simulated in ngspice on the kit's models.
-None is from an extracted layout, because nothing is drawn yet.
+Figures come from the CI run of the sources just before the last few changes (`.ci/run` on a clean
+clone, 91 minutes on 8 cores), unless another run is named. Leaf cells and the levels above are
+simulated from their schematics and hand-written netlists, with estimated wire loads on the long
+nets. The delay bank (`fine_bank`, with its 33 elements, 32 fine arbiters and decoupling) is drawn
+and every bench that uses it simulates its merged extraction. Where a row runs at both
+temperature ends, the two values are given for -20 C and 85 C.
 
 ### Rows of the specification
 
-From `signoff run signoff/cunal.toml` on the first whole configuration, schematic. Where a row
-runs at both temperature ends, the two values are given for -20 C and 85 C.
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| words for nine stops | 9 | 9 | 9, start check failed | 9, start check failed | `channel` |
+| code error, nine stops | 4 LSB | 5.2 LSB | 53.5 LSB, printed only | 10.2 LSB, printed only | `channel` |
+| jitter, .noise estimate | 6 ps rms | none, none | 1.18 ps, 1.39 ps | none, none | `jitter` |
+| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock` |
+| static phase error | 15 ps | 1.3 ps, 2.3 ps | 4.9 ps, 1.2 ps | 7.7 ps, 0.3 ps | `dll_lock` |
+| line delay at lock | 0.98 to 1.02 T | 1.000 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock` |
+| overshoot after a 30 ps step | 10% | 0% | 0% | 11.1% | `dll_step` |
+| bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup` |
+| recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge` |
+| power at 250 kHz | 2.0 mW | none (below) | | | `power` |
+
+The tt channel run stopped in CI on a table that repeated a time below its printed precision;
+its figures above come from the same run's tables read again by the mended reader. At ss_cold
+and ff_hot the channel bench stops after printing, because the phase error drifts by 1.9 and
+3.3 ps over the eight periods before the window opens (1 ps allowed). The code error at ss_cold
+follows the bank step, 19% short there, so the fine code covers four fifths of an interval. The
+jitter bench stops at tt and ff_hot because its own clock-side run leaves the line off lock. The
+power bench stops because its transistor-level run of the clock-gated logic takes no shot; the
+last complete run, before the clock gate, gave 3.13 mW at tt.
+
+### Rows of our own
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| words for nine stops | 9 | 9 | 9 | 9 | `channel` |
-| code error, nine stops | 4 LSB | 17.3 LSB | 19.8 LSB | 6.0 LSB | `channel` |
-| jitter, .noise estimate | 6 ps rms | 2.31 ps, none | none, none | 2.78 ps, 2.26 ps | `jitter` |
-| lock time from power-up | 1000 ns | 421 ns, no lock | no lock, no lock | 325 ns, 325 ns | `dll_lock` |
-| static phase error | 15 ps | 1.6 ps, 18.6 ps | 65 ps, 97 ps | 8.4 ps, 5.5 ps | `dll_lock` |
-| line delay at lock | 0.98 to 1.02 T | 1.000 T, 0.996 T | 0.984 T, 0.976 T | 1.002 T, 0.999 T | `dll_lock` |
-| overshoot after a 30 ps step | 10% | 8.2% | 1.4% | 0% | `dll_step` |
-| bias settling after the supply ramp | 500 ns | 0 ns | 0 ns | 0 ns | `startup` |
-| recharge, trigger to armed level | 20 ns | 6.5 ns, 6.8 ns | 8.2 ns, 8.0 ns | 5.5 ns, 5.9 ns | `recharge` |
-| power at 250 kHz | 2.0 mW | not valid (below) | | | `power` |
+| bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank` (extracted) |
+| bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank` (extracted) |
+| window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank` (extracted), `signoff sim` after the coarse element's change |
+| wrap stop against the wrap | 5 ps | -14.1 ps | -51.6 ps | 3.8 ps | `channel` |
+| stray words | 0 | 0 | 0 | 0 | `channel` |
+| fold crossings a period | 16 | 16 | 16 | 16 | `fold` |
+| fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold` |
+| fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load` |
+| fold kickback of one arbiter | 0.5 ps | 0.01 ps | -0.01 ps | 0.03 ps | `fold_load` |
+| worst stage against the mean | 2 ps | 2.2 ps | 1.4 ps | 3.6 ps | `dll_lock` |
+| detector reset pulse | 200 ps | 123 ps | 173 ps | 99 ps | `pfd` |
+| detector input skew | 2 ps | 0.17 ps | 0.18 ps | 0.15 ps | `pfd` |
+| pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp` |
+| pump up against down | 2% | 0.83% | 0.75% | 1.30% | `cp` |
+| IB_CP after start-up | 8 to 16 uA | 11.5 uA | 9.7 uA | 14.2 uA | `startup` |
+| IB_FE after start-up | 1.6 to 2.8 uA | 2.08 uA | 1.73 uA | 2.61 uA | `startup` |
+| stage sigma, 8 samples | 2 ps | 2.0 to 3.1 ps | 2.8 to 3.0 ps | | `mismatch` |
+| element sigma, 8 samples | 2 ps | 4.5 to 6.5 ps | 5.7 to 6.0 ps | | `mismatch` |
 
-"No lock" means the phase error never settles within 15 ps in the run, so the bench prints no
-lock time. At ss_cold and at tt 85 C the fold outputs meet near a rail, so the jitter bench
-stops without a figure. The power bench printed 2.15 mW and then stopped, because its line was
-not locked through the window run; the logic clock is not gated yet and is 0.91 mW of that.
-
-The `channel` bench runs the whole channel on transistors with the logic in d_cosim: nine
-stops 50 ns apart, eight at different fine phases across one period and the ninth placed where
-the coarse interval wraps, from delays that the bench's own block runs measure at its corner.
-At tt the first stop read 17 LSB from the others, which lie within 5 LSB, because the line was
-still settling from its start (VCN 4.6 mV below its later value).
-
-### Block figures
-
-From `signoff sim signoff/cunal.toml BENCH --corner tt`, schematic, 27 C.
-
-| figure | plan's bound | value | bench |
-|---|---|---|---|
-| bank step against T/512 | 3% | +4.3% (8.49 ps) | `fine_bank` |
-| window offset c | 0.15 to 0.85 | 0.50 (0.58 at ss_cold, 0.50 at ff_hot, from the channel's block run) | `fine_bank` |
-| trigger to HIT | | 502 ps | `fine_bank` |
-| fold crossing spread about the mean | 8 ps with the falling-edge error | 23.5 ps | `fold` |
-| fold crossing levels | near mid-supply | 0.15 V to 1.38 V | `fold` |
-| detector reset pulse | 200 ps at ss_cold | 119 ps (168 ps at ss_cold, 96 ps at ff_hot) | `pfd` |
-| worst tap falling-edge error | 2 ps | 4.6 ps, 2.8 ps (9.1 ps at ss_cold 85 C) | `dll_lock` in the sign-off run |
-| line delay at reset | at most 0.6 T at ss | 0.40 T, 0.42 T (0.64 T, 0.61 T at ss_cold) | `dll_lock` in the sign-off run |
-| arbiter decision at 1 mV | 8 ns | 537 ps | `arbiter` |
-| hit latch cases of review finding R5 | | all as required at every corner | `hit_cases` |
-
-Rows of the specification that are not met or not built yet are listed in `signoff/pending`,
-which CI prints.
+The lock after a DLL_RST release at 0.05 and 0.8 of a period takes 276 and 280 ns at tt; at 0.55
+the loop does not lock within 600 ns. `fine_bank.toml` holds the drawn core's own rows: zero DRC
+errors, LVS match, 1,299 merged devices, first-node wire spread of 0.46 units, FOLD_P and FOLD_N
+at 116.9 and 116.8 fF with 1.1 fF between them, and bank jitter of 0.36 to 0.77 ps where its
+bench finished (extracted). The crossed corners are in `doc/crossed_corners.rst`, the design
+failures met on the way in `doc/design_notes.rst`, and the review findings with what covers each
+in `doc/design_review.rst`. Every row that is not met or not built is listed in
+`signoff/pending`, which CI prints.
 
 ## Sign-off
 
@@ -91,10 +101,10 @@ make test      # builds netlists and logic, then runs the tests
 make channel   # the whole channel at tt: nine stops, their words and code error
 ```
 
-`make signoff` runs `signoff run signoff/cunal.toml`, which took 80 minutes on 8 cores, most of
-it in the three `channel` runs (about 75 minutes each on one thread, against the plan's 25).
-Benches that no row uses (`fold`, `fine_bank`, `pfd`, `arbiter`, `hit_cases`, `cosim_check`)
-run only through `signoff sim`.
+`make signoff` runs `signoff run signoff/cunal.toml`. In CI the three `channel` runs are the long
+pole: 75 to 90 minutes each on one thread beside the other benches, of which 55 to 69 minutes is
+the nine-stop run itself. Benches that no row uses (`arbiter`, `hit_cases`) run only through
+`signoff sim`, and `make crossings` runs the block benches at the crossed corners.
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
 
