@@ -8,11 +8,12 @@ second reading of the plan added the cases C1 to C5 below it. A third reading ad
 findings R16 to R49, from the netlists and block runs of the first cut and from the second
 revision of the plan.
 
-Figures in the rows R1 to R15 come from the schematic runs of the first cut that the README
-names. Figures in the rows R16 to R49 come from the latest ``signoff sim`` runs of the second
-revision at tt, ss_cold and ff_hot, and at the temperature ends where a bench runs them. Each
-names its bench. A figure marked (schematic) is from schematic cells alone, and one marked
-(extracted bank) is from schematic cells with the extracted fine_bank.
+Figures come from the CI run (``.ci/run`` on a clean clone of the second revision, 5485 s on 8
+cores) at tt, ss_cold and ff_hot, and at the temperature ends where a bench runs them. A row
+names its source where a figure is from the first cut, the design notes, the crossed corners or
+a bench that the CI run stopped before it judged the figure. Each figure names its bench. One
+marked (schematic) is from schematic cells alone, and one marked (extracted bank) is from
+schematic cells with the extracted fine_bank.
 
 .. list-table::
    :header-rows: 1
@@ -31,21 +32,21 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Coarse arbiters sample the taps through a replica of the fold path, clocked by a
        mid-window coarse_clock element, so k is m or m+1. Signed fine time with carry and
        borrow.
-     - ``fine_bank`` and the ``channel`` bench's block run print ``window_offset_c``: 0.50 at
-       tt, 0.58 at ss_cold, 0.50 at ff_hot (temperature ends not run yet).
-       ``tests/logic/tb_decode.sv`` (run by ``tests/test_logic.py``) checks stops at 0.1 to 0.9
-       tau and at 5 ps either side of every coarse crossing with the coarse bits forced both
-       ways, for c of 0.15, 0.5 and 0.85. The ``channel`` boundary stop is placed from delays
-       measured at tt, not yet at each corner (see C5).
+     - ``fine_bank`` and the ``channel`` bench's block run print ``window_offset_c``. The CI run
+       gave 0.58 at tt, and 0.20 at ss_cold and 0.68 at ff_hot as printed before the bench stopped
+       on its start check (extracted bank). ``tests/logic/tb_decode.sv`` (run by
+       ``tests/test_logic.py``) checks stops at 0.1 to 0.9 tau and at 5 ps either side of every
+       coarse crossing with the coarse bits forced both ways, for c of 0.15, 0.5 and 0.85. The
+       ``channel`` boundary stop is placed from delays measured at its own corner (see C5).
    * - R2
      - The loop locks rising edges only, so a stage rise-fall difference makes a sawtooth of
        fold crossings, and clk_rx duty error leaves both fold outputs at one rail.
      - Serious
      - Both inverters of every stage starved, VCP mirrored from VCN, equal loads on every line
        node, clk_rx an even chain of equal inverters. Bound: 2 ps.
-     - ``dll_lock`` prints ``fall_error_ps``. ``fold`` prints the 16 crossing errors, their
-       worst (``fold_edge_error_ps``) and the crossing levels at every corner. The channel
-       stops in slots 7 and 8 at ss_cold and ff_hot are not placed yet.
+     - ``dll_lock`` prints ``fall_error_ps``. ``fold`` prints the 16 crossing errors and the
+       crossing levels at every corner. Every stop of the ``channel`` bench gave its word at every
+       corner in the CI run.
    * - R3
      - A restoring inverter in the bank element makes the step track tau minus an untracked
        delay, -13% to -31% at ss_cold.
@@ -60,10 +61,9 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Serious
      - No floor. Minimum delay at most 0.6 T at ss, maximum above 1.25 T at ff, VCN at lock
        0.5 V from either rail.
-     - ``dll_lock`` prints ``delay_reset_periods`` and ``vcn_lock_v`` (0.64 T at ss_cold, over
-       the bound). The charge-pump sweep of
-       up and down current against VCN and the run with the reset delay forced to 1.02 T are
-       not built yet.
+     - ``dll_lock`` prints ``delay_reset_periods`` and ``vcn_lock_v`` (0.64 T at ss_cold in the
+       first cut, over the bound). The charge-pump sweep of up and down current against VCN and the
+       run with the reset delay forced to 1.02 T are not built yet.
    * - R5
      - A hit latch set by the DET level gives words for photons before ARM, ghosts and
        duplicates.
@@ -111,14 +111,17 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - The whole-channel run needs 20 to 30 minutes on one thread.
      - Minor
      - Channel runs start first; the budget is 25 minutes.
-     - Not met. The nine-stop ``channel`` run took about 75 minutes a corner on one thread
-       in the sign-off run, and the whole sign-off run 80 minutes on 8 cores.
+     - Not met. In the CI run each of the three ``channel`` runs took 75 to 90 minutes on one
+       thread beside the other benches, 55 to 69 minutes of it in the nine-stop run, and the whole
+       run took 5485 s (91 minutes) on 8 cores.
    * - R12
      - The fold runs 138 periods and ungated logic costs 0.3 to 0.4 mW; the front end had no
        line.
      - Minor
      - Logic clock gated outside a shot, fold counted over 138 periods, total budget 1.45 mW.
-     - ``power`` prints the parts and ``total_mw``. The logic clock is not gated yet.
+     - ``power`` prints the parts and ``total_mw``. The logic clock is gated (R37). In the CI run
+       the bench stopped because its run of the gated logic takes no shot, pending as
+       ``cunal:spec:power``.
    * - R13
      - At 2 ps per element, 8 seeds have a 39% chance of a missing code.
      - Minor
@@ -143,35 +146,36 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - A stage 0 after REF's filter (``ref_filter``) drives P0, and the detector compares P0
        with P16 on equal loads (``spice/dll.spice``).
      - ``pfd`` prints both input delays on equal edges and loads for the row
-       ``detector_input_skew`` (2 ps). The latest runs hold no ``pfd`` figure. ``dll_lock``
-       prints ``phase_error_ps`` for ``lock_phase_error``, which is pending
-       (``cunal:spec:lock_phase_error``). It printed 10.1 ps at ss_cold 85 C and 1.7 ps at
-       ff_hot (schematic). Five of the six runs that the row reads did not finish within
-       15 minutes (R40).
+       ``detector_input_skew`` (2 ps), met at 0.15 to 0.18 ps in the CI run (schematic).
+       ``dll_lock`` prints ``phase_error_ps`` for the row ``lock_phase_error`` (15 ps), met at
+       every corner and both temperature ends at 0.26 to 7.7 ps, the worst at ff_hot -20 C
+       (schematic).
    * - R17
      - The node between each pump switch and its source floated and decayed over the period, so
        the charge balanced at -29.7 ps at ss_cold and +10.9 ps at tt 85 C, although up and down
        currents agreed within 1.6%.
      - Serious
-     - A current-steering pump (``cp``) whose two-stage replica amplifier holds the idle branch
-       at VCN, so no source node floats. Matched inverter chains drive the switches on both
-       sides.
-     - ``cp`` holds VCN at each corner's lock value (constants taken from ``dll_lock``) and
-       prints ``net_charge_ps`` for the row ``pump_net_charge`` (4 ps) and ``mismatch_pct``
-       for ``pump_current_match`` (2%). Both are missed (schematic): net charge 0.80 ps at tt,
-       13.9 ps at ss_cold and 1.75 ps at ff_hot, and a mismatch of 2.78% at ff_hot. Neither
-       row is in ``signoff/pending``. The bench runs the three corners but not the temperature
-       ends. The amplifier's step response (``amp_overshoot_pct``, ``amp_settle_ns``) is
-       printed and judged by no row.
+     - A current-steering pump (``cp``) whose two-stage replica amplifier holds the idle branch at
+       VCN, so no source node floats. The sources are self-biased cascode mirrors on low-threshold
+       devices, and each switch gate has its own inverter, with the idle switch's driver taken from
+       an earlier node, so both sides hand over current in the same sequence.
+     - ``cp`` holds VCN at each corner's lock value and prints ``net_charge_ps`` for the row
+       ``pump_net_charge`` (4 ps) and ``mismatch_pct`` for ``pump_current_match`` (2%). Both are
+       met in the CI run (schematic): net charge 0.26, 1.65 and 1.79 ps and mismatch 0.83%, 0.75%
+       and 1.30% at tt, ss_cold and ff_hot. The rows run at the three corners only. The design
+       notes give 7.1 ps of net charge at ff_hot -20 C, and the crossed corners give 7.07 ps at
+       ff_cold_high, 5.01 ps at ff_hot_low and a mismatch of 2.40% at ff_rc_high. These cases are
+       open and not in ``signoff/pending``. The amplifier's step response (``amp_overshoot_pct``,
+       ``amp_settle_ns``) is printed and judged by no row.
    * - R18
      - Stage 1 was driven by REF's sharp edge and took 229 ps against 258 ps for stages 2 to 16
        at ss_cold, so P1 to P15 sat 2 to 4 LSB off an even division. No row saw it.
      - Serious
      - Stage 0, as for R16. Stage 1 now sees a tap's edge like every other stage.
      - ``dll_lock`` prints every stage's delay and ``stage_spread_ps`` for the row
-       ``stage_spacing`` (2 ps, stage 1 included). It printed 1.43 ps at ss_cold 85 C and
-       3.69 ps at ff_hot, from stage 1 (schematic), and the tt and ss_cold runs did not finish.
-       Open, and not in ``signoff/pending``.
+       ``stage_spacing`` (2 ps, stage 1 included). The CI run gave 2.18 ps at tt, 1.41 ps at
+       ss_cold and 3.57 ps at ff_hot (schematic), with stages 1 and 16 off the mean. Open, pending
+       as ``cunal:spec:stage_spacing``.
    * - R19
      - At lock the starving n device had 0.09 to 0.16 V of overdrive, the line moved 22 to
        41 ps per mV of VCN, and a mismatch run of 24 stages gave 8.7 and 5.9 ps a stage (two
@@ -179,11 +183,10 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Serious
      - Starving devices of 8/0.5 um (n) and 26/0.5 um (p, low threshold), and vtoi between VCN
        and the line to set the gain (R42).
-     - Not covered in full. ``dll_lock`` prints ``vcn_lock_v`` but neither the line gain nor
-       the overdrive. ``jitter`` prints a stage's sensitivity to VCN, -0.243 ps per mV at
-       ss_cold -20 C and -0.236 ps per mV at 85 C (extracted bank). The row ``stage_sigma``
-       (``mismatch``, 8 samples at tt and ss_cold, 2 ps) has no figure, because the latest
-       ``mismatch`` run stopped after 76 s with exit code 143. Not in ``signoff/pending``.
+     - Not covered in full. ``dll_lock`` prints ``vcn_lock_v`` but neither the line gain nor the
+       overdrive. The row ``stage_sigma`` (``mismatch``, 8 samples at tt and ss_cold, 2 ps) is
+       missed in the CI run at 2.0 to 3.1 ps at tt and 1.5 to 3.0 ps at ss_cold (extracted bank).
+       Open, pending as ``cunal:spec:stage_sigma``.
    * - R20
      - ``dll_step`` started every corner from the tt lock voltage, which at ss_cold gives no
        P16 edge within 2 T, and took the 10 periods before the step as its baseline without
@@ -192,22 +195,24 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - The bench locks from power-up at its own corner for 185 periods before the step, prints
        ``delay_periods``, and fails unless the 10 periods before the step lie within 1 ps of
        their mean (``measure/dll.py``).
-     - ``dll_step`` row ``stability`` at tt, ss_cold and ff_hot, met: delay 1.000, 0.997 and
-       1.000 T, overshoot 1.8%, 0% and 5.8% (schematic). ``tests/test_dll.py``
-       (``test_step_from_unsettled_baseline_fails``).
+     - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The CI run gave 0%, 0% and
+       11.1% overshoot (schematic), so the row is missed at ff_hot after the pump's rework. Open,
+       pending as ``cunal:spec:stability``. ``tests/test_dll.py``
+       (``test_step_from_unsettled_baseline_fails``) checks the baseline.
    * - R21
      - Two measures never returned and fell back to 0, and the 95% crossings fell before the
        ramp ended, so ``settle_ns`` was 0 at every corner. IB_FE was 1.36 uA at ss_cold and
        nothing judged it.
      - Serious
      - ``startup`` times settling from the supply's 95% point on a 20 ns and a 100 us ramp and
-       lists no measure that may fail. The front-end mirror output is a unit wide with a longer
-       L (2/3.5 um).
+       lists no measure that may fail. The front-end mirror output is a unit wide with a longer L
+       (2/3.5 um). The pump's bias input is a low-threshold 24/2 um device with its cascode and a
+       kit resistor in series, so the bias cell's output leaves triode early in the ramp.
      - ``startup`` rows ``startup`` (500 ns), ``bias_pump_current`` (8 to 16 uA) and
-       ``bias_front_end_current`` (1.6 to 2.8 uA) at tt, ss_cold and ff_hot. Both currents are
-       met (IB_FE 1.73 to 2.61 uA, schematic). ``startup`` is missed at ss_cold, where IB_CP
-       on the slow ramp settles 2296 ns after the supply's 95% point. Open, and not in
-       ``signoff/pending``.
+       ``bias_front_end_current`` (1.6 to 2.8 uA) at tt, ss_cold and ff_hot, all met in the CI run
+       (schematic). The bias settles in 70, 75 and 67 ns, IB_CP is 9.7 to 14.2 uA and IB_FE 1.73 to
+       2.61 uA. At the crossed corner ss_rc_low the slow ramp settles in 1314 ns. That case is
+       open, its cause is not found, and it is not in ``signoff/pending``.
    * - R22
      - The dual-rail AOI22 levels had 115 to 186 ps rising edges at ss_cold, so the fold
        stopped toggling there and 12 of its 16 crossings were both rails touching 0 V. At tt
@@ -216,40 +221,45 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - The product-term fold, FOLD_P the OR of P(k)·P(k+9) over even k and FOLD_N over odd k,
        in custom cells with balanced stages and an even stage count from each tap to a rail
        (``spice/fold.spice``).
-     - ``fold`` prints each level's worst edge and the 16 crossing levels and times for the
-       rows ``fold_crossings`` (16 between 0.7 and 1.1 V), ``fold_crossing_low`` and
-       ``fold_crossing_high``. It gave no figure in the latest runs: every corner stopped on an
-       unknown subcircuit ``vcp_mirror``. No row judges the 60 ps edge bound. On the running
-       line, ``jitter`` found the rails crossing at 0.71 to 1.02 V at ss_cold -20 C but at
-       0.27 to 0.71 V at ss_cold 85 C, down to 0.16 V at tt -20 C and down to 0.01 and 0.05 V
-       at ff_hot (extracted bank). Open, and not in ``signoff/pending``.
+     - ``fold`` prints each level's worst edge and the 16 crossing levels and times for the rows
+       ``fold_crossings`` (16 between 0.7 and 1.1 V), ``fold_crossing_low`` and
+       ``fold_crossing_high``. All three are met in the CI run on ideal taps (schematic), with 16
+       crossings at every corner, at 0.90 V at tt, 0.80 to 0.82 V at ss_cold and 1.03 V at ff_hot.
+       No row judges the 60 ps edge bound. The ``jitter`` bench's own clock-side run leaves its
+       line off lock at tt 85 C and at ff_hot, and there the crossings fall from 0.94 V to 0.08 V
+       across a period (extracted bank). That is pending as ``cunal:spec:jitter``.
    * - R23
      - The StrongARM decided wrongly at 0.45 V common mode with ±10 mV and never resolved at
        0.15 V, and the first cut's fold crossed at 0.14 to 0.49 V four times a period at tt.
      - Serious
      - Fold crossings held between 0.7 and 1.1 V (R22). The arbiter is now a double-tail latch
        whose latch runs on its own clocked tail.
-     - ``arbiter`` takes inputs of ±1 mV at 0.5, 0.7, 0.9 and 1.2 V common mode. It decided
-       correctly at 0.7 and 0.9 V at every corner and wrongly at 0.5 V at tt and ss_cold
-       (schematic). No row judges the decisions, and the crossing range is open (R22).
+     - ``arbiter`` takes inputs of ±1 mV at 0.5, 0.7, 0.9 and 1.2 V common mode. No row uses it, so
+       it runs only through ``signoff sim``. It decided correctly at 0.7 and 0.9 V at the locked
+       corners and at every crossed corner, and 0.5 V, below the input range, fails at the locked
+       corners (schematic). No row judges the decisions. The fold's crossings are in range on ideal
+       taps (R22).
    * - R24
      - The clock driver's minimum first n device (5.4 ps) and the 4.5/0.15 um starving n device
        (3.3 ps) gave about 6.5 ps of random delay an element against 3 ps.
      - Serious
      - The arbiter clock driver's first stage is 2/0.5 um (``ck_driver``), and the starving
        devices are long (R19).
-     - The row ``element_sigma`` (``mismatch``, 8 samples at tt and ss_cold, 2 ps) has no
-       figure yet (R19). Open, and not in ``signoff/pending``.
+     - The row ``element_sigma`` (``mismatch``, 8 samples at tt and ss_cold, 2 ps) is missed in the
+       CI run at 4.5 to 6.5 ps at tt and 4.2 to 6.3 ps at ss_cold (extracted bank). The design
+       notes trace it to the current error of the starving device over an element's 400 ps first
+       node and record the sizings tried. Open, pending as ``cunal:spec:element_sigma``.
    * - R25
      - The fold drew 2.44 mW and its sixteen replicas 0.99 mW at tt while a window was open,
        0.49 mW averaged over a shot against 0.3 mW for fold, replica and counters together.
      - Serious
      - One ``hit_replica``, a copy of one term's path through the fold, between HIT and the
        fine elements. The coarse arbiters take buffered taps.
-     - ``fold`` prints ``fold_power_mw``, which no row judges and which has no figure yet
-       (R22). ``power`` prints the parts. At tt it gave 3.47 mW above the locked idle while a
-       window is open and ``total_mw`` of 3.13 mW against the row ``power`` (2.0 mW,
-       extracted bank). Open, pending as ``cunal:spec:power``.
+     - ``fold`` prints ``fold_power_mw``, which no row judges. ``power`` prints the parts for the
+       row ``power`` (2.0 mW). In the CI run it stopped because its transistor-level run of the
+       clock-gated logic takes no shot. The last complete run, before the clock gate, gave 3.47 mW
+       for the fold and replica while a window is open and ``total_mw`` of 3.13 mW at tt (extracted
+       bank). Open, pending as ``cunal:spec:power``.
    * - R26
      - A unit of one 0.42 um n gate and one 0.42 um p gate gave 8.49 ps against
        T/512 = 8.14 ps, and 0.42 um is the kit's narrowest device.
@@ -258,9 +268,10 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
        bank element, trimmed so that a unit, two 0.42/0.15 um n gates on the first node, is a
        sixteenth of the loaded node.
      - ``fine_bank`` fires all 33 elements from vtoi and prints ``step_error_pct`` for the row
-       ``bank_step`` (within 1%). It is missed: +10.9% at tt, -17.4% at ss_cold and +21.3% at ff_hot
-       (extracted bank). Open, and not in ``signoff/pending``. The fallback, a replica span
-       loop on the bank's current, is not built.
+       ``bank_step`` (within 1%). The CI run missed it at every corner, +10.5% at tt, -19.4% at
+       ss_cold and +20.0% at ff_hot (extracted bank). Open, pending as ``cunal:spec:bank_step``.
+       The design notes record three attempts at the unit load. The fallback, a replica span loop
+       on the bank's current, is not built.
    * - R27
      - Sixteen three-level replicas were 576 devices, 22% of the channel and 17% of its run
        time, where the coarse decision needs tracking within about 90 ps only.
@@ -275,8 +286,8 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Each element's units are one kit device with ``mult`` (``spice/fine_bank.spice``). The
        merged extraction of the drawn bank writes ``mult=N m=N`` on every merged line
        (``layout/netlist.py``).
-     - ``tests/test_caps.py`` (``test_merged_lines_draw_mismatch_as_separate_devices``) checks
-       the rewrite. ``element_sigma`` has no figure yet (R24).
+     - ``tests/test_caps.py`` (``test_merged_lines_draw_mismatch_as_separate_devices``) checks the
+       rewrite. ``element_sigma`` is missed (R24).
    * - R29
      - 32 fired arbiters moved the fold crossing by 1.2 ps, and the StrongARM's effective
        sampling instant lay about 70 ps after its clock edge.
@@ -284,9 +295,9 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Each arbiter input carries a dummy MOS capacitor switched by the clock the other way
        (R44). The channel bench places the wrap stop from the coarse arbiter's aperture, found
        by bisection.
-     - ``fold_load`` row ``fold_kickback`` (within 0.5 ps), met at -0.01 to 0.03 ps
-       (schematic). ``arbiter`` prints ``arbiter_aperture_ps``. ``window_offset_c`` is still
-       taken between the arbiters' clock edges, with no aperture term.
+     - ``fold_load`` row ``fold_kickback`` (within 0.5 ps), met at -0.01 to 0.03 ps in the CI run
+       (schematic). ``arbiter`` prints ``arbiter_aperture_ps``. ``window_offset_c`` is still taken
+       between the arbiters' clock edges, with no aperture term.
    * - R30
      - The fold bench counted rail touches as crossings and printed 103 ps of edge error at
        ss_cold, and the channel's c = 0.58 at ss_cold came from the first such touch.
@@ -301,12 +312,16 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
        period, VCN fell 19 mV and the fold was dead for the first stops. This was the 17 LSB
        first stop at tt.
      - Serious
-     - The channel starts in reset. DLL_RST holds the line static and the detector at rest with
-       VCN at the locked value of a closed-loop settle run at the same corner, and falls 1.3
-       periods after the first clock edge. The bench fails unless the phase error before the
-       fire edge lies within 2 ps of that run's static error and drifts less than 1 ps.
-     - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps`` at every corner.
-       The latest runs hold no ``channel`` figure. ``tests/test_channel.py``
+     - The channel starts from every node of a closed-loop settle run of the reference, line and
+       fold at the same corner, taken as a clock edge starts, so the edges in flight are there from
+       the first step. DLL_RST is held low. The bench judges the eight periods before the window
+       opens and fails unless their phase error lies within 2 ps of the settle run's static error
+       and drifts less than 1 ps.
+     - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps``. In the CI run tt
+       started locked (0.08 ps off, 0.73 ps of drift). At ss_cold the bench printed 1.72 ps off and
+       -1.88 ps of drift, at ff_hot 1.68 ps and -3.33 ps, and stopped on the drift (extracted
+       bank). The settle run differs from the channel run in its loads and time step. Open, pending
+       as ``cunal:spec:function``. ``tests/test_channel.py``
        (``test_start_figures_flat_and_drifting``) checks the two figures.
    * - R32
      - A deck with XSPICE devices runs at trtol = 1, and the same channel deck at trtol = 7
@@ -322,8 +337,8 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
        corner's bias current (1.36 uA at ss_cold).
      - Serious
      - The bias cell feeds the front end in ``recharge``, as in the channel.
-     - ``recharge`` row ``recharge`` (20 ns) at every corner and both temperature ends, met at
-       4.65 to 9.27 ns, the worst at ss_cold -20 C (schematic).
+     - ``recharge`` row ``recharge`` (20 ns) at every corner and both temperature ends, met in the
+       CI run at 4.65 to 9.27 ns, the worst at ss_cold -20 C (schematic).
    * - R34
      - The 33 bank elements put about 0.37 pF on VCN, about 17% of the loop's capacitance,
        which ``dll_step`` had and ``dll_lock`` lacked.
@@ -331,10 +346,10 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - VCN now drives vtoi alone, and the bank hangs on VBN_B and VBP_B. ``dll_lock`` and
        ``dll_step`` both carry the bank's bias branch there: the gates of the 33 idle
        elements' starving devices and a stand-in for the bank's decoupling.
-     - ``dll_lock`` rows ``lock_time``, ``lock_phase_error`` and ``lock_harmonic``, all pending
-       (``cunal:spec:lock_time``, ``cunal:spec:lock_phase_error``,
-       ``cunal:spec:lock_harmonic``). Five of the six runs that these rows read did not finish
-       within 15 minutes (R40).
+     - ``dll_lock`` rows ``lock_time`` (1000 ns), ``lock_phase_error`` (15 ps) and
+       ``lock_harmonic`` (0.98 to 1.02 T), all met in the CI run at every corner and both
+       temperature ends (schematic). Lock takes 272 to 426 ns, the longest at ss_cold -20 C, the
+       static phase error is at most 7.7 ps and the line delay 0.999 to 1.002 T.
    * - R35
      - A ghost or duplicate word outside a stop's slot left words = 9, so function and timing
        passed, and nothing bounded ``window_offset_c``.
@@ -342,18 +357,19 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Rows of the project's own configuration, ``stray_words`` (at most 0) and
        ``window_offset`` (0.15 to 0.85), on the ``channel`` bench. ``measure/channel.py``
        gives each word to a stop's 45 ns slot or counts it as stray.
-     - ``channel`` at every corner. The latest runs hold no ``channel`` figure. ``fine_bank``
-       prints ``window_offset_c`` from the same bank deck: 0.54 at tt, 0.18 at ss_cold and
-       0.66 at ff_hot (extracted bank). ``tests/test_channel.py`` checks ``assign`` with
-       stray words and a word before its stop.
+     - ``channel`` at every corner. In the CI run tt gave no stray word and ``window_offset_c`` of
+       0.58. At ss_cold and ff_hot the bench printed no stray word and 0.20 and 0.68 before it
+       stopped on its start check (R31, extracted bank), so both rows are pending there
+       (``cunal:spec:stray_words``, ``cunal:spec:window_offset``). ``tests/test_channel.py`` checks
+       ``assign`` with stray words and a word before its stop.
    * - R36
      - ``cosim_check`` printed its word and LASER edge without comparing them, and the README
        quoted figures of benches that no row runs as current.
      - Minor
      - The rows ``cosim_word`` (3045), ``cosim_laser_edge`` (8), ``cosim_laser_count`` and
        ``cosim_valid_count`` (1 each) judge ``cosim_check`` at tt.
-     - Those four rows, met. The README's datasheet still gives the first cut's sign-off run
-       and has not been renewed for the second revision.
+     - Those four rows, met in the CI run. The README gives the CI run's figures for the second
+       revision.
    * - R37
      - ``total_mw`` was printed before the lock check that voids the run, and the ungated
        logic clock was 0.9 mW of 2.15 mW.
@@ -363,10 +379,10 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
        (``sky130_fd_sc_hd__dlclkp_1``).
      - ``tests/test_logic.py`` (``test_synthesis_gates_every_clock_flop``,
        ``test_ungated_clock_fails``) and ``tests/test_power.py``
-       (``test_locked_window_on_a_fold_that_stops``). With the gate in place, ``power`` still
-       prints ``logic_idle_mw`` of 0.91 mW at tt, with the clkbuf_16 that stands in for the
-       clock tree (extracted bank, logic on kit cells). The row ``power`` is pending
-       (``cunal:spec:power``).
+       (``test_locked_window_on_a_fold_that_stops``). In the CI run ``power`` stopped because its
+       transistor-level run of the gated logic takes no shot, so no figure shows the gate's saving.
+       The last run before the gate gave ``logic_idle_mw`` of 0.91 mW at tt (extracted bank, logic
+       on kit cells). The row ``power`` is pending (``cunal:spec:power``).
    * - R38
      - ``tests/logic/tb_decode.sv`` held SWAP_ARBF and WRONG_EXPECT ifdefs, planted bugs inside
        a product bench.
@@ -396,10 +412,10 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Budgets of 60 minutes a channel corner, 10 minutes a ``dll_lock`` run and 90 minutes
        for CI on 8 cores. One replica replaces sixteen (R27), and ``dll_lock`` runs
        ``.tran 20p 700n``.
-     - Not met. In the latest runs seven of the twelve ``dll_lock`` runs did not finish within
-       15 minutes, and the bench took 1449 s in all. The latest runs hold no ``channel``
-       figure. No closing note records the times yet, and no row in ``signoff/pending`` holds
-       them.
+     - Not met. The CI run took 5485 s (91 minutes) on 8 cores. Each of its three ``channel`` runs
+       took 75 to 90 minutes on one thread beside the other benches, 55 to 69 minutes of it in the
+       nine-stop run. Every ``dll_lock`` run finished. No row in ``signoff/pending`` holds these
+       times.
    * - R41
      - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
        about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about
@@ -407,12 +423,12 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - Serious
      - vtoi gives the bank its own VBN_B and VBP_B, decoupled in the bank by 80 n and 160 p MOS
        capacitors of 10/4 um (``spice/fine_bank.spice``, drawn in the core).
-     - ``fine_bank`` fires all 33 elements from the real bias network and prints the kicks,
-       the steps of elements 0, 15 and 30, and ``span_error_lsb`` for the row ``bank_span``
-       (within 0.5 LSB). It printed kicks of 4.2 to 8.2 mV over the corners and steps of
-       9.91, 7.82 and 10.1 ps at tt (extracted bank). ``span_error_lsb`` is 32 times the
-       fitted step's error, so ``bank_span`` misses with ``bank_step`` (R26). Open, and not in
-       ``signoff/pending``.
+     - ``fine_bank`` fires all 33 elements from the real bias network and prints the kicks, the
+       steps of elements 0, 15 and 30, and ``span_error_lsb`` for the row ``bank_span`` (within 0.5
+       LSB). The design notes give kicks of 4 and 6 mV and steps of 9.41, 9.49 and 9.46 ps at tt
+       (schematic). ``span_error_lsb`` is 32 times the fitted step's error, so ``bank_span`` misses
+       with ``bank_step`` (R26), at +3.4, -6.2 and +6.4 LSB at tt, ss_cold and ff_hot in the CI run
+       (extracted bank). Open, pending as ``cunal:spec:bank_span``.
    * - R42
      - With the delay going as Vov to the power of about -2, long starving devices alone still
        give about 26 ps per mV, and 15 ps per mV would need 0.55 V of overdrive with VCN near 1.1 V
@@ -421,19 +437,19 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - ``vtoi``: a 40/1 um low-threshold n device degenerated by a 7.6 kohm res_high_po
        resistor (0.28 V at lock) on VCN, mirrored to the line's VBN and VBP and to the bank's
        VBN_B and VBP_B.
-     - As R19. ``dll_lock`` prints ``vcn_lock_v`` (0.99 V at ss_cold 85 C, 0.71 V at ff_hot,
-       0.82 V at tt, schematic) but no line gain, and ``stage_sigma`` has no figure yet.
+     - As R19. The ``channel`` bench's settle run found VCN locked at 0.82 V at tt, 1.09 V at
+       ss_cold and 0.71 V at ff_hot in the CI run (schematic), but no bench prints the line gain,
+       and ``stage_sigma`` is missed (R19).
    * - R43
      - With about 100 starving gates (4.2 pF) on VCN and 10 uA the loop gain was 0.036 to 0.062
        a cycle, and acquisition from minimum delay takes about 9.4/g cycles, up to 1.3 us.
      - Serious
      - Only vtoi's gate on VCN, and the control capacitor in ``cp`` sized for a loop gain of
        0.15 a cycle at tt.
-     - ``dll_step`` prints ``loop_gain``: 0.074 at tt, 0.084 at ss_cold and 0.056 at ff_hot
-       (schematic), below the 0.1 to 0.4 aimed at. ``dll_lock`` row ``lock_time`` is pending
-       (``cunal:spec:lock_time``). It printed 542 ns at ss_cold 85 C, 288 ns at ff_hot, and
-       305 and 309 ns at tt with the reset released at other phases (schematic). The other
-       runs did not finish (R40).
+     - ``dll_step`` prints ``loop_gain``, 0.07 a cycle at tt, below the 0.1 to 0.4 aimed at and not
+       retuned yet (noted under ``cunal:spec:stability``). ``dll_lock`` row ``lock_time`` is met in
+       the CI run at 272 to 426 ns (schematic), and with the reset released at 0.05 and 0.8 of a
+       period the loop locks in 276 and 280 ns at tt.
    * - R44
      - A fired fine arbiter keeps its input pair on until CLEAR, so a crossing at sample 30
        drove 15 to 30 fF more than one at sample 1 and arrived 5 to 10 ps later at ss_cold.
@@ -442,8 +458,8 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
        low and none while it is high, so the input loads the fold the same before and after a
        decision.
      - ``fold_load`` fires all 32 arbiters in sequence across a crossing for the row
-       ``fold_crossing_shift`` (within 2 ps), met at -0.20 to -0.29 ps (schematic fold and arbiters
-       on ideal taps).
+       ``fold_crossing_shift`` (within 2 ps), met in the CI run at -0.20 to -0.29 ps (schematic
+       fold and arbiters on ideal taps).
    * - R45
      - P16 within 5 ps of P0 would fail a corner built to the plan's own 6 ps of pump and
        detector error, and 2% of 10 uA over 200 ps is 0.04 fC (4 ps), not 0.03 fC.
@@ -451,16 +467,17 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - The channel bench checks the phase error before the fire edge against the static error
        of its own closed-loop settle run at that corner (within 2 ps, drift under 1 ps),
        rather than against the ``dll_lock`` figure. The pump row allows 4 ps.
-     - ``channel`` (no figure in the latest runs, R31) and ``cp`` row ``pump_net_charge``
-       (missed at ss_cold, R17).
+     - ``channel``, which passed the start check at tt and stopped on the drift at ss_cold and
+       ff_hot in the CI run (R31), and ``cp`` row ``pump_net_charge``, met at the three corners
+       (R17).
    * - R46
      - P0 and P16 drove the detector and P1 to P15 did not, which made stage 16 8 to 15 ps
        slow, and every tap drives two fold inputs.
      - Minor
      - P1 to P15 carry a dummy detector input and P16 its fold and coarse dummies, a stage 17
        loads P16, and every inner node carries four tap buffer inputs (``spice/dll.spice``).
-     - ``dll_lock`` prints every stage's delay for the row ``stage_spacing``, which is open
-       (R18).
+     - ``dll_lock`` prints every stage's delay for the row ``stage_spacing``, which is missed at tt
+       and ff_hot (R18).
    * - R47
      - A hit in period 127.9 needs the clock to about period 132, past a gate closed two
        periods after the window, and the channel would never restart.
@@ -479,9 +496,10 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
      - The detector's P16 side is live from the release of DLL_RST, its P0 side is held until
        the first P16 edge arms it, and that edge sets DEC (``pfd``).
      - ``dll_lock`` at tt with DLL_RST released at 0.05, 0.55 and 0.8 of a period, row
-       ``lock_release_phase`` (1000 ns). It locked in 305 ns at 0.05 and 309 ns at 0.8, and at
-       0.55 the phase error was still outside 15 ps at the end of the 700 ns run (schematic).
-       Open, and not in ``signoff/pending``.
+       ``lock_release_phase`` (1000 ns). In the CI run it locked in 276 ns at 0.05 and 280 ns at
+       0.8, and at 0.55 the phase error was still outside its band at the end of the 700 ns run
+       (schematic). The detector's arming is not mended yet. Open, pending as
+       ``cunal:spec:lock_release_phase``.
    * - R49
      - A unit is 1.5 to 2 fF and narrow first metal about 0.1 fF per um, so one extra micron on
        one element's net is 5 to 7% of a step, and four point-symmetric groups cannot be formed
@@ -492,12 +510,12 @@ names its bench. A figure marked (schematic) is from schematic cells alone, and 
        track to the same weighted wire and shields the lanes with VSS lines. The extraction
        merges parallel devices (``layout/netlist.py``).
      - ``bank_caps`` (``signoff/fine_bank.toml``) prints every element's extracted first-node
-       capacitance for the rows ``bank_wire_spread`` (0.75 units) and ``bank_devices``
-       (1,400), and the fault ``tests/faults/long_first_node.patch`` must fail
-       ``bank_wire_spread``. The latest runs hold no ``bank_caps`` figure. ``fine_bank``
-       printed a step residual of 3.25 ps at tt, 2.34 ps at ss_cold and 2.65 ps at ff_hot
-       about the fitted line (extracted bank). The pending row ``fine_bank_layout`` still
-       says that the core is not drawn.
+       capacitance for the rows ``bank_wire_spread`` (0.75 units) and ``bank_devices`` (1,400), and
+       the fault ``tests/faults/long_first_node.patch`` must fail ``bank_wire_spread``. In the CI
+       run both are met, with a spread of 0.42 to 0.46 units and 1,299 devices, and FOLD_P and
+       FOLD_N carry 116.9 and 116.8 fF with 1.1 fF between them. The design notes give a step
+       residual of 3.3 ps about the fitted line at tt on the extracted bank, which follows that
+       wire spread and is not fixed.
 
 Cases from a second reading
 ---------------------------
@@ -536,7 +554,10 @@ the channel is wrong. Nothing was simulated in that reading. Each case below hel
        bank alone, so both rows pass while the total with the extracted bank is 6.6 ps.
      - The jitter bench must take the bank element and arbiters from the extracted fine_bank
        netlist once the core is drawn.
-     - Not built yet, because the core is not drawn. Listed in ``signoff/pending``.
+     - Built. The core is drawn, ``signoff/fine_bank.toml`` passes DRC and LVS, and the
+       ``channel``, ``jitter``, ``power`` and ``mismatch`` benches simulate its merged extraction.
+       The rows ``jitter`` and ``bank_jitter`` are pending (``cunal:spec:jitter``,
+       ``fine_bank:spec:bank_jitter``).
    * - C4
      - The linearity bench leaves the fold out, although each tap reaches the fine arbiters
        through its own path in the fold, so 15 ps of fold mismatch goes unseen.
@@ -550,5 +571,8 @@ the channel is wrong. Nothing was simulated in that reading. Each case below hel
      - The ``channel`` bench measures trigger to HIT, HIT to the coarse clock, the replica
        delay and clock to REF at its own corner, and places the ninth stop where the coarse
        interval wraps.
-     - Fixed. How close the stop lands to the wrap is not measured yet; the bench prints the
-       arbiter decisions of every stop.
+     - Built. The bench prints how far the ninth stop lands from the wrap for the row ``wrap_stop``
+       (5 ps). In the CI run it missed by -14.1 ps at tt and printed -51.6 ps at ss_cold and 3.8 ps
+       at ff_hot before stopping on its start check (extracted bank), because the stop is placed
+       from the bank run's delays and the arbiter's aperture on ideal taps. Open, pending as
+       ``cunal:spec:wrap_stop``.
