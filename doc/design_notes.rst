@@ -319,6 +319,12 @@ Logic and small benches
 - **Icarus rejects streaming concatenation.** The planted swapped-order patch uses a generate
   loop instead.
 
+- **Gated clock left unbuffered in the power run.** The netlist that Yosys writes for the power
+  bench hangs all 128 flops and about 96 fF of wire on the one dlclkp_1 clock gate, with no clock
+  buffers, so in the transistor-level run the gated clock swings only between 0.01 and 0.86 V and
+  the logic takes no shot. Not fixed: the power netlist needs the clock tree that the routed flow
+  will build.
+
 Channel bench
 ~~~~~~~~~~~~~
 

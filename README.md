@@ -47,8 +47,9 @@ and ff_hot the channel bench stops after printing, because the phase error drift
 3.3 ps over the eight periods before the window opens (1 ps allowed). The code error at ss_cold
 follows the bank step, 19% short there, so the fine code covers four fifths of an interval. The
 jitter bench stops at tt and ff_hot because its own clock-side run leaves the line off lock. The
-power bench stops because its transistor-level run of the clock-gated logic takes no shot; the
-last complete run, before the clock gate, gave 3.13 mW at tt.
+power bench stops because its transistor-level run of the clock-gated logic takes no shot: the
+synthesized netlist has no clock buffers after the gate, whose output then swings only to 0.86 V.
+The last complete run, before the clock gate, gave 3.13 mW at tt.
 
 ### Rows of our own
 
