@@ -356,3 +356,18 @@ Channel bench
   -0.7 ps to -6.3 ps as FOLD_EN rose and recovered to a new level near -3.4 ps over some ten
   periods, because the fold's switching loads the taps and the supply. The first stop then sees
   part of that step. The fold's tap load is not yet made independent of FOLD_EN.
+- **Repeated time in the channel's tables.** Near a clock breakpoint ngspice took steps below
+  the printed precision of ``wrdata``, so a time appeared up to four times and the reader, which
+  asked for strictly rising time, stopped the tt channel run of the CI run after all its
+  simulation. The reader keeps the last row of a repeated time and still fails on a time that
+  goes back.
+- **Fold bench on a removed cell.** The bench still loaded the hit replica with starved_pair
+  copies on the old VCN/VCP ports and a ``vcp_mirror`` cell that the loop's rework had removed,
+  so it stopped at every corner. Its loads now take VBN_B and VBP_B from vtoi.
+- **Bank timing run too short at ss_cold.** The mismatch bench's bank run ended 1.5 ns after the
+  hit, before element 31 fired at ss_cold (about 2.1 ns), and every ss_cold sample stopped. It
+  runs 3 ns.
+- **Channel deck at the default time-step tolerance.** The channel's whole-channel deck still
+  runs at ngspice's default trtol, not at 1. A 46 ns start of the channel at tt gave the same
+  phase errors to 0.01 ps at trtol = 1 and took 1.3 times as long, and with the channel already
+  at 75 to 90 minutes a corner in CI the change is not made yet.

@@ -110,10 +110,9 @@ xspad cathode anode trig spad
 vtrig trig 0 pwl(0 0 {pulses})"""
 
 
-# Nets of the settle run that the channel drives from its own sources or logic, and nets that are
-# ports of the channel, which keep their names outside it.
-# Nodes of the settle run that a channel run drives itself or loads otherwise. IB_FE feeds the front
-# end in the channel and nothing in the settle run.
+# Nets of the settle run that the channel drives from its own sources or logic or loads otherwise
+# (IB_FE feeds the front end in the channel and nothing in the settle run), and nets that are ports
+# of the channel, which keep their names outside it.
 OUTSIDE = {"clk", "clk_src", "vdd", "fold_en", "dll_rst", "ib_fe"}
 PORTS = {"clk_buf"}
 

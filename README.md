@@ -28,20 +28,21 @@ temperature ends, the two values are given for -20 C and 85 C.
 
 ### Rows of the specification
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
-| words for nine stops | 9 | 9 | 9, start check failed | 9, start check failed | `channel` |
-| code error, nine stops | 4 LSB | 5.2 LSB | 53.5 LSB, printed only | 10.2 LSB, printed only | `channel` |
-| jitter, .noise estimate | 6 ps rms | none, none | 1.18 ps, 1.39 ps | none, none | `jitter` |
-| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock` |
-| static phase error | 15 ps | 1.3 ps, 2.3 ps | 4.9 ps, 1.2 ps | 7.7 ps, 0.3 ps | `dll_lock` |
-| line delay at lock | 0.98 to 1.02 T | 1.000 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock` |
-| overshoot after a 30 ps step | 10% | 0% | 0% | 11.1% | `dll_step` |
-| bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup` |
-| recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge` |
-| power at 250 kHz | 2.0 mW | none (below) | | | `power` |
+| words for nine stops | 9 | 9 | 9, start check failed | 9, start check failed | `channel`, extracted bank |
+| code error, nine stops | 4 LSB | 5.2 LSB | 53.5 LSB, printed only | 10.2 LSB, printed only | `channel`, extracted bank |
+| jitter, .noise estimate | 6 ps rms | none, none | 1.18 ps, 1.39 ps | none, none | `jitter`, extracted bank |
+| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock`, schematic |
+| static phase error | 15 ps | 1.3 ps, 2.3 ps | 4.9 ps, 1.2 ps | 7.7 ps, 0.3 ps | `dll_lock`, schematic |
+| line delay at lock | 0.98 to 1.02 T | 1.000 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock`, schematic |
+| overshoot after a 30 ps step | 10% | 0% | 0% | 11.1% | `dll_step`, schematic |
+| bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup`, schematic |
+| recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
+| power at 250 kHz | 2.0 mW | none (below) | | | `power`, extracted bank |
 
-The tt channel run stopped in CI on a table that repeated a time below its printed precision;
+The channel deck runs at ngspice's default time-step tolerance, not at trtol = 1 like the block
+decks (see the design notes). The tt channel run stopped in CI on a table that repeated a time below its printed precision;
 its figures above come from the same run's tables read again by the mended reader. At ss_cold
 and ff_hot the channel bench stops after printing, because the phase error drifts by 1.9 and
 3.3 ps over the eight periods before the window opens (1 ps allowed). The code error at ss_cold
@@ -53,26 +54,26 @@ The last complete run, before the clock gate, gave 3.13 mW at tt.
 
 ### Rows of our own
 
-| row | limit | tt | ss_cold | ff_hot | bench |
+| row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
-| bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank` (extracted) |
-| bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank` (extracted) |
-| window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank` (extracted), `signoff sim` after the coarse element's change |
-| wrap stop against the wrap | 5 ps | -14.1 ps | -51.6 ps | 3.8 ps | `channel` |
-| stray words | 0 | 0 | 0 | 0 | `channel` |
-| fold crossings a period | 16 | 16 | 16 | 16 | `fold` |
-| fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold` |
-| fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load` |
-| fold kickback of one arbiter | 0.5 ps | 0.01 ps | -0.01 ps | 0.03 ps | `fold_load` |
-| worst stage against the mean | 2 ps | 2.2 ps | 1.4 ps | 3.6 ps | `dll_lock` |
-| detector reset pulse | 200 ps | 123 ps | 173 ps | 99 ps | `pfd` |
-| detector input skew | 2 ps | 0.17 ps | 0.18 ps | 0.15 ps | `pfd` |
-| pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp` |
-| pump up against down | 2% | 0.83% | 0.75% | 1.30% | `cp` |
-| IB_CP after start-up | 8 to 16 uA | 11.5 uA | 9.7 uA | 14.2 uA | `startup` |
-| IB_FE after start-up | 1.6 to 2.8 uA | 2.08 uA | 1.73 uA | 2.61 uA | `startup` |
-| stage sigma, 8 samples | 2 ps | 2.0 to 3.1 ps | 2.8 to 3.0 ps | | `mismatch` |
-| element sigma, 8 samples | 2 ps | 4.5 to 6.5 ps | 5.7 to 6.0 ps | | `mismatch` |
+| bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank`, extracted bank |
+| bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank`, extracted bank |
+| window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank, `signoff sim` after the coarse element's change |
+| wrap stop against the wrap | 5 ps | -14.1 ps | -51.6 ps | 3.8 ps | `channel`, extracted bank |
+| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank |
+| fold crossings a period | 16 | 16 | 16 | 16 | `fold`, schematic |
+| fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold`, schematic |
+| fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load`, schematic |
+| fold kickback of one arbiter | 0.5 ps | 0.01 ps | -0.01 ps | 0.03 ps | `fold_load`, schematic |
+| worst stage against the mean | 2 ps | 2.2 ps | 1.4 ps | 3.6 ps | `dll_lock`, schematic |
+| detector reset pulse | 200 ps | 123 ps | 173 ps | 99 ps | `pfd`, schematic |
+| detector input skew | 2 ps | 0.17 ps | 0.18 ps | 0.15 ps | `pfd`, schematic |
+| pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp`, schematic |
+| pump up against down | 2% | 0.83% | 0.75% | 1.30% | `cp`, schematic |
+| IB_CP after start-up | 8 to 16 uA | 11.5 uA | 9.7 uA | 14.2 uA | `startup`, schematic |
+| IB_FE after start-up | 1.6 to 2.8 uA | 2.08 uA | 1.73 uA | 2.61 uA | `startup`, schematic |
+| stage sigma, 8 samples | 2 ps | 2.0 to 3.1 ps | 2.8 to 3.0 ps | | `mismatch`, extracted bank |
+| element sigma, 8 samples | 2 ps | 4.5 to 6.5 ps | 5.7 to 6.0 ps | | `mismatch`, extracted bank |
 
 The lock after a DLL_RST release at 0.05 and 0.8 of a period takes 276 and 280 ns at tt; at 0.55
 the loop does not lock within 600 ns. `fine_bank.toml` holds the drawn core's own rows: zero DRC
