@@ -367,7 +367,3 @@ Channel bench
 - **Bank timing run too short at ss_cold.** The mismatch bench's bank run ended 1.5 ns after the
   hit, before element 31 fired at ss_cold (about 2.1 ns), and every ss_cold sample stopped. It
   runs 3 ns.
-- **Channel deck at the default time-step tolerance.** The channel's whole-channel deck still
-  runs at ngspice's default trtol, not at 1. A 46 ns start of the channel at tt gave the same
-  phase errors to 0.01 ps at trtol = 1 and took 1.3 times as long, and with the channel already
-  at 75 to 90 minutes a corner in CI the change is not made yet.

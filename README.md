@@ -41,8 +41,7 @@ temperature ends, the two values are given for -20 C and 85 C.
 | recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
 | power at 250 kHz | 2.0 mW | none (below) | | | `power`, extracted bank |
 
-The channel deck runs at ngspice's default time-step tolerance, not at trtol = 1 like the block
-decks (see the design notes). The tt channel run stopped in CI on a table that repeated a time below its printed precision;
+The tt channel run stopped in CI on a table that repeated a time below its printed precision;
 its figures above come from the same run's tables read again by the mended reader. At ss_cold
 and ff_hot the channel bench stops after printing, because the phase error drifts by 1.9 and
 3.3 ps over the eight periods before the window opens (1 ps allowed). The code error at ss_cold
