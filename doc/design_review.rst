@@ -119,8 +119,9 @@ schematic cells with the extracted fine_bank.
        line.
      - Minor
      - Logic clock gated outside a shot, fold counted over 138 periods, total budget 1.45 mW.
-     - ``power`` prints the parts and ``total_mw``. The logic clock is gated (R37). In the CI run
-       the bench stopped because its run of the gated logic takes no shot, pending as
+     - ``power`` prints the parts and ``total_mw``. The logic clock is gated (R37). Missed at tt:
+       the locked line and receiver (1.67 mW idle) with the fold and replica over the 137 periods
+       of FOLD_EN (0.50 mW) give 2.17 mW before the logic (run before the clock gate). Pending as
        ``cunal:spec:power``.
    * - R13
      - At 2 ps per element, 8 seeds have a 39% chance of a missing code.

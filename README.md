@@ -39,17 +39,22 @@ temperature ends, the two values are given for -20 C and 85 C.
 | overshoot after a 30 ps step | 10% | 0% | 0% | 11.1% | `dll_step`, schematic |
 | bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup`, schematic |
 | recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
-| power at 250 kHz | 2.0 mW | none (below) | | | `power`, extracted bank |
+| power at 250 kHz | 2.0 mW | fails: 2.17 mW before the logic (below) | | | `power`, extracted bank, run before the clock gate |
 
 The tt channel run stopped in CI on a table that repeated a time below its printed precision;
 its figures above come from the same run's tables read again by the mended reader. At ss_cold
 and ff_hot the channel bench stops after printing, because the phase error drifts by 1.9 and
 3.3 ps over the eight periods before the window opens (1 ps allowed). The code error at ss_cold
 follows the bank step, 19% short there, so the fine code covers four fifths of an interval. The
-jitter bench stops at tt and ff_hot because its own clock-side run leaves the line off lock. The
-power bench stops because its transistor-level run of the clock-gated logic takes no shot: the
+jitter bench stops at tt and ff_hot because its own clock-side run leaves the line off lock.
+
+The power row fails at tt. In the last complete run of the power bench, made before the logic's
+clock gate was added, the locked line and clock receiver drew 1.67 mW idle and the fold and
+replica 3.47 mW while a window is open. FOLD_EN is high for 137 periods a shot, so at 250 kHz the
+fold and replica add 0.50 mW, and these analog parts alone come to 2.17 mW before the logic, the
+front end and the conversion are counted. That run gave 3.13 mW in all. The bench now stops
+without a total, because its transistor-level run of the clock-gated logic takes no shot: the
 synthesized netlist has no clock buffers after the gate, whose output then swings only to 0.86 V.
-The last complete run, before the clock gate, gave 3.13 mW at tt.
 
 ### Rows of our own
 
