@@ -185,6 +185,7 @@ cwck cck 0 60f
 .control
 run
 meas tran thit when v(hit)={half} rise=1
+meas tran tdet when v(det)={half} rise=1
 let hit = thit
 meas tran thitf when v(hit_f)={half} rise=1 td=$&hit
 meas tran t0 when v(p0)={half} rise=1 td=$&hit
@@ -202,6 +203,7 @@ meas tran vbp_rest find v(vbp_b) at=$&hit
 meas tran vbp_dip min v(vbp_b) from=$&hit to=$&tk31
 let d0_ps = (tk0 - thit)*1e12
 let hit_delay_ps = (thit - {trigger})*1e12
+let det_delay_ps = (tdet - {trigger})*1e12
 let replica_delay_ps = (thitf - thit)*1e12
 let cck_delay_ps = (tcck - thit)*1e12
 let fold_delay_ps = (tfold - t0)*1e12
@@ -212,6 +214,7 @@ let kick_p_mv = (vbp_rest - vbp_dip)*1e3
 {chr(10).join(f'echo "element{i}_s = $&tk{i}"' for i in range(32))}
 echo "d0_ps = $&d0_ps"
 echo "hit_delay_ps = $&hit_delay_ps"
+echo "det_delay_ps = $&det_delay_ps"
 echo "replica_delay_ps = $&replica_delay_ps"
 echo "cck_delay_ps = $&cck_delay_ps"
 echo "fold_delay_ps = $&fold_delay_ps"
@@ -429,8 +432,8 @@ echo "coarse_crossing_ps = $&coarse_crossing_ps"
 
 def settled_lock(settled=10):
     """The open-loop VCN search, then the closed loop from there: the locked VCN, the static phase error of
-    the last periods, the delay from a clock edge to P0's rising edge, and every node's voltage at the end of
-    the run, which is the instant a clock edge starts."""
+    the last periods, the delays from a clock edge and from a CLK_BUF edge to P0's rising edge, and every
+    node's voltage at the end of the run, which is the instant a clock edge starts."""
     import numpy as np
     from measure import dll
 
@@ -444,6 +447,8 @@ def settled_lock(settled=10):
     if len(errors) < settled - 1:
         raise spice.SimulationError(f"settle run kept {len(errors)} periods, expected {settled}")
     p0_edges = dll.crossings(time, dll.signal(signals, "p0"), vdd / 2)
+    buffered = dll.crossings(time, dll.signal(signals, "clk_buf"), vdd / 2)
+    buffered = buffered[buffered + PERIOD < time[-1]]
     clocks = time[0] + PERIOD * np.arange(0.5, settled + 1)
     clocks = 1e-9 + PERIOD * np.ceil((clocks - 1e-9) / PERIOD)
     clocks = clocks[clocks + PERIOD < time[-1]]
@@ -453,5 +458,6 @@ def settled_lock(settled=10):
             "phase_error": float(np.mean(errors)),
             "phase_drift": float(np.max(errors) - np.min(errors)),
             "clock_to_p0": float(np.median([dll.first_after(p0_edges, clock) - clock for clock in clocks])),
+            "clock_buf_to_p0": float(np.median([dll.first_after(p0_edges, edge - PERIOD / 2) - edge for edge in buffered])),
             "open_loop_vcn": lock["vcn_lock_v"],
             "state": state}

@@ -10,10 +10,16 @@ LOGIC_KIT_MODELS := $(LOGIC_KIT_VERILOG)/primitives.v $(LOGIC_KIT_VERILOG)/sky13
 
 .PHONY: logic
 
-logic: build/logic/cunal_cosim.vvp
+logic: build/logic/cunal_cosim.vvp build/logic/word_timing.vvp
 
 build/logic/cunal_cosim.vvp: $(LOGIC_SOURCES) mk/logic.mk
 	@mkdir -p build/logic
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ -s cunal_cosim \
 	  -P cunal_cosim.X_RISE=$(LOGIC_X_RISE) -P cunal_cosim.FINE_OFFSET=$(LOGIC_FINE_OFFSET) \
 	  $(LOGIC_KIT_MODELS) $(LOGIC_SOURCES)
+
+build/logic/word_timing.vvp: $(LOGIC_SOURCES) benches/word_timing.sv mk/logic.mk
+	@mkdir -p build/logic
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY= -o $@ -s word_timing \
+	  -P word_timing.X_RISE=$(LOGIC_X_RISE) -P word_timing.FINE_OFFSET=$(LOGIC_FINE_OFFSET) \
+	  $(LOGIC_KIT_MODELS) $(filter-out rtl/cosim/%,$(LOGIC_SOURCES)) benches/word_timing.sv
