@@ -1,8 +1,9 @@
+import os
 import sys
 
 import numpy as np
 
-from measure import blocks, channel, dll, spice
+from measure import blocks, channel, dll, spice, words
 
 PERIOD = blocks.PERIOD
 ENV = spice.environment()
@@ -16,7 +17,7 @@ START_DRIFT = 1e-12
 # The open-loop search gives a VCN close to lock, and a closed-loop run from there with the detector
 # at rest gives the locked VCN and the static phase error that the channel must start with. The bank
 # run and the aperture of a coarse arbiter place the last stop where the coarse interval wraps from
-# 15 to 0, which is where the decoder switches counters.
+# 15 to 0, where the decoded period must step.
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
 lock = blocks.settled_lock(SETTLED)
 vcn, settled_error, clock_to_p0 = lock["vcn"], lock["phase_error"], lock["clock_to_p0"]
@@ -28,6 +29,13 @@ aperture = spice.run(blocks.aperture_deck(), "aperture", ["aperture_ps"])["apert
 # The last stop's trigger lies where its coarse clock, plus the arbiter's aperture, meets the crossing
 # of the coarse buffers of P0 and P8.
 wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
+
+# LOGIC DELAYS
+# The logic runs with zero-delay flops, so its clock is CLK_BUF as the settle run times it, each edge
+# moved by the kit's count delay for that edge at this corner. Its counts then change, and its
+# outputs follow CLK_BUF, as late as the decode expects of the routed logic.
+logic_delay = words.corner_count_delays(os.environ.get("SIGNOFF_PROCESS"))
+clock_to_buffer = lock["clock_to_p0"] - lock["clock_buf_to_p0"]
 
 # STOPS
 # The clock's first edge starts at zero, where the settle run left its own clock, so the channel
@@ -42,9 +50,9 @@ stops = [CLOCK_START + (FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(
 if count > 8:
     stops.append(CLOCK_START + (FIRE_EDGE + 96) * PERIOD + wrap)
 end = stops[-1] + 30e-9
-# SHOT a quarter period after clock edge 1. The logic takes it on edge 2 and raises LASER
+# SHOT half a period after the logic's clock edge 8. The logic takes it on edge 9 and raises LASER
 # on the eighth edge from there.
-shot = CLOCK_START + (FIRE_EDGE - 8 + 0.25) * PERIOD
+shot = CLOCK_START + (FIRE_EDGE - 7.5) * PERIOD + clock_to_buffer + logic_delay["rise"]
 
 arbc = [f"arbc{k}" for k in range(16)]
 arbf = [f"arbf{i}" for i in range(32)]
@@ -77,7 +85,12 @@ xc clk anode hold arm clear fold_en dll_rst clk_buf hit det {" ".join(arbc)} {" 
 .model to_digital adc_bridge(in_low={VDD / 2} in_high={VDD / 2} rise_delay=1p fall_delay=1p)
 .model to_analog dac_bridge(out_low=0 out_high={VDD} t_rise=30p t_fall=30p)
 .model conversion d_cosim simulation="ivlng" sim_args=["{root}/build/logic/cunal_cosim.vvp"] delay=1p
-ain [det hit shot rst_n clk_buf {" ".join(arbc[::-1] + arbf[::-1])}] [{" ".join(logic_in)}] to_digital
+ain [det hit shot rst_n {" ".join(arbc[::-1] + arbf[::-1])}] [{" ".join(name for name in logic_in if name != "clk_d")}] to_digital
+* A bridge delay this long made the Icarus shim step back in time, so the logic's clock is a source of
+* its own.
+vclock clock_src 0 pulse(0 {{vdd}} {CLOCK_START + clock_to_buffer + logic_delay["rise"] - 15e-12:.6e} 30p 30p {PERIOD / 2 + logic_delay["fall"] - logic_delay["rise"] - 30e-12:.6e} {PERIOD})
+rclock clock_src clock_late 50
+aclock [clock_late] [clk_d] to_digital
 alogic [{" ".join(logic_in)}] [{" ".join(logic_out)}] conversion
 aout [{" ".join(logic_out)}] [dll_rst_a hold_a fold_en_a clear_a arm_a laser valid {" ".join(word[::-1])}] to_analog
 * Logic outputs reach the channel through the resistance of a small driver. DLL_RST, which is the
@@ -114,11 +127,13 @@ spice.run(deck, "channel", ["vcn_end_v"])
 table = channel.read_table(FOLDER / "words.txt")
 found = channel.words(table, VDD)
 per_stop, stray = channel.assign(stops, found)
-fire = channel.rising_edges(table["time"], table["laser"], VDD / 2)
-if fire.size != 1:
-    raise SystemExit(f"expected one fire edge, found {fire.size}")
-if abs(fire[0] - (CLOCK_START + FIRE_EDGE * PERIOD)) > PERIOD / 2:
-    raise SystemExit(f"LASER rose at {fire[0] * 1e9:.3f} ns, not on clock edge {FIRE_EDGE}")
+# The fire edge is the CLK_BUF edge that launched LASER.
+laser = channel.rising_edges(table["time"], table["laser"], VDD / 2)
+if laser.size != 1:
+    raise SystemExit(f"expected one fire edge, found {laser.size}")
+fire = laser - logic_delay["rise"]
+if abs(fire[0] - (CLOCK_START + FIRE_EDGE * PERIOD + clock_to_buffer)) > PERIOD / 4:
+    raise SystemExit(f"LASER rose at {laser[0] * 1e9:.3f} ns, not on clock edge {FIRE_EDGE}")
 
 # LOCKED START
 taps = channel.read_table(FOLDER / "taps.txt")
@@ -159,6 +174,10 @@ print(f"aperture_ps = {aperture:.1f}")
 for name in ["hit_delay_ps", "cck_delay_ps", "coarse_delay_ps", "replica_delay_ps"]:
     print(f"{name} = {delays[name]:.1f}")
 print(f"window_offset_c = {delays['window_offset_c']:.3f}")
+print(f"count_delay_rise_ns = {logic_delay['rise'] * 1e9:.3f}")
+print(f"count_delay_fall_ns = {logic_delay['fall'] * 1e9:.3f}")
+if good:
+    print(f"word_offset_lsb = {np.mean([codes[i] - (stops[i] - fire[0]) / channel.LSB for i in good]):.1f}")
 if len(good) == len(stops):
     relative = [stops[i] - fire[0] for i in good]
     print(f"code_error_lsb = {channel.code_error(relative, [codes[i] for i in good]):.3f}")

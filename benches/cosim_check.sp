@@ -26,12 +26,13 @@ vhit hit_src 0 pwl(0 0 74.47n 0 74.5n {vdd} 110n {vdd} 110.03n 0)
 rhit hit_src hit 50
 
 * ARBITERS
-* The coarse code gives interval 14, two fine samples lie before fold edge 14,
-* and the falling count reads 5 at the hit. The logic is built with X_RISE = 15
-* and FINE_OFFSET = -39, so the word must read 5*512 + 32*14 - 2 + 39 = 3045.
+* The channel's tt delays put the coarse instant of this hit in interval 0,
+* with fifteen fine samples before fold edge 0, and the rising count reads 4 at
+* the hit. The logic is built with X_RISE = 8 and FINE_OFFSET = 108, so the
+* word must read 4*512 + 512 - 15 - 108 = 2437.
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
-aarbc [lo hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo] [arbc15 arbc14 arbc13 arbc12 arbc11 arbc10 arbc9 arbc8 arbc7 arbc6 arbc5 arbc4 arbc3 arbc2 arbc1 arbc0] to_digital
-aarbf [hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo] [arbf31 arbf30 arbf29 arbf28 arbf27 arbf26 arbf25 arbf24 arbf23 arbf22 arbf21 arbf20 arbf19 arbf18 arbf17 arbf16 arbf15 arbf14 arbf13 arbf12 arbf11 arbf10 arbf9 arbf8 arbf7 arbf6 arbf5 arbf4 arbf3 arbf2 arbf1 arbf0] to_digital
+aarbc [hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo hi] [arbc15 arbc14 arbc13 arbc12 arbc11 arbc10 arbc9 arbc8 arbc7 arbc6 arbc5 arbc4 arbc3 arbc2 arbc1 arbc0] to_digital
+aarbf [hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo] [arbf31 arbf30 arbf29 arbf28 arbf27 arbf26 arbf25 arbf24 arbf23 arbf22 arbf21 arbf20 arbf19 arbf18 arbf17 arbf16 arbf15 arbf14 arbf13 arbf12 arbf11 arbf10 arbf9 arbf8 arbf7 arbf6 arbf5 arbf4 arbf3 arbf2 arbf1 arbf0] to_digital
 acontrol [det hit shot rst_n clk] [det_d hit_d shot_d rst_n_d clk_d] to_digital
 
 * LOGIC

@@ -324,6 +324,30 @@ Logic and small benches
   buffers, so in the transistor-level run the gated clock swings only between 0.01 and 0.86 V and
   the logic takes no shot. Not fixed: the power netlist needs the clock tree that the routed flow
   will build.
+- **Arrival words a period off.** The decode was built with X_RISE = 15 and FINE_OFFSET = -39,
+  as if the counts changed on the clock edge and the window started at P0. At tt the coarse
+  sampling instant lies 0.84 ns after HIT and P0 0.27 ns after CLK_BUF, so the captured rising
+  count changes 2.2 intervals into P0's frame with no logic delay and 6.3 intervals with the kit's
+  count delays. Words came out a period high, or a period off where the read met the change. The
+  channel and d_cosim decks ran the logic at zero delay, and tb_decode and tb_shot draw the counts
+  from X_RISE itself, so none of them could show it. The ``word_timing`` bench now sweeps the
+  shipped logic over the channel's block-run delays and the kit's count delays, and found 715 of
+  1536 photons wrong at tt with the old parameters. X_RISE = 8 centres the change over the three
+  corners, FINE_OFFSET = 108 is the tt latency from the photon to the window start, and the
+  channel bench clocks its logic through the kit's count delays.
+- **Little margin on the count delay over the corners.** The kit's count delays run from 0.59 ns
+  (ff_hot, falling count) to 2.46 ns (ss_n40C_1v60, rising count), while two counters half a
+  period apart tolerate a spread of half a period. X_RISE = 8 leaves 31 ps at ss_cold and 44 ps
+  at ff_hot. Not fixed: the routed logic must keep the count delay within the range given in the
+  README. Counter flops on a short clock branch of their own, or HIT's path to the capture flops
+  matched to the counters' clock path, would widen it.
+- **Icarus shim stepping back in time.** The channel first delayed the logic's clock with a 1 ns
+  bridge delay, and ngspice's Icarus shim then reported ten time reversals of 2 to 5 ps in a
+  one-stop run at tt, which voids the run. The logic's clock is now a pulse source of its own,
+  timed from the settle run's CLK_BUF edges plus the count delays.
+- **Clock drift in the Icarus sweep.** A half period of PERIOD/2, rounded to 1 fs, drifted the
+  bench's clock by 3 LSB over the 38,000 periods of a sweep. Its edges are now placed from time
+  zero. WORD and VALID change in one time step, so the bench also reads WORD 0.1 ns after VALID.
 
 Channel bench
 ~~~~~~~~~~~~~

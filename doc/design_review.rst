@@ -86,8 +86,9 @@ schematic cells with the extracted fine_bank.
      - Serious
      - Gray counters, the counter chosen by interval, the falling count corrected, tree delays
        bounded by the flow.
-     - Not covered yet. The gate-level run of the routed logic with slow and fast SDF needs
-       the flow, which is not built.
+     - ``word_timing`` (row ``word_faults``) runs the shipped logic on each corner's block-run
+       delays, with the kit's count delays and at both ends of the tolerated range. The
+       gate-level run with slow and fast SDF needs the flow, not built.
    * - R8
      - A detector built like the kit's flops has a 300 to 400 ps reset path at ss_cold, giving
        over 15 ps of static phase error.
@@ -367,7 +368,7 @@ schematic cells with the extracted fine_bank.
      - ``cosim_check`` printed its word and LASER edge without comparing them, and the README
        quoted figures of benches that no row runs as current.
      - Minor
-     - The rows ``cosim_word`` (3045), ``cosim_laser_edge`` (8), ``cosim_laser_count`` and
+     - The rows ``cosim_word`` (2437), ``cosim_laser_edge`` (8), ``cosim_laser_count`` and
        ``cosim_valid_count`` (1 each) judge ``cosim_check`` at tt.
      - Those four rows, met in the CI run. The README gives the CI run's figures for the second
        revision.
@@ -400,7 +401,7 @@ schematic cells with the extracted fine_bank.
      - Minor
      - Known-answer tests.
      - ``tests/test_logic.py`` (``test_synthesis_counts``: every flop type and the clock gate
-       counted, ``test_cosim_wrapper_word``: word 3045). ``tests/test_spice.py`` checks the
+       counted, ``test_cosim_wrapper_word``: word 2437). ``tests/test_spice.py`` checks the
        deck pieces and that ``spice.run`` fails on a missing, garbled or infinite figure, an
        ngspice error and a failed measure. ``tests/test_channel.py``
        (``test_wrap_distance_known``) checks the distance that the row ``wrap_stop`` judges.

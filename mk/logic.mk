@@ -1,8 +1,8 @@
 all: logic
 
 LOGIC_SOURCES := rtl/cunal_pkg.sv rtl/cunal_decode.sv rtl/cunal_logic.sv rtl/cosim/cunal_cosim.sv
-LOGIC_X_RISE ?= 15
-LOGIC_FINE_OFFSET ?= -39
+LOGIC_X_RISE ?= 8
+LOGIC_FINE_OFFSET ?= 108
 
 # The clock gate is the kit's own cell, simulated from its functional model.
 LOGIC_KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog

@@ -113,7 +113,7 @@ def test_cosim_wrapper_word(tmp_path):
     build([PACKAGE, DECODE, LOGIC, COSIM, BENCHES.relative_to(ROOT) / "tb_cosim.sv"], "tb_cosim", target)
     output = run(target)
     assert tally(output) == (9, 0), output
-    assert "word = 3045" in output.splitlines()
+    assert "word = 2437" in output.splitlines()
 
 
 # DELIBERATE TEST BUGS
@@ -203,7 +203,7 @@ def test_synthesis_counts(tmp_path):
     flops = {kind: count for kind, count in kinds.items() if re.match(r"sky130_fd_sc_hd__df", kind)}
     assert flops == {"sky130_fd_sc_hd__dfrtp_1": 126, "sky130_fd_sc_hd__dfrtn_1": 5, "sky130_fd_sc_hd__dfstp_1": 16}
     assert kinds["sky130_fd_sc_hd__dlclkp_1"] == 1
-    assert sum(kinds.values()) == 695
+    assert sum(kinds.values()) == 670
     assert not any(kind.startswith("$") for kind in kinds)
 
 

@@ -229,10 +229,23 @@ def shipped():
     return [(name, int(re.search(rf"^LOGIC_{name} \?= (-?\d+)$", text, re.M)[1])) for name in ("X_RISE", "FINE_OFFSET")]
 
 
+def test_sweep_of_the_shipped_logic_at_tt(tmp_path):
+    faults, offset = sweep(tmp_path, shipped())
+    assert faults == {"early_words": 0, "missing_words": 0, "wrong_words": 0}
+    assert abs(offset) < 2
+
+
 def test_sweep_finds_the_old_change_interval(tmp_path):
     faults, offset = sweep(tmp_path, [("X_RISE", 15), ("FINE_OFFSET", -39)])
     assert faults["wrong_words"] > 20
     assert offset > 400
+
+
+def test_sweep_finds_a_count_delay_past_the_range(tmp_path):
+    # The decode with X_RISE = 8 tolerates 0.48 to 2.56 ns at tt.
+    late = dict(TT, rise_delay=2.75, fall_delay=2.75)
+    faults, _ = sweep(tmp_path, shipped(), late, shots=96)
+    assert faults["wrong_words"] > 0
 
 
 def test_sweep_bench_with_missing_delay_fails(tmp_path):

@@ -5,17 +5,18 @@ module tb_cosim;
 
   localparam real PERIOD_NS = 1000.0 / 240.0;
 
-  // The arbiters put the coarse instant in interval 14 with two fine samples
-  // before fold edge 14, and the falling count reads 5 at the hit. With
-  // X_RISE = 15 and FINE_OFFSET = -39 the word is 5 * 512 + 32 * 14 - 2 + 39.
-  localparam logic [15:0] ARBC     = 16'h7f80;
-  localparam logic [31:0] ARBF     = 32'hffff_fffc;
-  localparam int          EXPECTED = 3045;
+  // The channel's tt delays put the coarse instant of a hit 20.3 ns after the
+  // fire edge in interval 0, with fifteen fine samples before fold edge 0, and
+  // the rising count reads 4 at the hit. With X_RISE = 8 and FINE_OFFSET = 108
+  // the word is 4 * 512 + 512 - 15 - 108.
+  localparam logic [15:0] ARBC     = 16'hfe01;
+  localparam logic [31:0] ARBF     = 32'hffff_8000;
+  localparam int          EXPECTED = 2437;
 
   logic CLK_BUF = 1'b0, RST_N = 1'b0, SHOT = 1'b0, HIT = 1'b0, DET = 1'b0;
   wire  [22:0] out;
 
-  cunal_cosim #(.X_RISE(15), .FINE_OFFSET(-39)) dut (
+  cunal_cosim #(.X_RISE(8), .FINE_OFFSET(108)) dut (
     .in_high ({DET, HIT, SHOT, RST_N, CLK_BUF, ARBC}),
     .in_low  (ARBF),
     .out

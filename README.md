@@ -88,6 +88,41 @@ failures met on the way in `doc/design_notes.rst`, and the review findings with 
 in `doc/design_review.rst`. Every row that is not met or not built is listed in
 `signoff/pending`, which CI prints.
 
+## Logic
+
+The conversion logic (`rtl/`) counts periods on both clock edges with two Gray counters, captures
+both on HIT and decodes the word from the arbiter codes once they have settled. Words count the
+photon's arrival at the SPAD from the fire edge, the CLK_BUF rising edge that launches LASER.
+Two build parameters in `mk/logic.mk` tie the decode to the channel's own delays.
+
+| parameter | value | set from |
+|---|---|---|
+| `LOGIC_X_RISE` | 8 | fold interval in which the captured rising count changes, centred over tt, ss_cold and ff_hot |
+| `LOGIC_FINE_OFFSET` | 108 | LSB from the photon to the fine window's start in P0's frame at tt |
+
+The decode reads the rising count in intervals 12 to 3 and the falling count in intervals 4 to 11,
+so, seen from the coarse sampling instant, the captured rising count must change between the
+starts of intervals 4 and 12 and the falling count eight intervals later, each less 26 ps for the
+coarse arbiters' error. In delay from the CLK_BUF edge that clocks a count (rising edge for
+the rising count, falling edge for the falling count) to the changed count at the capture flops,
+setup included and HIT's delay to those flops taken off, the routed logic must stay within this
+range. It is the bound that the logic's flow must meet.
+
+| corner | tolerated count delay | kit's count delays, rising and falling | margin |
+|---|---|---|---|
+| tt | 0.51 to 2.54 ns | 1.08, 0.93 ns | 0.46 ns |
+| ss_cold | 0.43 to 2.47 ns | 2.46, 2.17 ns | 31 ps |
+| ff_hot | 0.57 to 2.61 ns | 0.68, 0.59 ns | 44 ps |
+
+The kit's count delays come from its Liberty at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95: the
+clock gate, a clock tree bound of one clkbuf_16 driving eight clkbuf_8 of 17 flops each, the
+slower count flop under the synthesized fanout, and the capture setup, less one clkbuf_8 on HIT.
+The margin is their distance from the nearer end of the range with no allowance for the coarse
+error. At ss_cold and ff_hot it is thin, so a routed clock tree much longer than the bound at the
+slow corner, or no buffer on HIT, reads a count at its change. The `word_timing` bench runs the
+shipped logic in Icarus on each corner's block-run delays with the kit's count delays and at both
+ends of the range, and the `channel` bench clocks its logic through the kit's count delays.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine. It runs every bench
