@@ -12,15 +12,15 @@ SHOTS = 512               # photons 2 LSB apart over two periods at each of thre
 MARGIN = 0.1              # intervals between a count's change and the nearest instant it is read
 
 # BLOCK RUNS AT THIS CORNER
-# The same runs as the channel bench's: the locked line gives CLK_BUF to P0, and the bank run with
-# the coarse arbiter's aperture gives the delays from the photon to HIT and from HIT to the coarse
-# sampling instant in P0's frame, and the window start behind that instant.
-lock = blocks.settled_lock()
+# The line at its locked VCN gives CLK_BUF to P0, and the bank run with the coarse arbiter's aperture
+# gives the delays from the photon to HIT and from HIT to the coarse sampling instant in P0's frame,
+# and the window start behind that instant.
+lock = blocks.lock_vcn()
 trigger = 1e-9 + 1.37 * PERIOD
-bank = spice.run(blocks.bank_deck(lock["vcn"], trigger), "bank",
+bank = spice.run(blocks.bank_deck(lock["vcn_lock_v"], trigger), "bank",
                  ["hit_delay_ps", "det_delay_ps", "cck_delay_ps", "coarse_delay_ps", "window_offset_c"])
 aperture = spice.run(blocks.aperture_deck(), "aperture", ["aperture_ps"])["aperture_ps"]
-clock_to_p0 = lock["clock_buf_to_p0"]
+clock_to_p0 = 1e-12 * lock["clock_buf_to_p0_ps"]
 sample_delay = 1e-12 * (bank["cck_delay_ps"] + aperture - bank["coarse_delay_ps"])
 latency = 1e-12 * bank["hit_delay_ps"] + sample_delay - bank["window_offset_c"] * TAU - clock_to_p0
 

@@ -21,11 +21,14 @@ def lock_deck():
 meas tran tclk when v(clk)={half} rise=1
 meas tran pzero max v(p0) from=1n to=16n
 meas tran top max v(p16) from=1n to=16n
+meas tran tbuf when v(clk_buf)={half} rise=1
 let delay = 40n
 let skew = 0
+let buffer_skew = 0
 if pzero > {half}
   meas tran tp0 when v(p0)={half} rise=1
   let skew = tp0 - tclk
+  let buffer_skew = tp0 - tbuf
   if top > {half}
     meas tran tout when v(p16)={half} rise=1 td=tp0
     let delay = tout - tp0
@@ -33,6 +36,7 @@ if pzero > {half}
 end
 set delay_s = "$&delay"
 set skew_s = "$&skew"
+set buffer_s = "$&buffer_skew"
 setplot const"""
     return f"""line delay against VCN
 {spice.head(["dll", "fold"])}
@@ -41,6 +45,9 @@ vclk clk_src 0 pwl(0 0 1n 0 1.05n {{vdd}})
 rclk clk_src clk 50
 ven en 0 0
 xclk clk ref vdd 0 clk_rx
+xlb1 ref lb vdd 0 tap_buffer
+xlb2 lb clk_buf vdd 0 tap_buffer
+cwref ref 0 20f
 xbias vdd 0 ib ibfe bias
 xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b rst ib vdd 0 dll
 xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
@@ -48,7 +55,7 @@ xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
 vrst rst 0 0
 vforce vcn 0 {vdd}
 .option trtol=1
-.save v(clk) v(p0) v(p16)
+.save v(clk) v(clk_buf) v(p0) v(p16)
 .control
 * Vectors that outlive each run are kept in the const plot. With no edge at P16 in the run
 * the delay reads 40 ns, which keeps the low end of the bracket valid.
@@ -90,10 +97,12 @@ while count < 12
   let count = count + 1
 end
 let skew_ps = $skew_s * 1e12
+let buffer_ps = $buffer_s * 1e12
 let delay_ps = $delay_s * 1e12
 echo "vcn_lock_v = $&vnew"
 echo "line_delay_ps = $&delay_ps"
 echo "clock_to_p0_ps = $&skew_ps"
+echo "clock_buf_to_p0_ps = $&buffer_ps"
 .endc
 .end
 """
@@ -128,7 +137,7 @@ def locked_start(prefix, state):
 
 
 def lock_vcn():
-    found = spice.run(lock_deck(), "line_lock", ["vcn_lock_v", "line_delay_ps", "clock_to_p0_ps"])
+    found = spice.run(lock_deck(), "line_lock", ["vcn_lock_v", "line_delay_ps", "clock_to_p0_ps", "clock_buf_to_p0_ps"])
     if abs(found["line_delay_ps"] * 1e-12 - PERIOD) > 5e-12:
         raise spice.SimulationError(f"line search ended at {found['line_delay_ps']:.1f} ps, not one period")
     return found
