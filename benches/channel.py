@@ -1,5 +1,6 @@
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -17,15 +18,16 @@ START_DRIFT = 1e-12
 # The open-loop search gives a VCN close to lock, and a closed-loop run from there with the detector
 # at rest gives the locked VCN and the static phase error that the channel must start with. The bank
 # run and the aperture of a coarse arbiter place the last stop where the coarse interval wraps from
-# 15 to 0, where the decoded period must step.
+# 15 to 0, where the decoded period must step. The aperture needs nothing else and runs alongside.
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
-lock = blocks.settled_lock(SETTLED)
-vcn, settled_error, clock_to_p0 = lock["vcn"], lock["phase_error"], lock["clock_to_p0"]
-
-trigger = 1e-9 + 1.37 * PERIOD
-delays = spice.run(blocks.bank_deck(vcn, trigger), "bank",
-                   ["hit_delay_ps", "cck_delay_ps", "coarse_delay_ps", "replica_delay_ps", "window_offset_c"])
-aperture = spice.run(blocks.aperture_deck(), "aperture", ["aperture_ps"])["aperture_ps"]
+with ThreadPoolExecutor(1) as pool:
+    aperture_run = pool.submit(spice.run, blocks.aperture_deck(), "aperture", ["aperture_ps"], FOLDER / "aperture")
+    lock = blocks.settled_lock(SETTLED)
+    vcn, settled_error, clock_to_p0 = lock["vcn"], lock["phase_error"], lock["clock_to_p0"]
+    trigger = 1e-9 + 1.37 * PERIOD
+    delays = spice.run(blocks.bank_deck(vcn, trigger), "bank",
+                       ["hit_delay_ps", "cck_delay_ps", "coarse_delay_ps", "replica_delay_ps", "window_offset_c"])
+    aperture = aperture_run.result()["aperture_ps"]
 # The last stop's trigger lies where its coarse clock, plus the arbiter's aperture, meets the crossing
 # of the coarse buffers of P0 and P8.
 wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
@@ -39,20 +41,27 @@ clock_to_buffer = lock["clock_to_p0"] - lock["clock_buf_to_p0"]
 
 # STOPS
 # The clock's first edge starts at zero, where the settle run left its own clock, so the channel
-# starts locked. The start is judged on the edges before the window opens, because opening it
-# moves the phase error by a few ps, and SHOT comes late enough to leave eight of them. Fire edge on
-# clock edge 16. Stops lie 12 periods (50 ns) apart at eight fine phases, the first in period 0, and
-# the last at the wrap.
-FIRE_EDGE = 16
+# starts locked. The nine stops run as three decks side by side, three stops a deck. The first deck
+# judges the start on the edges before the window opens, because opening it moves the phase error
+# by a few ps, so its SHOT comes late enough to leave eight of them and it fires on clock edge 16.
+# The other decks fire on edge 8. Stops in a deck lie 10 periods apart, the first in period 0,
+# which leaves a period over the eight clock edges that the logic takes from HIT to re-arming the
+# hit latch. Eight stops lie at eight fine phases, and the last at the wrap.
+FIRE_EDGES = [16, 8, 8]
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
+SPACING = 10
+GROUP = 3
+SLOT = 35e-9               # VALID after its stop, less than the stops' spacing
 CLOCK_START = 0.0
-stops = [CLOCK_START + (FIRE_EDGE + 12 * j + PHASES[j]) * PERIOD for j in range(min(count, 8))]
-if count > 8:
-    stops.append(CLOCK_START + (FIRE_EDGE + 96) * PERIOD + wrap)
-end = stops[-1] + 30e-9
-# SHOT half a period after the logic's clock edge 8. The logic takes it on edge 9 and raises LASER
-# on the eighth edge from there.
-shot = CLOCK_START + (FIRE_EDGE - 7.5) * PERIOD + clock_to_buffer + logic_delay["rise"]
+
+
+def stop_time(index):
+    edge = CLOCK_START + (FIRE_EDGES[index // GROUP] + SPACING * (index % GROUP)) * PERIOD
+    return edge + (wrap if index == 8 else PHASES[index] * PERIOD)
+
+
+stops = [stop_time(index) for index in range(min(count, 9))]
+groups = [list(range(first, min(first + GROUP, len(stops)))) for first in range(0, len(stops), GROUP)]
 
 arbc = [f"arbc{k}" for k in range(16)]
 arbf = [f"arbf{i}" for i in range(32)]
@@ -61,12 +70,18 @@ logic_in = ["det_d", "hit_d", "shot_d", "rst_n_d", "clk_d"] + [f"{name}_d" for n
 logic_out = ["dll_rst_d", "hold_d", "fold_en_d", "clear_d", "arm_d", "laser_d", "valid_d"] + [f"{name}_d" for name in word[::-1]]
 root = spice.Path.cwd()
 
-deck = f"""whole channel, nine stops
+
+def deck(times, fire_edge):
+    end = times[-1] + 30e-9
+    # SHOT half a period after the logic's clock edge fire_edge - 8. The logic takes it on the next
+    # edge and raises LASER on the eighth edge from there.
+    shot = CLOCK_START + (fire_edge - 7.5) * PERIOD + clock_to_buffer + logic_delay["rise"]
+    return f"""whole channel, {len(times)} stops
 {spice.head(["dll", "fold", "fine_bank", "cunal"])}
 
 * SUPPLIES AND SPAD
 vdd vdd 0 {{vdd}}
-{blocks.spad(stops)}
+{blocks.spad(times)}
 
 * CLOCK, RESET AND SHOT
 vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_START} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
@@ -122,52 +137,65 @@ echo "vcn_end_v = $&vcn_end"
 .endc
 .end
 """
-spice.run(deck, "channel", ["vcn_end_v"])
+folders = [FOLDER / f"deck{number}" for number in range(len(groups))]
+with ThreadPoolExecutor(len(groups)) as pool:
+    list(pool.map(lambda group, edge, folder: spice.run(deck([stops[i] for i in group], edge), "channel",
+                                                        ["vcn_end_v"], folder), groups, FIRE_EDGES, folders))
 
-table = channel.read_table(FOLDER / "words.txt")
-found = channel.words(table, VDD)
-per_stop, stray = channel.assign(stops, found)
+# WORDS AND FIRE EDGE OF EACH DECK
 # The fire edge is the CLK_BUF edge that launched LASER.
-laser = channel.rising_edges(table["time"], table["laser"], VDD / 2)
-if laser.size != 1:
-    raise SystemExit(f"expected one fire edge, found {laser.size}")
-fire = laser - logic_delay["rise"]
-if abs(fire[0] - (CLOCK_START + FIRE_EDGE * PERIOD + clock_to_buffer)) > PERIOD / 4:
-    raise SystemExit(f"LASER rose at {laser[0] * 1e9:.3f} ns, not on clock edge {FIRE_EDGE}")
+per_stop, stray, fires, arbiters = [], 0, {}, {}
+for group, edge, folder in zip(groups, FIRE_EDGES, folders):
+    table = channel.read_table(folder / "words.txt")
+    found, extra = channel.assign([stops[i] for i in group], channel.words(table, VDD), SLOT)
+    per_stop += found
+    stray += len(extra)
+    laser = channel.rising_edges(table["time"], table["laser"], VDD / 2)
+    if laser.size != 1:
+        raise SystemExit(f"{folder.name}: expected one fire edge, found {laser.size}")
+    fire = laser[0] - logic_delay["rise"]
+    if abs(fire - (CLOCK_START + edge * PERIOD + clock_to_buffer)) > PERIOD / 4:
+        raise SystemExit(f"{folder.name}: LASER rose at {laser[0] * 1e9:.3f} ns, not on clock edge {edge}")
+    samples = channel.read_table(folder / "arbiters.txt")
+    fires.update({index: fire for index in group})
+    arbiters.update({index: samples for index in group})
+fire = fires[0]
 
 # LOCKED START
-taps = channel.read_table(FOLDER / "taps.txt")
-arbiters = channel.read_table(FOLDER / "arbiters.txt")
+# Only the first deck has locked periods before the window opens.
+taps = channel.read_table(folders[0] / "taps.txt")
 start_edges, start_errors = dll.phase_errors(taps["time"], taps["xc.p0"], taps["xc.p16"], VDD / 2,
                                              CLOCK_START + PERIOD)
-opening = channel.rising_edges(arbiters["time"], arbiters["fold_en"], VDD / 2)
+opening = channel.rising_edges(arbiters[0]["time"], arbiters[0]["fold_en"], VDD / 2)
 if opening.size == 0:
     raise SystemExit("the window never opened")
 before = start_errors[start_edges < opening[0]]
 start_offset, start_drift = channel.start_figures(before, settled_error)
-at_fire = start_errors[start_edges < fire[0]][-1]
+at_fire = start_errors[start_edges < fire][-1]
 print(f"settled_phase_error_ps = {settled_error * 1e12:.3f}")
 print(f"start_phase_offset_ps = {start_offset * 1e12:.3f}")
 print(f"start_drift_ps = {start_drift * 1e12:.3f}")
 print(f"fire_phase_offset_ps = {(at_fire - settled_error) * 1e12:.3f}")
 
 # WRAP STOP
-if count > 8:
-    distance = channel.wrap_distance(taps, stops[-1], VDD, aperture * 1e-12)
+if len(stops) > 8:
+    wrap_taps = channel.read_table(folders[-1] / "taps.txt")
+    distance = channel.wrap_distance(wrap_taps, stops[-1], VDD, aperture * 1e-12)
     print(f"wrap_distance_ps = {distance * 1e12:.2f}")
 
 codes = []
 for index, (stop, words) in enumerate(zip(stops, per_stop)):
     shown = " ".join(str(w) for w in words) or "none"
     moment = stop + 3e-9
-    coarse = "".join(str(int(np.interp(moment, arbiters["time"], arbiters[name]) > VDD / 2)) for name in arbc)
-    fine = "".join(str(int(np.interp(moment, arbiters["time"], arbiters[name]) > VDD / 2)) for name in arbf)
-    print(f"# stop {index}: {(stop - fire[0]) * 1e9:.4f} ns after the fire edge, words {shown}, "
+    table = arbiters[index]
+    coarse = "".join(str(int(np.interp(moment, table["time"], table[name]) > VDD / 2)) for name in arbc)
+    fine = "".join(str(int(np.interp(moment, table["time"], table[name]) > VDD / 2)) for name in arbf)
+    print(f"# stop {index}: {(stop - fires[index]) * 1e9:.4f} ns after the fire edge, words {shown}, "
           f"coarse {coarse}, fine {fine}")
     codes.append(words[0] if len(words) == 1 else np.nan)
 good = [i for i, code in enumerate(codes) if code == code]
 print(f"words = {sum(len(words) == 1 for words in per_stop)}")
-print(f"stray_words = {len(stray)}")
+print(f"stray_words = {stray}")
 print(f"vcn_lock_v = {vcn:.4f}")
 print(f"clock_to_p0_ps = {clock_to_p0 * 1e12:.1f}")
 print(f"aperture_ps = {aperture:.1f}")
@@ -177,9 +205,9 @@ print(f"window_offset_c = {delays['window_offset_c']:.3f}")
 print(f"count_delay_rise_ns = {logic_delay['rise'] * 1e9:.3f}")
 print(f"count_delay_fall_ns = {logic_delay['fall'] * 1e9:.3f}")
 if good:
-    print(f"word_offset_lsb = {np.mean([codes[i] - (stops[i] - fire[0]) / channel.LSB for i in good]):.1f}")
+    print(f"word_offset_lsb = {np.mean([codes[i] - (stops[i] - fires[i]) / channel.LSB for i in good]):.1f}")
 if len(good) == len(stops):
-    relative = [stops[i] - fire[0] for i in good]
+    relative = [stops[i] - fires[i] for i in good]
     print(f"code_error_lsb = {channel.code_error(relative, [codes[i] for i in good]):.3f}")
 else:
     print("# code_error_lsb not printed: a stop has no single word")

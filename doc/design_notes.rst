@@ -337,10 +337,10 @@ Logic and small benches
   channel bench clocks its logic through the kit's count delays.
 - **Little margin on the count delay over the corners.** The kit's count delays run from 0.59 ns
   (ff_hot, falling count) to 2.46 ns (ss_n40C_1v60, rising count), while two counters half a
-  period apart tolerate a spread of half a period. X_RISE = 8 leaves 31 ps at ss_cold and 44 ps
-  at ff_hot. Not fixed: the routed logic must keep the count delay within the range given in the
-  README. Counter flops on a short clock branch of their own, or HIT's path to the capture flops
-  matched to the counters' clock path, would widen it.
+  period apart tolerate a spread of half a period. X_RISE = 8 leaves 24 ps at ss_cold and 52 ps
+  at ff_hot in the CI run of word_timing. Not fixed: the routed logic must keep the count delay
+  within the range given in the README. Counter flops on a short clock branch of their own, or
+  HIT's path to the capture flops matched to the counters' clock path, would widen it.
 - **Icarus shim stepping back in time.** The channel first delayed the logic's clock with a 1 ns
   bridge delay, and ngspice's Icarus shim then reported ten time reversals of 2 to 5 ps in a
   one-stop run at tt, which voids the run. The logic's clock is now a pulse source of its own,
@@ -391,3 +391,18 @@ Channel bench
 - **Bank timing run too short at ss_cold.** The mismatch bench's bank run ended 1.5 ns after the
   hit, before element 31 fired at ss_cold (about 2.1 ns), and every ss_cold sample stopped. It
   runs 3 ns.
+- **Sign-off run past the CI's two hours.** After the logic's clock source was added, the CI run
+  stopped at its 120-minute limit with the three channel runs still in their nine-stop decks.
+  Outside CI, 150 ns of the tt deck took 32 minutes on one thread (13,444 time points, 0.14 s
+  each, three quarters of it in device evaluation), so the 496 ns deck needed close to 110
+  minutes a corner. The logic's clock source was not the cause: without it the same 150 ns took
+  3% less. Fixed: the nine stops run as three decks side by side, stops 10 periods apart in place
+  of 12 (the logic re-arms the hit latch eight clock edges after HIT), and two decks fire on
+  clock edge 8, since only the first judges the start. The open-loop line search stops once the
+  delay is within 1e-5 of a period and runs 9 ns trials, which halves it (the same VCN to 4 uV
+  at tt and ss_cold), and the aperture run goes alongside the lock and settle runs.
+- **Faster solver settings that were not taken.** An explicit trtol of 7 gave the same 4,943
+  time points as the default in 50 ns of the channel, because the XSPICE devices hold it at 1.
+  Gear integration took 1.3 times as long. Device bypass saved 22% but moved P16's first edges
+  by up to 7 ps. The settle run at a 50 ps step limit in place of 5 ps drifted 2.1 ps over its
+  last ten periods against 0.2 ps, so it keeps 5 ps.

@@ -14,13 +14,13 @@ def coarse_buffers(taps=TAPS):
 
 def lock_deck():
     """Line delay of one edge from P0 to P16 at a forced VCN. A regula falsi search on 1/delay, bracketed by a
-    VCN too low to pass the edge and VCN = VDD, finds the VCN that delays the edge by one period."""
+    VCN too low to pass the edge and VCN = VDD, finds the VCN that delays the edge by one period to 0.04 ps."""
     vdd = float(spice.environment()["SIGNOFF_VDD"])
     half = vdd / 2
-    trial = f"""tran 20p 16n
+    trial = f"""tran 20p 9n
 meas tran tclk when v(clk)={half} rise=1
-meas tran pzero max v(p0) from=1n to=16n
-meas tran top max v(p16) from=1n to=16n
+meas tran pzero max v(p0) from=1n to=9n
+meas tran top max v(p16) from=1n to=9n
 meas tran tbuf when v(clk_buf)={half} rise=1
 let delay = 40n
 let skew = 0
@@ -58,7 +58,8 @@ vforce vcn 0 {vdd}
 .save v(clk) v(clk_buf) v(p0) v(p16)
 .control
 * Vectors that outlive each run are kept in the const plot. With no edge at P16 in the run
-* the delay reads 40 ns, which keeps the low end of the bracket valid.
+* the delay reads 40 ns, which keeps the low end of the bracket valid. The search stops once
+* the delay is within 1e-5 of the period.
 setplot const
 let target = 1/{PERIOD}
 let vlow = 0.3
@@ -73,12 +74,18 @@ alter vforce dc = $v_s
 let fhigh = 1/$delay_s - target
 let side = 0
 let count = 0
+let trials = 2
 while count < 12
   let vnew = vhigh - fhigh*(vhigh - vlow)/(fhigh - flow)
   set v_s = "$&vnew"
   alter vforce dc = $v_s
   {trial}
   let fnew = 1/$delay_s - target
+  let count = count + 1
+  let trials = trials + 1
+  if abs(fnew) < 1e-5*target
+    let count = 12
+  end
   if fnew > 0
     let vhigh = vnew
     let fhigh = fnew
@@ -94,7 +101,6 @@ while count < 12
     end
     let side = -1
   end
-  let count = count + 1
 end
 let skew_ps = $skew_s * 1e12
 let buffer_ps = $buffer_s * 1e12
@@ -103,6 +109,7 @@ echo "vcn_lock_v = $&vnew"
 echo "line_delay_ps = $&delay_ps"
 echo "clock_to_p0_ps = $&skew_ps"
 echo "clock_buf_to_p0_ps = $&buffer_ps"
+echo "line_trials = $&trials"
 .endc
 .end
 """

@@ -57,9 +57,10 @@ def figures(text, wanted):
     return found
 
 
-def run(deck, name, wanted):
-    """Run one deck in the bench's folder and return its figures."""
-    folder = Path(environment()["SIGNOFF_DIR"])
+def run(deck, name, wanted, folder=None):
+    """Run one deck in the bench's folder, or in a folder of its own, and return its figures."""
+    folder = Path(folder or environment()["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
     (folder / ".spiceinit").write_text("set ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\nset num_threads=1\n")

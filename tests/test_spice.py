@@ -132,6 +132,15 @@ def test_run_known_divider(signoff_environment):
     assert (signoff_environment / "divider.log").is_file()
 
 
+def test_run_in_a_folder_of_its_own(signoff_environment, tmp_path):
+    ngspice()
+    folder = tmp_path / "deck1"
+    found = spice.run(DIVIDER, "divider", ["out_v"], folder)
+    assert found["out_v"] == pytest.approx(0.45, abs=1e-6)
+    assert (folder / "divider.log").is_file() and (folder / ".spiceinit").is_file()
+    assert not (signoff_environment / "divider.log").exists()
+
+
 def test_run_missing_figure_fails(signoff_environment):
     ngspice()
     with pytest.raises(SimulationError, match="not printed: gain_db"):

@@ -110,16 +110,19 @@ range. It is the bound that the logic's flow must meet.
 
 | corner | tolerated count delay | kit's count delays, rising and falling | margin |
 |---|---|---|---|
-| tt | 0.51 to 2.54 ns | 1.08, 0.93 ns | 0.46 ns |
-| ss_cold | 0.43 to 2.47 ns | 2.46, 2.17 ns | 31 ps |
-| ff_hot | 0.57 to 2.61 ns | 0.68, 0.59 ns | 44 ps |
+| tt | 0.50 to 2.53 ns | 1.08, 0.93 ns | 461 ps |
+| ss_cold | 0.43 to 2.46 ns | 2.46, 2.17 ns | 24 ps |
+| ff_hot | 0.57 to 2.60 ns | 0.68, 0.59 ns | 52 ps |
 
 The kit's count delays come from its Liberty at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95: the
 clock gate, a clock tree bound of one clkbuf_16 driving eight clkbuf_8 of 17 flops each, the
 slower count flop under the synthesized fanout, and the capture setup, less one clkbuf_8 on HIT.
 The margin is their distance from the nearer end of the range with no allowance for the coarse
-error. At ss_cold and ff_hot it is thin, so a routed clock tree much longer than the bound at the
-slow corner, or no buffer on HIT, reads a count at its change. The `word_timing` bench runs the
+error, so at ss_cold the rising count's delay lies 2 ps past the tolerated range and 24 ps inside
+the decode's own limit. Figures are from the `word_timing` bench in the CI run (block runs on the
+schematic with the extracted bank, logic in Icarus). At ss_cold and ff_hot the margin is thin, so
+a routed clock tree longer than the bound at the slow corner, or no buffer on HIT, reads a count
+at its change. The `word_timing` bench runs the
 shipped logic in Icarus on each corner's block-run delays with the kit's count delays and at both
 ends of the range, and the `channel` bench clocks its logic through the kit's count delays.
 
