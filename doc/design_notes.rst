@@ -400,7 +400,12 @@ Channel bench
   of 12 (the logic re-arms the hit latch eight clock edges after HIT), and two decks fire on
   clock edge 8, since only the first judges the start. The open-loop line search stops once the
   delay is within 1e-5 of a period and runs 9 ns trials, which halves it (the same VCN to 4 uV
-  at tt and ss_cold), and the aperture run goes alongside the lock and settle runs.
+  at tt and ss_cold), and the aperture run goes alongside the lock and settle runs. The CI run
+  with these changes still took 7407 s, and with nine decks beside the other benches no
+  ``jitter`` or ``dll_step`` run finished within its limit. Not fixed yet: after that run the
+  stage-spacing row was moved onto the lock rows' runs at both temperature ends, which drops
+  three lock runs of about 15 minutes, and the long lock rows were put first among our own rows,
+  since runs start in row order. No whole CI run has been made with these two changes.
 - **Faster solver settings that were not taken.** An explicit trtol of 7 gave the same 4,943
   time points as the default in 50 ns of the channel, because the XSPICE devices hold it at 1.
   Gear integration took 1.3 times as long. Device bypass saved 22% but moved P16's first edges

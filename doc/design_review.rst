@@ -10,7 +10,8 @@ revision of the plan.
 
 Figures come from the CI run (``.ci/run`` on a clean clone of the second revision, 5485 s on 8
 cores) at tt, ss_cold and ff_hot, and at the temperature ends where a bench runs them. A row
-names its source where a figure is from the first cut, the design notes, the crossed corners or
+names the last CI run (7407 s on 8 cores, with the nine stops in three decks) where its figure
+comes from there. A row names its source where a figure is from the first cut, the design notes, the crossed corners or
 a bench that the CI run stopped before it judged the figure. Each figure names its bench. One
 marked (schematic) is from schematic cells alone, and one marked (extracted bank) is from
 schematic cells with the extracted fine_bank.
@@ -112,9 +113,9 @@ schematic cells with the extracted fine_bank.
      - The whole-channel run needs 20 to 30 minutes on one thread.
      - Minor
      - Channel runs start first; the budget is 25 minutes.
-     - Not met. In the CI run each of the three ``channel`` runs took 75 to 90 minutes on one
-       thread beside the other benches, 55 to 69 minutes of it in the nine-stop run, and the whole
-       run took 5485 s (91 minutes) on 8 cores.
+     - Not met. The nine stops run as three decks side by side. In the last CI run each
+       ``channel`` run took 76 to 86 minutes beside the other benches, its decks 43 to 61 minutes
+       each on one thread, and the whole run took 7407 s (123 minutes) on 8 cores.
    * - R12
      - The fold runs 138 periods and ungated logic costs 0.3 to 0.4 mW; the front end had no
        line.
@@ -175,9 +176,10 @@ schematic cells with the extracted fine_bank.
      - Serious
      - Stage 0, as for R16. Stage 1 now sees a tap's edge like every other stage.
      - ``dll_lock`` prints every stage's delay and ``stage_spread_ps`` for the row
-       ``stage_spacing`` (2 ps, stage 1 included). The CI run gave 2.18 ps at tt, 1.41 ps at
-       ss_cold and 3.57 ps at ff_hot (schematic), with stages 1 and 16 off the mean. Open, pending
-       as ``cunal:spec:stage_spacing``.
+       ``stage_spacing`` (2 ps, stage 1 included) at both temperature ends. The last CI run gave
+       2.08 and 2.39 ps at tt, 1.41 and 1.33 ps at ss_cold and 3.07 and 3.57 ps at ff_hot
+       (schematic), with stages 1 and 16 off the mean. Open, pending as
+       ``cunal:spec:stage_spacing``.
    * - R19
      - At lock the starving n device had 0.09 to 0.16 V of overdrive, the line moved 22 to
        41 ps per mV of VCN, and a mismatch run of 24 stages gave 8.7 and 5.9 ps a stage (two
@@ -187,8 +189,8 @@ schematic cells with the extracted fine_bank.
        and the line to set the gain (R42).
      - Not covered in full. ``dll_lock`` prints ``vcn_lock_v`` but neither the line gain nor the
        overdrive. The row ``stage_sigma`` (``mismatch``, 8 samples at tt and ss_cold, 2 ps) is
-       missed in the CI run at 2.0 to 3.1 ps at tt and 1.5 to 3.0 ps at ss_cold (extracted bank).
-       Open, pending as ``cunal:spec:stage_sigma``.
+       missed in the last CI run at 1.6 to 3.2 ps at tt and 1.3 to 3.2 ps at ss_cold (extracted
+       bank). Open, pending as ``cunal:spec:stage_sigma``.
    * - R20
      - ``dll_step`` started every corner from the tt lock voltage, which at ss_cold gives no
        P16 edge within 2 T, and took the 10 periods before the step as its baseline without
@@ -198,8 +200,9 @@ schematic cells with the extracted fine_bank.
        ``delay_periods``, and fails unless the 10 periods before the step lie within 1 ps of
        their mean (``measure/dll.py``).
      - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The CI run gave 0%, 0% and
-       11.1% overshoot (schematic), so the row is missed at ff_hot after the pump's rework. Open,
-       pending as ``cunal:spec:stability``. ``tests/test_dll.py``
+       11.1% overshoot (schematic), so the row is missed at ff_hot after the pump's rework. In the
+       last CI run no ``dll_step`` run finished within its 30 minutes. Open, pending as
+       ``cunal:spec:stability``. ``tests/test_dll.py``
        (``test_step_from_unsettled_baseline_fails``) checks the baseline.
    * - R21
      - Two measures never returned and fell back to 0, and the 95% crossings fell before the
@@ -250,7 +253,9 @@ schematic cells with the extracted fine_bank.
      - The row ``element_sigma`` (``mismatch``, 8 samples at tt and ss_cold, 2 ps) is missed in the
        CI run at 4.5 to 6.5 ps at tt and 4.2 to 6.3 ps at ss_cold (extracted bank). The design
        notes trace it to the current error of the starving device over an element's 400 ps first
-       node and record the sizings tried. Open, pending as ``cunal:spec:element_sigma``.
+       node and record the sizings tried. In the last two CI runs the bench's fold slew read from
+       2.5e-6 to 40 V/ns across samples, which broke three samples' figures. Open, pending as
+       ``cunal:spec:element_sigma``.
    * - R25
      - The fold drew 2.44 mW and its sixteen replicas 0.99 mW at tt while a window was open,
        0.49 mW averaged over a shot against 0.3 mW for fold, replica and counters together.
@@ -319,10 +324,10 @@ schematic cells with the extracted fine_bank.
        the first step. DLL_RST is held low. The bench judges the eight periods before the window
        opens and fails unless their phase error lies within 2 ps of the settle run's static error
        and drifts less than 1 ps.
-     - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps``. In the CI run tt
-       started locked (0.08 ps off, 0.73 ps of drift). At ss_cold the bench printed 1.72 ps off and
-       -1.88 ps of drift, at ff_hot 1.68 ps and -3.33 ps, and stopped on the drift (extracted
-       bank). The settle run differs from the channel run in its loads and time step. Open, pending
+     - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps``. In the last CI run tt
+       started locked (-0.49 ps off, -0.08 ps of drift). At ss_cold the bench printed 2.26 ps off
+       and -0.39 ps of drift and stopped on the offset, and at ff_hot 1.24 ps and -3.58 ps and
+       stopped on the drift (extracted bank). The settle run differs from the channel run in its loads and time step. Open, pending
        as ``cunal:spec:function``. ``tests/test_channel.py``
        (``test_start_figures_flat_and_drifting``) checks the two figures.
    * - R32
@@ -414,10 +419,10 @@ schematic cells with the extracted fine_bank.
      - Budgets of 60 minutes a channel corner, 10 minutes a ``dll_lock`` run and 90 minutes
        for CI on 8 cores. One replica replaces sixteen (R27), and ``dll_lock`` runs
        ``.tran 20p 700n``.
-     - Not met. The CI run took 5485 s (91 minutes) on 8 cores. Each of its three ``channel`` runs
-       took 75 to 90 minutes on one thread beside the other benches, 55 to 69 minutes of it in the
-       nine-stop run. Every ``dll_lock`` run finished. No row in ``signoff/pending`` holds these
-       times.
+     - Not met. The last CI run took 7407 s (123 minutes) on 8 cores, past CI's 120 minutes.
+       Each ``channel`` run took 76 to 86 minutes, its three decks 43 to 61 minutes each on one
+       thread. Every ``dll_lock`` run finished, but no ``jitter`` or ``dll_step`` run finished
+       within its limit. No row in ``signoff/pending`` holds these times.
    * - R41
      - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
        about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about
@@ -574,7 +579,7 @@ the channel is wrong. Nothing was simulated in that reading. Each case below hel
        delay and clock to REF at its own corner, and places the ninth stop where the coarse
        interval wraps.
      - Built. The bench prints how far the ninth stop lands from the wrap for the row ``wrap_stop``
-       (5 ps). In the CI run it missed by -14.1 ps at tt and printed -51.6 ps at ss_cold and 3.8 ps
-       at ff_hot before stopping on its start check (extracted bank), because the stop is placed
+       (5 ps). In the last CI run it missed by -14.9 ps at tt and printed -52.3 ps at ss_cold and
+       2.8 ps at ff_hot before stopping on its start check (extracted bank), because the stop is placed
        from the bank run's delays and the arbiter's aperture on ideal taps. Open, pending as
        ``cunal:spec:wrap_stop``.

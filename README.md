@@ -19,8 +19,9 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
 
 ## Results
 
-Figures come from the CI run of the sources just before the last few changes (`.ci/run` on a clean
-clone, 91 minutes on 8 cores), unless another run is named. Leaf cells and the levels above are
+Figures come from the last CI run (`.ci/run` on a clean clone, 123 minutes on 8 cores), unless
+another run is named. Its sources differ from these only in the order of the sign-off rows and in
+the worst-stage row, which that run also printed at both temperature ends. Leaf cells and the levels above are
 simulated from their schematics and hand-written netlists, with estimated wire loads on the long
 nets. The delay bank (`fine_bank`, with its 33 elements, 32 fine arbiters and decoupling) is drawn
 and every bench that uses it simulates its merged extraction. Where a row runs at both
@@ -31,22 +32,26 @@ temperature ends, the two values are given for -20 C and 85 C.
 | row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
 | words for nine stops | 9 | 9 | 9, start check failed | 9, start check failed | `channel`, extracted bank |
-| code error, nine stops | 4 LSB | 5.2 LSB | 53.5 LSB, printed only | 10.2 LSB, printed only | `channel`, extracted bank |
-| jitter, .noise estimate | 6 ps rms | none, none | 1.18 ps, 1.39 ps | none, none | `jitter`, extracted bank |
+| code error, nine stops | 4 LSB | 4.5 LSB | 3.3 LSB, printed only | 10.3 LSB, printed only | `channel`, extracted bank |
+| jitter, .noise estimate | 6 ps rms | none, none | none, none | none, none | `jitter`, extracted bank |
 | lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock`, schematic |
 | static phase error | 15 ps | 1.3 ps, 2.3 ps | 4.9 ps, 1.2 ps | 7.7 ps, 0.3 ps | `dll_lock`, schematic |
 | line delay at lock | 0.98 to 1.02 T | 1.000 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock`, schematic |
-| overshoot after a 30 ps step | 10% | 0% | 0% | 11.1% | `dll_step`, schematic |
+| overshoot after a 30 ps step | 10% | none | none | none | `dll_step`, schematic |
 | bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup`, schematic |
 | recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
 | power at 250 kHz | 2.0 mW | fails: 2.17 mW before the logic (below) | | | `power`, extracted bank, run before the clock gate |
 
-The tt channel run stopped in CI on a table that repeated a time below its printed precision;
-its figures above come from the same run's tables read again by the mended reader. At ss_cold
-and ff_hot the channel bench stops after printing, because the phase error drifts by 1.9 and
-3.3 ps over the eight periods before the window opens (1 ps allowed). The code error at ss_cold
-follows the bank step, 19% short there, so the fine code covers four fifths of an interval. The
-jitter bench stops at tt and ff_hot because its own clock-side run leaves the line off lock.
+At ss_cold and ff_hot the channel bench stops after printing, because its start misses the settle
+run's figure. At ss_cold the phase error before the window opens sits 2.26 ps off it (2 ps
+allowed), and at ff_hot it drifts 3.6 ps over those eight periods (1 ps allowed). At tt the words
+sit 9.1 to 17.0 LSB above the photon times, highest for the stops 42 to 45 ns into the window, and
+at ff_hot stop 0 reads a fine code with ones at both ends. The bank step is 19% short at ss_cold,
+so the last fifth of an interval has no fine code of its own, which none of the nine stops hit by
+more than 3.3 LSB. In this run every `jitter` run and every `dll_step` run ran past its time limit
+beside the channel's nine decks, so those rows have no value. In the CI run before, the jitter
+was 1.18 and 1.39 ps at ss_cold (the bench stopped at tt and ff_hot with its own clock-side run
+off lock), and the overshoot was 0% at tt and ss_cold and 11.1% at ff_hot.
 
 The power row fails at tt. In the last complete run of the power bench, made before the logic's
 clock gate was added, the locked line and clock receiver drew 1.67 mW idle and the fold and
@@ -63,21 +68,28 @@ synthesized netlist has no clock buffers after the gate, whose output then swing
 | bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank`, extracted bank |
 | bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank`, extracted bank |
 | window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank, `signoff sim` after the coarse element's change |
-| wrap stop against the wrap | 5 ps | -14.1 ps | -51.6 ps | 3.8 ps | `channel`, extracted bank |
+| wrap stop against the wrap | 5 ps | -14.9 ps | -52.3 ps | 2.8 ps | `channel`, extracted bank |
 | stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank |
+| words off, early or missing in the photon sweep | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
+| word offset at the kit's count delays | -4 to 4 LSB at tt | 0.0 LSB | +39.0 LSB, printed only | -20.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
 | fold crossings a period | 16 | 16 | 16 | 16 | `fold`, schematic |
 | fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold`, schematic |
 | fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load`, schematic |
 | fold kickback of one arbiter | 0.5 ps | 0.01 ps | -0.01 ps | 0.03 ps | `fold_load`, schematic |
-| worst stage against the mean | 2 ps | 2.2 ps | 1.4 ps | 3.6 ps | `dll_lock`, schematic |
+| worst stage against the mean | 2 ps | 2.1 ps, 2.4 ps | 1.4 ps, 1.3 ps | 3.1 ps, 3.6 ps | `dll_lock`, schematic |
 | detector reset pulse | 200 ps | 123 ps | 173 ps | 99 ps | `pfd`, schematic |
 | detector input skew | 2 ps | 0.17 ps | 0.18 ps | 0.15 ps | `pfd`, schematic |
 | pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp`, schematic |
 | pump up against down | 2% | 0.83% | 0.75% | 1.30% | `cp`, schematic |
 | IB_CP after start-up | 8 to 16 uA | 11.5 uA | 9.7 uA | 14.2 uA | `startup`, schematic |
 | IB_FE after start-up | 1.6 to 2.8 uA | 2.08 uA | 1.73 uA | 2.61 uA | `startup`, schematic |
-| stage sigma, 8 samples | 2 ps | 2.0 to 3.1 ps | 2.8 to 3.0 ps | | `mismatch`, extracted bank |
-| element sigma, 8 samples | 2 ps | 4.5 to 6.5 ps | 5.7 to 6.0 ps | | `mismatch`, extracted bank |
+| stage sigma, 8 samples | 2 ps | 1.6 to 3.2 ps | 1.3 to 3.2 ps | | `mismatch`, extracted bank |
+| element sigma, 8 samples | 2 ps | 5.2 to 17.8 ps in six, two broken (below) | 4.2 to 24.5 ps in seven, one broken | | `mismatch`, extracted bank |
+
+The mismatch bench turns each fine arbiter's offset into time through the fold slew at its
+crossings, which reads from 2.5e-6 to 40 V/ns across samples in this run and the one before, so
+its element sigma does not measure the elements yet (7.7e6 and 3.3e5 ps in two tt samples and
+7051 ps in one ss_cold sample).
 
 The lock after a DLL_RST release at 0.05 and 0.8 of a period takes 276 and 280 ns at tt; at 0.55
 the loop does not lock within 600 ns. `fine_bank.toml` holds the drawn core's own rows: zero DRC
@@ -122,9 +134,9 @@ error, so at ss_cold the rising count's delay lies 2 ps past the tolerated range
 the decode's own limit. Figures are from the `word_timing` bench in the CI run (block runs on the
 schematic with the extracted bank, logic in Icarus). At ss_cold and ff_hot the margin is thin, so
 a routed clock tree longer than the bound at the slow corner, or no buffer on HIT, reads a count
-at its change. The `word_timing` bench runs the
-shipped logic in Icarus on each corner's block-run delays with the kit's count delays and at both
-ends of the range, and the `channel` bench clocks its logic through the kit's count delays.
+at its change. The `word_timing` bench runs the shipped logic in Icarus on each corner's block-run
+delays with the kit's count delays and at both ends of the range, and the `channel` bench clocks
+its logic through the kit's count delays.
 
 ## Sign-off
 
@@ -145,9 +157,10 @@ make test      # builds netlists and logic, then runs the tests
 make channel   # the whole channel at tt: nine stops, their words and code error
 ```
 
-`make signoff` runs `signoff run signoff/cunal.toml`. In CI the three `channel` runs are the long
-pole: 75 to 90 minutes each on one thread beside the other benches, of which 55 to 69 minutes is
-the nine-stop run itself. Benches that no row uses (`arbiter`, `hit_cases`) run only through
+`make signoff` runs `signoff run signoff/cunal.toml`. The three `channel` runs are the long pole.
+In the last CI run each took 76 to 86 minutes beside the other benches, 24 to 25 minutes of
+block runs and then its three decks side by side, 43 to 61 minutes each on one thread, and the
+whole run took 7407 s (123 minutes) on 8 cores. Benches that no row uses (`arbiter`, `hit_cases`) run only through
 `signoff sim`, and `make crossings` runs the block benches at the crossed corners.
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
