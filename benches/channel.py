@@ -123,6 +123,7 @@ cd3 fold_en 0 5f
 cd4 clear 0 5f
 cd5 arm 0 5f
 
+.option trtol=1
 .tran 50p {end:.6e}
 .control
 set wr_singlescale
@@ -139,8 +140,10 @@ echo "vcn_end_v = $&vcn_end"
 """
 folders = [FOLDER / f"deck{number}" for number in range(len(groups))]
 with ThreadPoolExecutor(len(groups)) as pool:
-    list(pool.map(lambda group, edge, folder: spice.run(deck([stops[i] for i in group], edge), "channel",
-                                                        ["vcn_end_v"], folder), groups, FIRE_EDGES, folders))
+    runs = [pool.submit(spice.run, deck([stops[i] for i in group], edge), "channel", ["vcn_end_v"], folder)
+            for group, edge, folder in zip(groups, FIRE_EDGES, folders)]
+    for run in runs:
+        run.result()
 
 # WORDS AND FIRE EDGE OF EACH DECK
 # The fire edge is the CLK_BUF edge that launched LASER.

@@ -393,8 +393,8 @@ Channel bench
   runs 3 ns.
 - **Sign-off run past the CI's two hours.** After the logic's clock source was added, the CI run
   stopped at its 120-minute limit with the three channel runs still in their nine-stop decks.
-  Outside CI, 150 ns of the tt deck took 32 minutes on one thread (13,444 time points, 0.14 s
-  each, three quarters of it in device evaluation), so the 496 ns deck needed close to 110
+  In a run outside CI (schematic cells, extracted bank), 150 ns of the tt deck took 32 minutes
+  on one thread (13,444 time points, 0.14 s each, three quarters of it in device evaluation), so the 496 ns deck needed close to 110
   minutes a corner. The logic's clock source was not the cause: without it the same 150 ns took
   3% less. Fixed: the nine stops run as three decks side by side, stops 10 periods apart in place
   of 12 (the logic re-arms the hit latch eight clock edges after HIT), and two decks fire on
@@ -406,8 +406,17 @@ Channel bench
   stage-spacing row was moved onto the lock rows' runs at both temperature ends, which drops
   three lock runs of about 15 minutes, and the long lock rows were put first among our own rows,
   since runs start in row order. No whole CI run has been made with these two changes.
-- **Faster solver settings that were not taken.** An explicit trtol of 7 gave the same 4,943
-  time points as the default in 50 ns of the channel, because the XSPICE devices hold it at 1.
+- **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
+  extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
+  50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block
+  decks do.
   Gear integration took 1.3 times as long. Device bypass saved 22% but moved P16's first edges
   by up to 7 ps. The settle run at a 50 ps step limit in place of 5 ps drifted 2.1 ps over its
   last ten periods against 0.2 ps, so it keeps 5 ps.
+- **Fold slew of the mismatch bench.** In the last two CI runs the mismatch bench read the fold
+  slew at its crossings as 2.5e-6 to 40 V/ns across samples (extracted bank), and since each
+  fine arbiter's offset is turned into time through it, element sigma came out at 4.2 to 24 ps
+  where the slew read low and 7051 ps to 7.7e6 ps in three samples. In tt sample 3 FOLD_P and
+  FOLD_N both rest low for long stretches of the line run, so their difference meets zero with
+  no slope, and the bench takes those points as crossings. Not fixed: the cause of the resting
+  rails is not found, and the row stays pending.
