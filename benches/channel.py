@@ -18,19 +18,16 @@ START_DRIFT = 1e-12
 # The open-loop search gives a VCN close to lock, and a closed-loop run from there with the detector
 # at rest gives the locked VCN and the static phase error that the channel must start with. The bank
 # run and the aperture of a coarse arbiter place the last stop where the coarse interval wraps from
-# 15 to 0, where the decoded period must step. The aperture needs nothing else and runs alongside.
+# 15 to 0, where the decoded period must step. The aperture needs nothing else and runs alongside the
+# lock, and the bank run alongside the decks that hold no wrap stop.
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
-with ThreadPoolExecutor(1) as pool:
-    aperture_run = pool.submit(spice.run, blocks.aperture_deck(), "aperture", ["aperture_ps"], FOLDER / "aperture")
-    lock = blocks.settled_lock(SETTLED)
-    vcn, settled_error, clock_to_p0 = lock["vcn"], lock["phase_error"], lock["clock_to_p0"]
-    trigger = 1e-9 + 1.37 * PERIOD
-    delays = spice.run(blocks.bank_deck(vcn, trigger), "bank",
+pool = ThreadPoolExecutor(4)
+aperture_run = pool.submit(spice.run, blocks.aperture_deck(), "aperture", ["aperture_ps"], FOLDER / "aperture")
+lock = blocks.settled_lock(SETTLED)
+vcn, settled_error, clock_to_p0 = lock["vcn"], lock["phase_error"], lock["clock_to_p0"]
+trigger = 1e-9 + 1.37 * PERIOD
+bank_run = pool.submit(spice.run, blocks.bank_deck(vcn, trigger), "bank",
                        ["hit_delay_ps", "cck_delay_ps", "coarse_delay_ps", "replica_delay_ps", "window_offset_c"])
-    aperture = aperture_run.result()["aperture_ps"]
-# The last stop's trigger lies where its coarse clock, plus the arbiter's aperture, meets the crossing
-# of the coarse buffers of P0 and P8.
-wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
 
 # LOGIC DELAYS
 # The logic runs with zero-delay flops, so its clock is CLK_BUF as the settle run times it, each edge
@@ -55,13 +52,16 @@ SLOT = 35e-9               # VALID after its stop, less than the stops' spacing
 CLOCK_START = 0.0
 
 
-def stop_time(index):
+WRAP_STOP = 8
+
+
+def stop_time(index, wrap=None):
     edge = CLOCK_START + (FIRE_EDGES[index // GROUP] + SPACING * (index % GROUP)) * PERIOD
-    return edge + (wrap if index == 8 else PHASES[index] * PERIOD)
+    return edge + (wrap if index == WRAP_STOP else PHASES[index] * PERIOD)
 
 
-stops = [stop_time(index) for index in range(min(count, 9))]
-groups = [list(range(first, min(first + GROUP, len(stops)))) for first in range(0, len(stops), GROUP)]
+indices = list(range(min(count, 9)))
+groups = [indices[first:first + GROUP] for first in range(0, len(indices), GROUP)]
 
 arbc = [f"arbc{k}" for k in range(16)]
 arbf = [f"arbf{i}" for i in range(32)]
@@ -139,11 +139,24 @@ echo "vcn_end_v = $&vcn_end"
 .end
 """
 folders = [FOLDER / f"deck{number}" for number in range(len(groups))]
-with ThreadPoolExecutor(len(groups)) as pool:
-    runs = [pool.submit(spice.run, deck([stops[i] for i in group], edge), "channel", ["vcn_end_v"], folder)
-            for group, edge, folder in zip(groups, FIRE_EDGES, folders)]
-    for run in runs:
-        run.result()
+
+
+def start_deck(number, wrap=None):
+    times = [stop_time(index, wrap) for index in groups[number]]
+    return pool.submit(spice.run, deck(times, FIRE_EDGES[number]), "channel", ["vcn_end_v"], folders[number])
+
+
+runs = {number: start_deck(number) for number, group in enumerate(groups) if WRAP_STOP not in group}
+delays = bank_run.result()
+aperture = aperture_run.result()["aperture_ps"]
+# The last stop's trigger lies where its coarse clock, plus the arbiter's aperture, meets the crossing
+# of the coarse buffers of P0 and P8.
+wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
+runs.update({number: start_deck(number, wrap) for number, group in enumerate(groups) if WRAP_STOP in group})
+for run in runs.values():
+    run.result()
+pool.shutdown()
+stops = [stop_time(index, wrap) for index in indices]
 
 # WORDS AND FIRE EDGE OF EACH DECK
 # The fire edge is the CLK_BUF edge that launched LASER.

@@ -413,6 +413,13 @@ Channel bench
   Gear integration took 1.3 times as long. Device bypass saved 22% but moved P16's first edges
   by up to 7 ps. The settle run at a 50 ps step limit in place of 5 ps drifted 2.1 ps over its
   last ten periods against 0.2 ps, so it keeps 5 ps.
+  In the first 12 ns of a tt deck, before the window opens, the logic's clock events cost a
+  quarter of the time points: 1,430 with them and 1,071 with the clock source held low. A sine
+  with the same threshold crossings in place of the clock's pulse source saved 2%, so the
+  events and not the source's corners cost the points; the adc bridge also times an edge only
+  to the nearest time point, which a slow sine would worsen. The pulse source stays. A quarter of those time points were
+  rejected; Newton limits of 6 and 25 iterations a point gave the same 1,430 points and 380
+  rejections, so the rejections come from the truncation error and not from Newton failures.
 - **Fold slew of the mismatch bench.** In the last two CI runs the mismatch bench read the fold
   slew at its crossings as 2.5e-6 to 40 V/ns across samples (extracted bank), and since each
   fine arbiter's offset is turned into time through it, element sigma came out at 4.2 to 24 ps

@@ -196,14 +196,15 @@ schematic cells with the extracted fine_bank.
        P16 edge within 2 T, and took the 10 periods before the step as its baseline without
        checking them.
      - Serious
-     - The bench locks from power-up at its own corner for 185 periods before the step, prints
-       ``delay_periods``, and fails unless the 10 periods before the step lie within 1 ps of
-       their mean (``measure/dll.py``).
+     - The bench searches its own corner's open-loop VCN, closes the loop from there for 60
+       periods before the step, prints ``delay_periods``, and fails unless the 10 periods before
+       the step lie within 1 ps of their mean (``measure/dll.py``).
      - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The CI run gave 0%, 0% and
        11.1% overshoot (schematic), so the row is missed at ff_hot after the pump's rework. In the
        last CI run no ``dll_step`` run finished within its 30 minutes. Open, pending as
        ``cunal:spec:stability``. ``tests/test_dll.py``
-       (``test_step_from_unsettled_baseline_fails``) checks the baseline.
+       (``test_step_from_unsettled_baseline_fails``) checks the baseline and
+       ``test_step_figures_known_answers`` the figures of a synthetic locked line.
    * - R21
      - Two measures never returned and fell back to 0, and the 95% crossings fell before the
        ramp ended, so ``settle_ns`` was 0 at every corner. IB_FE was 1.36 uA at ss_cold and

@@ -385,10 +385,12 @@ write settle.raw
 """
 
 
-def aperture_deck(steps=13, span=400e-12):
+def aperture_deck(steps=9, span=400e-12):
     """Where a coarse arbiter samples after its clock edge: arbiter 0 of the sixteen on the coarse clock
     driver, its inputs the coarse tap buffers of taps P0 and P8 from ideal sources, and a bisection on
-    the clock edge against the crossing of the buffer outputs that P0's second rising edge makes."""
+    the clock edge against the crossing of the buffer outputs that P0's second rising edge makes. The
+    arbiter samples after its clock, which comes after its source's edge, so the source's edge is
+    searched over the span before the crossing, and nine halvings leave 0.8 ps."""
     vdd = float(spice.environment()["SIGNOFF_VDD"])
     half = vdd / 2
     edge = 1e-9 + PERIOD
@@ -412,7 +414,7 @@ set cross_s = "$&tcross"
 setplot const
 let crossing = $cross_s
 let early = -{span}
-let late = {span}
+let late = 0
 let count = 0
 while count < {steps}
   let shift = (early + late)/2

@@ -235,14 +235,14 @@ def lock_figures(signals):
     yield "lock_ns", lock_time(ref_edges, errors) * 1e9
 
 
-def step_figures(signals):
+def step_figures(signals, start):
+    """The step's figures in a run that begins closed-loop at start."""
     time = signal(signals, "time")
     level = half_supply(signals)
     taps = [signal(signals, name) for name in TAPS]
-    release = release_time(time, signal(signals, "rst"), level)
-    ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, release)
+    ref_edges, errors = phase_errors(time, taps[0], taps[STAGES], level, start)
     clock_edges = crossings(time, signal(signals, "ref"), level)
-    step, baseline, index = step_response(clock_edges[clock_edges >= release], ref_edges, errors)
+    step, baseline, index = step_response(clock_edges[clock_edges >= start], ref_edges, errors)
     yield "delay_periods", line_delay(time, taps, level, ref_edges[index - SETTLED_PERIODS]) / PERIOD
     yield "baseline_ps", baseline * 1e12
     percent, gain = overshoot(errors, step, baseline, index)
@@ -252,14 +252,12 @@ def step_figures(signals):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("lock", "step"):
-        print("usage: dll.py lock|step", file=sys.stderr)
+    if len(argv) != 2 or argv[1] != "lock":
+        print("usage: dll.py lock", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    bench = {"lock": "dll_lock", "step": "dll_step"}[argv[1]]
-    signals = read_raw(os.path.join(folder, f"{bench}.raw"))
-    figures = lock_figures(signals) if argv[1] == "lock" else step_figures(signals)
-    for name, value in figures:
+    signals = read_raw(os.path.join(folder, "dll_lock.raw"))
+    for name, value in lock_figures(signals):
         print(f"{name} = {value:.6g}", flush=True)
     return 0
 

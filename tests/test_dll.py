@@ -284,3 +284,47 @@ def test_lock_figures_on_an_unlocked_line_fail():
     signals, _, _ = acquiring_line(final=-40e-12)
     with pytest.raises(dll.MeasureError):
         dict(dll.lock_figures(signals))
+
+
+def stepped_line(periods=45, step_at=25, gain=0.2, ring=0.0, step=30e-12):
+    """A locked line whose REF, and P0 with it, moves late by step at period step_at, after which the
+    line's delay follows a first-order loop. The error read at P0 edge k belongs to the edge launched
+    one period earlier, so the delay launched at edge k is the error read at edge k + 1."""
+    errors = first_order(periods + 1, step_at, gain, ring) * step / 30e-12
+    extra = np.zeros(periods)
+    extra[step_at:] = errors[step_at + 1:periods + 1]
+    starts = 0.3 * T + np.arange(periods) * T + np.where(np.arange(periods) >= step_at, step, 0.0)
+    time = np.arange(0, (periods + 1.5) * T, 1e-12)
+    signals = {"time": time, "vdd": np.full_like(time, 1.8)}
+
+    def train(edges):
+        value = np.zeros_like(time)
+        for edge in edges:
+            value += np.clip((time - edge) / 20e-12, 0, 1) - np.clip((time - edge - T / 2) / 20e-12, 0, 1)
+        return 1.8 * value
+
+    signals["ref"] = train(starts - 100e-12)
+    for tap in range(17):
+        signals[f"p{tap}"] = train(starts + tap * (T + extra) / 16)
+    return signals
+
+
+def test_step_figures_known_answers():
+    figures = dict(dll.step_figures(stepped_line(), 1e-9))
+    assert figures["step_ps"] == pytest.approx(30.0, abs=0.05)
+    assert figures["baseline_ps"] == pytest.approx(0.0, abs=0.05)
+    assert figures["loop_gain"] == pytest.approx(0.2, abs=0.005)
+    assert figures["overshoot_pct"] == pytest.approx(0.0, abs=0.1)
+    assert figures["delay_periods"] == pytest.approx(1.0, abs=1e-4)
+    ringing = dict(dll.step_figures(stepped_line(ring=0.15, gain=0.4), 1e-9))
+    assert ringing["overshoot_pct"] == pytest.approx(15.0, abs=0.3)
+    assert ringing["loop_gain"] == pytest.approx(0.4, abs=0.005)
+
+
+def test_step_figures_fail_without_a_step_after_start():
+    signals = stepped_line()
+    with pytest.raises(dll.MeasureError):
+        dict(dll.step_figures(signals, 30 * T))
+    del signals["ref"]
+    with pytest.raises(dll.MeasureError):
+        dict(dll.step_figures(signals, 1e-9))
