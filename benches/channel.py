@@ -72,7 +72,8 @@ root = spice.Path.cwd()
 
 
 def deck(times, fire_edge):
-    end = times[-1] + 30e-9
+    # VALID follows HIT by six clock edges at most, 25.0 ns, and HIT the stop by about 0.6 ns.
+    end = times[-1] + 27e-9
     # SHOT half a period after the logic's clock edge fire_edge - 8. The logic takes it on the next
     # edge and raises LASER on the eighth edge from there.
     shot = CLOCK_START + (fire_edge - 7.5) * PERIOD + clock_to_buffer + logic_delay["rise"]

@@ -4,7 +4,7 @@ DLL lock from power-up with bias, clock receiver, tap loads and the bank bias br
 
 .param tper=4.16667n
 .param rst_phase=0.3
-.param tstop=600n
+.param tstop=540n
 
 * SUPPLY, CLOCK AND RESET
 * The clock source starts 0.2 ns late, so a release phase of 0 falls just before a REF edge.

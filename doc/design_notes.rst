@@ -402,10 +402,21 @@ Channel bench
   delay is within 1e-5 of a period and runs 9 ns trials, which halves it (the same VCN to 4 uV
   at tt and ss_cold), and the aperture run goes alongside the lock and settle runs. The CI run
   with these changes still took 7407 s, and with nine decks beside the other benches no
-  ``jitter`` or ``dll_step`` run finished within its limit. Not fixed yet: after that run the
-  stage-spacing row was moved onto the lock rows' runs at both temperature ends, which drops
-  three lock runs of about 15 minutes, and the long lock rows were put first among our own rows,
-  since runs start in row order. No whole CI run has been made with these two changes.
+  ``jitter`` or ``dll_step`` run finished within its limit. The next CI run had the
+  stage-spacing row on the lock rows' runs at both temperature ends (three lock runs fewer), the
+  long lock rows first among our own, ``dll_step`` closing its loop from the open-loop VCN in
+  place of a 185-period lock from power-up, lock runs of 600 ns in place of 700 ns, an aperture
+  search of nine halvings in place of thirteen, and the bank run beside the decks without the
+  wrap stop. It took 7368 s and failed: with 11 to 17 runs on the 8 cores, the ``dll_lock``
+  run at ff_hot -20 C and four ``jitter`` runs passed their 30 minutes, each ``dll_step`` run
+  took about 18 minutes against 8 alone, and the channel took 78 to 87 minutes a corner
+  (decks of 47 to 66 minutes, 0.22 to 0.24 s a time point against 0.14 s alone). Since then: the aperture search
+  starts at P0's first edge (58.78 and 100.16 ps at tt and ss_cold, as from the second edge),
+  the release-phase runs stop at 450 ns and the lock runs at 540 ns, ``dll_step`` steps after
+  50 periods in place of 60 and runs 20 after, the channel decks end
+  27 ns after their last stop, the fold rows' runs start before the bias rows', and the lock,
+  step and jitter runs get 40, 30 and 40 minutes. Not fixed: the sign-off work is still about
+  900 core-minutes, two thirds of it in the channel, lock, mismatch and jitter runs.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
   50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block
@@ -413,13 +424,14 @@ Channel bench
   Gear integration took 1.3 times as long. Device bypass saved 22% but moved P16's first edges
   by up to 7 ps. The settle run at a 50 ps step limit in place of 5 ps drifted 2.1 ps over its
   last ten periods against 0.2 ps, so it keeps 5 ps.
-  In the first 12 ns of a tt deck, before the window opens, the logic's clock events cost a
-  quarter of the time points: 1,430 with them and 1,071 with the clock source held low. A sine
-  with the same threshold crossings in place of the clock's pulse source saved 2%, so the
-  events and not the source's corners cost the points; the adc bridge also times an edge only
-  to the nearest time point, which a slow sine would worsen. The pulse source stays. A quarter of those time points were
-  rejected; Newton limits of 6 and 25 iterations a point gave the same 1,430 points and 380
-  rejections, so the rejections come from the truncation error and not from Newton failures.
+  In the first 12 ns of a tt deck (the second deck, schematic cells, extracted bank) the deck took
+  1,430 time points, 380 of them rejected. Newton limits of 6 and 25 iterations a point gave the
+  same 1,430 and 380, so the rejections come from the truncation error and not from Newton
+  failures. Bridge and co-simulation delays of 1 fs and 10 ps in place of 1 ps gave 1,430 and
+  1,420, and a sine with the same threshold crossings in place of the logic clock's pulse source
+  1,399. With the logic's clock held low the deck took 1,071, but the logic then never opened
+  the window, which the clocked logic does 5.5 ns into this deck, so that run does not tell
+  the cost of the clock events from that of the running fold.
 - **Fold slew of the mismatch bench.** In the last two CI runs the mismatch bench read the fold
   slew at its crossings as 2.5e-6 to 40 V/ns across samples (extracted bank), and since each
   fine arbiter's offset is turned into time through it, element sigma came out at 4.2 to 24 ps

@@ -388,12 +388,13 @@ write settle.raw
 def aperture_deck(steps=9, span=400e-12):
     """Where a coarse arbiter samples after its clock edge: arbiter 0 of the sixteen on the coarse clock
     driver, its inputs the coarse tap buffers of taps P0 and P8 from ideal sources, and a bisection on
-    the clock edge against the crossing of the buffer outputs that P0's second rising edge makes. The
-    arbiter samples after its clock, which comes after its source's edge, so the source's edge is
+    the clock edge against the crossing of the buffer outputs that P0's first rising edge makes, a
+    nanosecond after the operating point, which leaves the buffers as settled as a running line does.
+    The arbiter samples after its clock, which comes after its source's edge, so the source's edge is
     searched over the span before the crossing, and nine halvings leave 0.8 ps."""
     vdd = float(spice.environment()["SIGNOFF_VDD"])
     half = vdd / 2
-    edge = 1e-9 + PERIOD
+    edge = 1e-9
     others = "\n".join(f"xa{k} ck vdd 0 q{k} vdd 0 arbiter" for k in range(1, 16))
     return f"""coarse arbiter aperture
 {spice.head(["fine_bank"])}
