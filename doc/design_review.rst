@@ -10,7 +10,8 @@ revision of the plan.
 
 Figures come from the CI run (``.ci/run`` on a clean clone of the second revision, 5485 s on 8
 cores) at tt, ss_cold and ff_hot, and at the temperature ends where a bench runs them. A row
-names the last CI run (7407 s on 8 cores, with the nine stops in three decks) where its figure
+names the last CI run (7368 s on 8 cores, nine stops in three decks; it failed on two runs'
+time limits) where its figure
 comes from there. A row names its source where a figure is from the first cut, the design notes, the crossed corners or
 a bench that the CI run stopped before it judged the figure. Each figure names its bench. One
 marked (schematic) is from schematic cells alone, and one marked (extracted bank) is from
@@ -114,8 +115,8 @@ schematic cells with the extracted fine_bank.
      - Minor
      - Channel runs start first; the budget is 25 minutes.
      - Not met. The nine stops run as three decks side by side. In the last CI run each
-       ``channel`` run took 76 to 86 minutes beside the other benches, its decks 43 to 61 minutes
-       each on one thread, and the whole run took 7407 s (123 minutes) on 8 cores.
+       ``channel`` run took 78 to 87 minutes beside the other benches, its decks 47 to 66 minutes
+       each on one thread, and the whole run took 7368 s (123 minutes) on 8 cores.
    * - R12
      - The fold runs 138 periods and ungated logic costs 0.3 to 0.4 mW; the front end had no
        line.
@@ -177,8 +178,9 @@ schematic cells with the extracted fine_bank.
      - Stage 0, as for R16. Stage 1 now sees a tap's edge like every other stage.
      - ``dll_lock`` prints every stage's delay and ``stage_spread_ps`` for the row
        ``stage_spacing`` (2 ps, stage 1 included) at both temperature ends. The last CI run gave
-       2.08 and 2.39 ps at tt, 1.41 and 1.33 ps at ss_cold and 3.07 and 3.57 ps at ff_hot
-       (schematic), with stages 1 and 16 off the mean. Open, pending as
+       2.08 and 2.39 ps at tt, 1.43 and 1.34 ps at ss_cold and 3.59 ps at ff_hot 85 C, where the
+       -20 C run passed its time limit (3.07 ps in the run before) (schematic), with stages 1
+       and 16 off the mean. Open, pending as
        ``cunal:spec:stage_spacing``.
    * - R19
      - At lock the starving n device had 0.09 to 0.16 V of overdrive, the line moved 22 to
@@ -199,9 +201,9 @@ schematic cells with the extracted fine_bank.
      - The bench searches its own corner's open-loop VCN, closes the loop from there for 50
        periods before the step, prints ``delay_periods``, and fails unless the 10 periods before
        the step lie within 1 ps of their mean (``measure/dll.py``).
-     - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The CI run gave 0%, 0% and
-       11.1% overshoot (schematic), so the row is missed at ff_hot after the pump's rework. In the
-       last CI run no ``dll_step`` run finished within its 30 minutes. Open, pending as
+     - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The last CI run gave 0%, 0%
+       and 10.1% overshoot (schematic), with loop gains of 0.07, 0.08 and 0.09 a cycle, so the row
+       is missed at ff_hot after the pump's rework. Open, pending as
        ``cunal:spec:stability``. ``tests/test_dll.py``
        (``test_step_from_unsettled_baseline_fails``) checks the baseline and
        ``test_step_figures_known_answers`` the figures of a synthetic locked line.
@@ -326,8 +328,8 @@ schematic cells with the extracted fine_bank.
        opens and fails unless their phase error lies within 2 ps of the settle run's static error
        and drifts less than 1 ps.
      - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps``. In the last CI run tt
-       started locked (-0.49 ps off, -0.08 ps of drift). At ss_cold the bench printed 2.26 ps off
-       and -0.39 ps of drift and stopped on the offset, and at ff_hot 1.24 ps and -3.58 ps and
+       started locked (-0.49 ps off, -0.07 ps of drift). At ss_cold the bench printed 2.16 ps off
+       and 0.00 ps of drift and stopped on the offset, and at ff_hot 1.18 ps and -3.69 ps and
        stopped on the drift (extracted bank). The settle run differs from the channel run in its loads and time step. Open, pending
        as ``cunal:spec:function``. ``tests/test_channel.py``
        (``test_start_figures_flat_and_drifting``) checks the two figures.
@@ -418,12 +420,13 @@ schematic cells with the extracted fine_bank.
        120 minutes.
      - Minor
      - Budgets of 60 minutes a channel corner, 10 minutes a ``dll_lock`` run and 90 minutes
-       for CI on 8 cores. One replica replaces sixteen (R27), and ``dll_lock`` runs
-       ``.tran 20p 700n``.
-     - Not met. The last CI run took 7407 s (123 minutes) on 8 cores, past CI's 120 minutes.
-       Each ``channel`` run took 76 to 86 minutes, its three decks 43 to 61 minutes each on one
-       thread. Every ``dll_lock`` run finished, but no ``jitter`` or ``dll_step`` run finished
-       within its limit. No row in ``signoff/pending`` holds these times.
+       for CI on 8 cores. One replica replaces sixteen (R27), ``dll_lock`` runs
+       ``.tran 20p 540n`` and ``dll_step`` closes its loop from the open-loop VCN.
+     - Not met. The last CI run took 7368 s (123 minutes) on 8 cores, past CI's 120 minutes.
+       Each ``channel`` run took 78 to 87 minutes, its three decks 47 to 66 minutes each on one
+       thread. With 11 to 17 runs on the 8 cores the ``dll_lock`` run at ff_hot -20 C and four
+       ``jitter`` runs passed their 30 minutes, and the ``dll_lock`` runs that finished took 22
+       to 25 minutes. No row in ``signoff/pending`` holds these times.
    * - R41
      - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
        about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about
@@ -504,9 +507,9 @@ schematic cells with the extracted fine_bank.
      - The detector's P16 side is live from the release of DLL_RST, its P0 side is held until
        the first P16 edge arms it, and that edge sets DEC (``pfd``).
      - ``dll_lock`` at tt with DLL_RST released at 0.05, 0.55 and 0.8 of a period, row
-       ``lock_release_phase`` (1000 ns). In the CI run it locked in 276 ns at 0.05 and 280 ns at
-       0.8, and at 0.55 the phase error was still outside its band at the end of the 700 ns run
-       (schematic). The detector's arming is not mended yet. Open, pending as
+       ``lock_release_phase`` (1000 ns). In the last CI run it locked in 276 ns at 0.05 and 280 ns
+       at 0.8, and at 0.55 the line settled at 0.57 of a period with 1.8 ns of phase error, a false
+       lock, within the 600 ns run (schematic). The release runs now stop at 450 ns. The detector's arming is not mended yet. Open, pending as
        ``cunal:spec:lock_release_phase``.
    * - R49
      - A unit is 1.5 to 2 fF and narrow first metal about 0.1 fF per um, so one extra micron on
@@ -580,7 +583,7 @@ the channel is wrong. Nothing was simulated in that reading. Each case below hel
        delay and clock to REF at its own corner, and places the ninth stop where the coarse
        interval wraps.
      - Built. The bench prints how far the ninth stop lands from the wrap for the row ``wrap_stop``
-       (5 ps). In the last CI run it missed by -14.9 ps at tt and printed -52.3 ps at ss_cold and
-       2.8 ps at ff_hot before stopping on its start check (extracted bank), because the stop is placed
+       (5 ps). In the last CI run it missed by -14.7 ps at tt and printed -52.4 ps at ss_cold and
+       3.0 ps at ff_hot before stopping on its start check (extracted bank), because the stop is placed
        from the bank run's delays and the arbiter's aperture on ideal taps. Open, pending as
        ``cunal:spec:wrap_stop``.

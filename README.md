@@ -19,9 +19,12 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
 
 ## Results
 
-Figures come from the last CI run (`.ci/run` on a clean clone, 123 minutes on 8 cores), unless
-another run is named. Its sources differ from these only in the order of the sign-off rows and in
-the worst-stage row, which that run also printed at both temperature ends. Leaf cells and the levels above are
+Figures come from the last CI run (`.ci/run` on a clean clone, 7368 s on 8 cores), unless another
+run is named. That run failed: with 11 to 17 runs on the 8 cores, the lock run at ff_hot -20 C and
+four jitter runs passed their time limits. Its sources differ from these in where the aperture
+search starts, in the lengths of the lock, release-phase and step runs and of the channel decks'
+tails, in the order of the fold rows and in the time limits (design notes, "Sign-off run past the
+CI's two hours"). Leaf cells and the levels above are
 simulated from their schematics and hand-written netlists, with estimated wire loads on the long
 nets. The delay bank (`fine_bank`, with its 33 elements, 32 fine arbiters and decoupling) is drawn
 and every bench that uses it simulates its merged extraction. Where a row runs at both
@@ -32,26 +35,27 @@ temperature ends, the two values are given for -20 C and 85 C.
 | row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
 | words for nine stops | 9 | 9 | 9, start check failed | 9, start check failed | `channel`, extracted bank |
-| code error, nine stops | 4 LSB | 4.5 LSB | 3.3 LSB, printed only | 10.3 LSB, printed only | `channel`, extracted bank |
-| jitter, .noise estimate | 6 ps rms | none, none | none, none | none, none | `jitter`, extracted bank |
-| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock`, schematic |
-| static phase error | 15 ps | 1.3 ps, 2.3 ps | 4.9 ps, 1.2 ps | 7.7 ps, 0.3 ps | `dll_lock`, schematic |
-| line delay at lock | 0.98 to 1.02 T | 1.000 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock`, schematic |
-| overshoot after a 30 ps step | 10% | none | none | none | `dll_step`, schematic |
+| code error, nine stops | 4 LSB | 5.3 LSB | 53.7 LSB, printed only | 10.2 LSB, printed only | `channel`, extracted bank |
+| jitter, .noise estimate | 6 ps rms | none (time limit), 1.70 ps printed and stopped | 1.18 ps, 1.39 ps | 1.85 ps, 1.81 ps, each printed and stopped | `jitter`, extracted bank |
+| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | none (time limit), 276 ns | `dll_lock`, schematic |
+| static phase error | 15 ps | 2.7 ps, 2.3 ps | 5.1 ps, 0.9 ps | none (time limit), 0.2 ps | `dll_lock`, schematic |
+| line delay at lock | 0.98 to 1.02 T | 0.999 T, 1.001 T | 0.999 T, 1.000 T | none (time limit), 1.000 T | `dll_lock`, schematic |
+| overshoot after a 30 ps step | 10% | 0% | 0% | 10.1% | `dll_step`, schematic |
 | bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup`, schematic |
 | recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
 | power at 250 kHz | 2.0 mW | fails: 2.17 mW before the logic (below) | | | `power`, extracted bank, run before the clock gate |
 
 At ss_cold and ff_hot the channel bench stops after printing, because its start misses the settle
-run's figure. At ss_cold the phase error before the window opens sits 2.26 ps off it (2 ps
-allowed), and at ff_hot it drifts 3.6 ps over those eight periods (1 ps allowed). At tt the words
-sit 9.1 to 17.0 LSB above the photon times, highest for the stops 42 to 45 ns into the window, and
-at ff_hot stop 0 reads a fine code with ones at both ends. The bank step is 19% short at ss_cold,
-so the last fifth of an interval has no fine code of its own, which none of the nine stops hit by
-more than 3.3 LSB. In this run every `jitter` run and every `dll_step` run ran past its time limit
-beside the channel's nine decks, so those rows have no value. In the CI run before, the jitter
-was 1.18 and 1.39 ps at ss_cold (the bench stopped at tt and ff_hot with its own clock-side run
-off lock), and the overshoot was 0% at tt and ss_cold and 11.1% at ff_hot.
+run's figure. At ss_cold the phase error before the window opens sits 2.16 ps off it (2 ps
+allowed), and at ff_hot it drifts 3.7 ps over those eight periods (1 ps allowed). At tt the words
+sit 12.8 LSB above the photon times on average. At ss_cold the wrap stop read 63 LSB lower than in
+the CI run before, with the same arbiter codes printed 3 ns after the stop and HIT 3 ps earlier. In both runs the
+fine arbiters' outputs all turn to ones 2 to 3 ns after HIT; the cause of the different word is
+not found yet. The bank step is 19% short at ss_cold, so the last fifth of an interval
+has no fine code of its own. The jitter bench stopped at tt 85 C and at both ff_hot temperatures
+because its clock-side run left the line off lock, so FOLD_P and FOLD_N met near a rail, and at
+tt -20 C it ran past its 30 minutes. The step run overshoots by 10.1% at ff_hot, where the loop
+gain is 0.09 a cycle (0.07 at tt).
 
 The power row fails at tt. In the last complete run of the power bench, made before the logic's
 clock gate was added, the locked line and clock receiver drew 1.67 mW idle and the fold and
@@ -68,7 +72,7 @@ synthesized netlist has no clock buffers after the gate, whose output then swing
 | bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank`, extracted bank |
 | bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank`, extracted bank |
 | window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank, `signoff sim` after the coarse element's change |
-| wrap stop against the wrap | 5 ps | -14.9 ps | -52.3 ps | 2.8 ps | `channel`, extracted bank |
+| wrap stop against the wrap | 5 ps | -14.7 ps | -52.4 ps | 3.0 ps | `channel`, extracted bank |
 | stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank |
 | words off, early or missing in the photon sweep | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | word offset at the kit's count delays | -4 to 4 LSB at tt | 0.0 LSB | +39.0 LSB, printed only | -20.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
@@ -76,7 +80,7 @@ synthesized netlist has no clock buffers after the gate, whose output then swing
 | fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold`, schematic |
 | fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load`, schematic |
 | fold kickback of one arbiter | 0.5 ps | 0.01 ps | -0.01 ps | 0.03 ps | `fold_load`, schematic |
-| worst stage against the mean | 2 ps | 2.1 ps, 2.4 ps | 1.4 ps, 1.3 ps | 3.1 ps, 3.6 ps | `dll_lock`, schematic |
+| worst stage against the mean | 2 ps | 2.1 ps, 2.4 ps | 1.4 ps, 1.3 ps | none (time limit), 3.6 ps | `dll_lock`, schematic |
 | detector reset pulse | 200 ps | 123 ps | 173 ps | 99 ps | `pfd`, schematic |
 | detector input skew | 2 ps | 0.17 ps | 0.18 ps | 0.15 ps | `pfd`, schematic |
 | pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp`, schematic |
@@ -92,7 +96,8 @@ its element sigma does not measure the elements yet (7.7e6 and 3.3e5 ps in two t
 7051 ps in one ss_cold sample).
 
 The lock after a DLL_RST release at 0.05 and 0.8 of a period takes 276 and 280 ns at tt; at 0.55
-the loop does not lock within 600 ns. `fine_bank.toml` holds the drawn core's own rows: zero DRC
+the line settles at 0.57 of a period with 1.8 ns of phase error, a false lock, within the 600 ns
+run. `fine_bank.toml` holds the drawn core's own rows: zero DRC
 errors, LVS match, 1,299 merged devices, first-node wire spread of 0.46 units, FOLD_P and FOLD_N
 at 116.9 and 116.8 fF with 1.1 fF between them, and bank jitter of 0.36 to 0.77 ps where its
 bench finished (extracted). The crossed corners are in `doc/crossed_corners.rst`, the design
@@ -158,9 +163,9 @@ make channel   # the whole channel at tt: nine stops, their words and code error
 ```
 
 `make signoff` runs `signoff run signoff/cunal.toml`. The three `channel` runs are the long pole.
-In the last CI run each took 76 to 86 minutes beside the other benches, 24 to 25 minutes of
-block runs and then its three decks side by side, 43 to 61 minutes each on one thread, and the
-whole run took 7407 s (123 minutes) on 8 cores. Benches that no row uses (`arbiter`, `hit_cases`) run only through
+In the last CI run each took 78 to 87 minutes beside the other benches, about 23 minutes of
+block runs and then its three decks side by side, 47 to 66 minutes each on one thread, and the
+whole run took 7368 s (123 minutes) on 8 cores, past CI's 120 minutes. Benches that no row uses (`arbiter`, `hit_cases`) run only through
 `signoff sim`, and `make crossings` runs the block benches at the crossed corners.
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
