@@ -415,8 +415,11 @@ Channel bench
   the release-phase runs stop at 450 ns and the lock runs at 540 ns, ``dll_step`` steps after
   50 periods in place of 60 and runs 20 after, the channel decks end
   27 ns after their last stop, the fold rows' runs start before the bias rows', and the lock,
-  step and jitter runs get 40, 30 and 40 minutes. Not fixed: the sign-off work is still about
-  900 core-minutes, two thirds of it in the channel, lock, mismatch and jitter runs.
+  step and jitter runs get 40, 30 and 40 minutes. The CI run with these took 6886 s, within
+  CI's 120 minutes but not the 90 aimed at; there the step runs at ss_cold and ff_hot stopped, as
+  50 periods left the loop unsettled before the step, and the jitter run at tt -20 C passed its
+  40 minutes in its bank noise run. Not fixed: the sign-off work is still about 900
+  core-minutes, two thirds of it in the channel, lock, mismatch and jitter runs.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
   50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block
