@@ -4,9 +4,10 @@ from measure import blocks, dll, spice
 PERIOD = blocks.PERIOD
 FOLDER = spice.Path(spice.environment()["SIGNOFF_DIR"])
 START = 1e-9               # first clock edge
-SETTLE = 50                # periods before the step: a loop gain of about 0.07 a cycle takes a
-                           # 10 ps start error to 0.6 ps in 40, ahead of the 10 that must lie within 1 ps
-AFTER = 20                 # periods after the step
+SETTLE = 60                # periods before the step: a loop gain of about 0.07 a cycle takes a
+                           # 10 ps start error to 0.3 ps in 50, ahead of the 10 that must lie within 1 ps;
+                           # 50 left ss_cold and ff_hot unsettled in a CI run
+AFTER = 25                 # periods after the step
 # The loaded line of the lock bench: bias, clock receiver, line, the tap loads, the front end's
 # bias mirror and the bank's bias branch.
 LOCK_DECK = spice.Path("benches/dll_lock.sp").read_text()

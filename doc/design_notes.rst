@@ -418,7 +418,8 @@ Channel bench
   step and jitter runs get 40, 30 and 40 minutes. The CI run with these took 6886 s, within
   CI's 120 minutes but not the 90 aimed at; there the step runs at ss_cold and ff_hot stopped, as
   50 periods left the loop unsettled before the step, and the jitter run at tt -20 C passed its
-  40 minutes in its bank noise run. Not fixed: the sign-off work is still about 900
+  40 minutes in its bank noise run. The step runs are back at 60 periods before the step and 25
+  after, as in the run before, which settled at every corner. Not fixed: the sign-off work is still about 900
   core-minutes, two thirds of it in the channel, lock, mismatch and jitter runs.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in

@@ -198,7 +198,7 @@ schematic cells with the extracted fine_bank.
        P16 edge within 2 T, and took the 10 periods before the step as its baseline without
        checking them.
      - Serious
-     - The bench searches its own corner's open-loop VCN, closes the loop from there for 50
+     - The bench searches its own corner's open-loop VCN, closes the loop from there for 60
        periods before the step, prints ``delay_periods``, and fails unless the 10 periods before
        the step lie within 1 ps of their mean (``measure/dll.py``).
      - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The last CI run gave 0%, 0%
