@@ -33,7 +33,7 @@ bank_run = pool.submit(spice.run, blocks.bank_deck(vcn, trigger), "bank",
 # The logic runs with zero-delay flops, so its clock is CLK_BUF as the settle run times it, each edge
 # moved by the kit's count delay for that edge at this corner. Its counts then change, and its
 # outputs follow CLK_BUF, as late as the decode expects of the routed logic.
-logic_delay = words.corner_count_delays(os.environ.get("SIGNOFF_PROCESS"))
+logic_delay = words.corner_count_delays(os.environ.get("SIGNOFF_PROCESS"))["late"]
 clock_to_buffer = lock["clock_to_p0"] - lock["clock_buf_to_p0"]
 
 # STOPS

@@ -28,7 +28,7 @@ rhit hit_src hit 50
 * ARBITERS
 * The channel's tt delays put the coarse instant of this hit in interval 0,
 * with fifteen fine samples before fold edge 0, and the rising count reads 4 at
-* the hit. The logic is built with X_RISE = 8 and FINE_OFFSET = 108, so the
+* the hit. The logic is built with X_RISE = 5 and FINE_OFFSET = 108, so the
 * word must read 4*512 + 512 - 15 - 108 = 2437.
 .model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=1p fall_delay=1p)
 aarbc [hi hi hi hi hi hi hi lo lo lo lo lo lo lo lo hi] [arbc15 arbc14 arbc13 arbc12 arbc11 arbc10 arbc9 arbc8 arbc7 arbc6 arbc5 arbc4 arbc3 arbc2 arbc1 arbc0] to_digital

@@ -42,38 +42,46 @@ def sweep(rise, fall):
 
 
 # SWEEPS
-# The Liberty's delays first, which also give the decode's build parameters, then both counts at
-# each end of the range that the decode tolerates at this corner.
-first, photons = sweep(count["rise"], count["fall"])
+# Each count where it has surely changed at the capture flops (latest change plus setup), which also
+# gives the decode's build parameters, and where the captured count can first differ (earliest change
+# less hold); then both counts at each end of the range that the decode tolerates at this corner.
+first, photons = sweep(count["late"]["rise"], count["late"]["fall"])
 x_rise, fine_offset = first["x_rise"], first["fine_offset"]
 low, high = words.count_delay_range(x_rise, sample_delay, clock_to_p0, MARGIN)
-cases = {"liberty": (count["rise"], count["fall"], photons)}
-for name, rise, fall in (("low", low, low), ("high", high, high)):
+cases = {"latest": (count["late"]["rise"], count["late"]["fall"], photons)}
+for name, rise, fall in (("earliest", count["early"]["rise"], count["early"]["fall"]), ("low", low, low),
+                         ("high", high, high)):
     found, photons = sweep(rise, fall)
     if (found["x_rise"], found["fine_offset"]) != (x_rise, fine_offset):
         raise SystemExit("the sweeps disagree on the build parameters")
     cases[name] = (rise, fall, photons)
 
 offset = latency / LSB - fine_offset
-total = 0
+totals = {"earliest": 0, "others": 0}
 print(f"clock_buf_to_p0_ps = {clock_to_p0 * 1e12:.1f}")
+print(f"det_delay_ps = {bank['det_delay_ps']:.1f}")
+print(f"hit_delay_ps = {bank['hit_delay_ps']:.1f}")
 print(f"sample_delay_ps = {sample_delay * 1e12:.1f}")
 print(f"window_offset_c = {bank['window_offset_c']:.3f}")
 print(f"latency_ps = {latency * 1e12:.1f}")
-print(f"count_delay_rise_ns = {count['rise'] * 1e9:.3f}")
-print(f"count_delay_fall_ns = {count['fall'] * 1e9:.3f}")
+for end in ("early", "late"):
+    for edge in ("rise", "fall"):
+        print(f"count_delay_{end}_{edge}_ns = {count[end][edge] * 1e9:.3f}")
 print(f"count_delay_low_ns = {low * 1e9:.3f}")
 print(f"count_delay_high_ns = {high * 1e9:.3f}")
-print(f"change_interval = {(count['rise'] + sample_delay - clock_to_p0) / TAU:.2f}")
+print(f"change_interval = {(count['late']['rise'] + sample_delay - clock_to_p0) / TAU:.2f}")
+# The margin is taken from the earliest change to the range's low end and from the latest change
+# to its high end, with no allowance for the coarse error.
 edges = words.count_delay_range(x_rise, sample_delay, clock_to_p0, 0.0)
-print(f"count_delay_margin_ps = {min(min(delay - edges[0], edges[1] - delay) for delay in count.values()) * 1e12:.1f}")
+print(f"count_delay_margin_ps = {min(min(count['early'].values()) - edges[0], edges[1] - max(count['late'].values())) * 1e12:.1f}")
 for name, (rise, fall, photons) in cases.items():
     faults = words.judge(photons, offset)
-    total += sum(faults.values())
+    totals["earliest" if name == "earliest" else "others"] += sum(faults.values())
     print(f"# {name}: rising count {rise * 1e9:.3f} ns, falling count {fall * 1e9:.3f} ns, {len(photons)} photons, "
           + ", ".join(f"{kind} {number}" for kind, number in faults.items()))
     for kind, number in faults.items():
         print(f"{name}_{kind} = {number}")
-print(f"word_offset_lsb = {words.mean_offset(cases['liberty'][2]):.2f}")
+print(f"word_offset_lsb = {words.mean_offset(cases['latest'][2]):.2f}")
 print(f"ideal_offset_lsb = {offset:.2f}")
-print(f"word_faults = {total}")
+print(f"word_faults = {totals['others']}")
+print(f"word_faults_earliest = {totals['earliest']}")

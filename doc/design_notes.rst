@@ -320,8 +320,8 @@ Logic and small benches
   loop instead.
 
 - **Gated clock left unbuffered in the power run.** The netlist that Yosys writes for the power
-  bench hangs all 128 flops and about 96 fF of wire on the one dlclkp_1 clock gate, with no clock
-  buffers, so in the transistor-level run the gated clock swings only between 0.01 and 0.86 V and
+  bench hung all 128 flops and about 96 fF of wire on the one dlclkp_1 clock gate (115 flops on
+  the main gate since the counters have a branch of their own), with no clock buffers, so in the transistor-level run the gated clock swings only between 0.01 and 0.86 V and
   the logic takes no shot. Not fixed: the power netlist needs the clock tree that the routed flow
   will build.
 - **Arrival words a period off.** The decode was built with X_RISE = 15 and FINE_OFFSET = -39,
@@ -332,15 +332,25 @@ Logic and small benches
   channel and d_cosim decks ran the logic at zero delay, and tb_decode and tb_shot draw the counts
   from X_RISE itself, so none of them could show it. The ``word_timing`` bench now sweeps the
   shipped logic over the channel's block-run delays and the kit's count delays, and found 715 of
-  1536 photons wrong at tt with the old parameters. X_RISE = 8 centres the change over the three
-  corners, FINE_OFFSET = 108 is the tt latency from the photon to the window start, and the
+  1536 photons wrong at tt with the old parameters. X_RISE = 8 then centred the change over the
+  three corners, FINE_OFFSET = 108 is the tt latency from the photon to the window start, and the
   channel bench clocks its logic through the kit's count delays.
-- **Little margin on the count delay over the corners.** The kit's count delays run from 0.59 ns
-  (ff_hot, falling count) to 2.46 ns (ss_n40C_1v60, rising count), while two counters half a
-  period apart tolerate a spread of half a period. X_RISE = 8 leaves 24 ps at ss_cold and 52 ps
-  at ff_hot in the CI run of word_timing. Not fixed: the routed logic must keep the count delay
-  within the range given in the README. Counter flops on a short clock branch of their own, or
-  HIT's path to the capture flops matched to the counters' clock path, would widen it.
+- **Falling count read at its change at ff_hot.** The count delays were taken at each count's
+  latest change plus the capture setup, behind the whole clock tree (gate, one clkbuf_16, eight
+  clkbuf_8) less one clkbuf_8 on HIT: 0.59 ns (ff_hot, falling count) to 2.46 ns (ss_n40C_1v60,
+  rising count), against a window of half a period, which left 24 ps at ss_cold and 52 ps at
+  ff_hot with X_RISE = 8. A Gray step changes the captured count from the changing bit's earliest
+  output less the capture's hold, which for the falling count's dfrtn_1 at ff_hot is 0.465 ns,
+  77 ps inside the decode's limit. With each count also run at its earliest change less hold,
+  ``word_timing`` gave 22 faults of 1536 photons at ff_hot (14 wrong, 4 early, 4 missing) and
+  none at tt and ss_cold (``signoff sim``, schematic blocks). No X_RISE served both ends: the
+  earliest change at ff_hot and the latest at ss_cold lay 2.13 ns apart in P0's frame against
+  the 2.03 ns that the decode tolerates. Fix: the counters have a clock gate and clkbuf_8 of
+  their own, and HIT reaches the capture flops through a replica of the two, so the tree drops
+  out and the count delay is the count flops' own; the counters reset to zero, so each count is
+  one kind of flop with no set flop behind a clock inverter. The count delays now run from
+  0.24 ns to 1.34 ns, X_RISE = 5 centres them, FINE_OFFSET stays 108, and ``word_timing`` gives
+  no fault at the three corners, with margins of 680, 363 and 482 ps (same runs).
 - **Icarus shim stepping back in time.** The channel first delayed the logic's clock with a 1 ns
   bridge delay, and ngspice's Icarus shim then reported ten time reversals of 2 to 5 ps in a
   one-stop run at tt, which voids the run. The logic's clock is now a pulse source of its own,

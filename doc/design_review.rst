@@ -86,11 +86,13 @@ schematic cells with the extracted fine_bank.
      - At ss a counter captured mid-change, and a falling count one high, give words up to
        40 m wrong. Neither d_cosim nor STA sees it.
      - Serious
-     - Gray counters, the counter chosen by interval, the falling count corrected, tree delays
-       bounded by the flow.
-     - ``word_timing`` (row ``word_faults``) runs the shipped logic on each corner's block-run
-       delays, with the kit's count delays and at both ends of the tolerated range. The
-       gate-level run with slow and fast SDF needs the flow, not built.
+     - Gray counters, the counter chosen by interval, the falling count corrected. The counters
+       have a clock gate and clkbuf_8 of their own, and HIT reaches the capture flops through a
+       replica of the two.
+     - ``word_timing`` (rows ``word_faults`` and ``word_faults_earliest``) runs the shipped logic
+       on each corner's block-run delays, each count at its latest change plus setup and at its
+       earliest change less hold, and at both ends of the tolerated range. The gate-level run
+       with slow and fast SDF needs the flow, not built.
    * - R8
      - A detector built like the kit's flops has a 300 to 400 ps reset path at ss_cold, giving
        over 15 ps of static phase error.

@@ -252,6 +252,8 @@ def logic_netlist(design, kit, top, extra_cells=()):
                 nodes.append(names.setdefault(bits[0], f"n{bits[0]}"))
                 if directions[pin] == "input":
                     fanout[bits[0]] = fanout.get(bits[0], 0) + 1
+            elif "input" not in directions.values():
+                nodes.append(f"open{index}_{pin}")      # a tie cell's unused side
             else:
                 raise PowerError(f"pin {pin} of a {kind} is unconnected")
         instances.append(f"x{index} {' '.join(nodes)} {kind}")

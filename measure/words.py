@@ -88,15 +88,14 @@ def count_delay_range(x_rise, sample_delay, clock_to_p0, margin=0.1):
 
 KIT = "sky130_fd_sc_hd__"
 LIBERTY = {"tt": "tt_025C_1v80", "ss": "ss_n40C_1v60", "ff": "ff_100C_1v95"}   # by process
-GATE, ROOT, LEAF, INVERTER = KIT + "dlclkp_1", KIT + "clkbuf_16", KIT + "clkbuf_8", KIT + "clkinv_1"
-RESET_FLOP, SET_FLOP, FALLING_FLOP = KIT + "dfrtp_1", KIT + "dfstp_1", KIT + "dfrtn_1"
-CELLS = [GATE, ROOT, LEAF, INVERTER, RESET_FLOP, SET_FLOP, FALLING_FLOP]
+GATE, BUFFER = KIT + "dlclkp_1", KIT + "clkbuf_8"
+RISING_FLOP, FALLING_FLOP = KIT + "dfrtp_1", KIT + "dfrtn_1"
+CELLS = [GATE, BUFFER, RISING_FLOP, FALLING_FLOP]
 CLOCK_SLEW = 100e-12      # CLK_BUF and HIT edges into the logic
-LEAVES = 8                # clock tree bound: the gate drives one clkbuf_16, which drives 8 clkbuf_8
-SINKS = 17                # of 17 clock pins each, 136 in all against the logic's 131
+COUNT_SINKS = 16          # count branch: the 16 count flops
+CAPTURES = 16             # capture branch: the flops clocked by HIT
 RISE_FANOUT = 8           # most loads on a rising count bit: capture, incrementer, compares
 FALL_FANOUT = 1           # a falling count bit drives its capture flop alone
-CAPTURES = 16             # flops clocked by HIT, behind one clkbuf_8 of HIT's own tree
 
 
 def _stage(library, cell, pin, related, kind, edge, slew, load):
@@ -109,43 +108,47 @@ def _load(library, cell, pin, fanout):
     return fanout * library.capacitance(cell, pin) + power.wire_capacitance(fanout)
 
 
-def _clock(library, edge):
-    """Delay and slew of one CLK_BUF edge through the clock gate and the tree bound to the flops."""
+def _branch(library, edge, sinks):
+    """Delay and slew of one edge through a clock gate and the clkbuf_8 that drives a branch of sinks."""
     delay, slew = _stage(library, GATE, "GCLK", "CLK", "combinational", edge, CLOCK_SLEW,
-                         _load(library, ROOT, "A", 1))
-    for cell, load in ((ROOT, _load(library, LEAF, "A", LEAVES)), (LEAF, _load(library, RESET_FLOP, "CLK", SINKS))):
-        step, slew = _stage(library, cell, "X", "A", "combinational", edge, slew, load)
-        delay += step
-    return delay, slew
+                         _load(library, BUFFER, "A", 1))
+    step, slew = _stage(library, BUFFER, "X", "A", "combinational", edge, slew,
+                        _load(library, RISING_FLOP, "CLK", sinks))
+    return delay + step, slew
 
 
-def _launch(library, flop, pin, kind, slew, fanout):
-    """Slowest change of a count bit after its flop's clock edge, with the capture flop's setup."""
-    load = _load(library, RESET_FLOP, "D", fanout)
-    setup = library.timing(RESET_FLOP, "D", "CLK", "setup_rising")
-    worst = 0.0
+def _launch(library, flop, pin, kind, slew, fanout, capture_slew):
+    """Earliest and latest change of a count bit after its flop's clock edge, as its capture flop sees
+    it: the faster output edge less the capture's hold, and the slower one with the capture's setup."""
+    load = _load(library, RISING_FLOP, "D", fanout)
+    checks = {"early": library.timing(RISING_FLOP, "D", "CLK", "hold_rising"),
+              "late": library.timing(RISING_FLOP, "D", "CLK", "setup_rising")}
+    found = {"early": [], "late": []}
     for change in ("rise", "fall"):
         delay, data_slew = _stage(library, flop, "Q", pin, kind, change, slew, load)
-        delay += library.lookup(setup, f"{change}_constraint", related_pin_transition=CLOCK_SLEW,
-                                constrained_pin_transition=data_slew)
-        worst = max(worst, delay)
-    return worst
+        for end, check in checks.items():
+            constraint = library.lookup(check, f"{change}_constraint", related_pin_transition=capture_slew,
+                                        constrained_pin_transition=data_slew)
+            found[end].append(delay - constraint if end == "early" else delay + constraint)
+    return {"early": min(found["early"]), "late": max(found["late"])}
 
 
 def count_delays(library):
-    """Delay from a CLK_BUF edge to a changed count at the capture flops, their setup included, less HIT's
-    delay to those flops, for the rising count (rising edge) and the falling count (falling edge). Both
-    counts hold reset and set flops, and the falling count's set flops sit behind a clock inverter."""
-    rise_clock, rise_slew = _clock(library, "rise")
-    fall_clock, fall_slew = _clock(library, "fall")
-    inverter, inverted_slew = _stage(library, INVERTER, "Y", "A", "combinational", "rise", fall_slew,
-                                     _load(library, SET_FLOP, "CLK", 1))
-    rise = max(_launch(library, flop, "CLK", "rising_edge", rise_slew, RISE_FANOUT) for flop in (RESET_FLOP, SET_FLOP))
-    fall = max(_launch(library, FALLING_FLOP, "CLK_N", "falling_edge", fall_slew, FALL_FANOUT),
-               inverter + _launch(library, SET_FLOP, "CLK", "rising_edge", inverted_slew, FALL_FANOUT))
-    hit, _ = _stage(library, LEAF, "X", "A", "combinational", "rise", CLOCK_SLEW,
-                    _load(library, RESET_FLOP, "CLK", CAPTURES))
-    return {"rise": rise_clock + rise - hit, "fall": fall_clock + fall - hit}
+    """Delay from a CLK_BUF edge to a changed count at the capture flops, less HIT's delay to those flops,
+    for the rising count (rising edge) and the falling count (falling edge): "early" where the captured
+    count can first differ (the fastest bit's change less the capture's hold) and "late" where it has
+    surely changed (the slowest bit's change with the capture's setup). The counters hang on a clock
+    gate and clkbuf_8 of their own, and HIT reaches the capture flops through a replica of the two, so
+    the branches differ only in their loads. Each count is one kind of reset flop, rising-edge for the
+    rising count and falling-edge for the falling count."""
+    hit, capture_slew = _branch(library, "rise", CAPTURES)
+    found = {"early": {}, "late": {}}
+    for count, flop, pin, kind, fanout in (("rise", RISING_FLOP, "CLK", "rising_edge", RISE_FANOUT),
+                                           ("fall", FALLING_FLOP, "CLK_N", "falling_edge", FALL_FANOUT)):
+        clock, slew = _branch(library, count, COUNT_SINKS)
+        for end, delay in _launch(library, flop, pin, kind, slew, fanout, capture_slew).items():
+            found[end][count] = clock + delay - hit
+    return found
 
 
 def corner_count_delays(process):

@@ -1,7 +1,7 @@
 all: logic
 
 LOGIC_SOURCES := rtl/cunal_pkg.sv rtl/cunal_decode.sv rtl/cunal_logic.sv rtl/cosim/cunal_cosim.sv
-LOGIC_X_RISE ?= 8
+LOGIC_X_RISE ?= 5
 LOGIC_FINE_OFFSET ?= 108
 
 # The clock gate is the kit's own cell, simulated from its functional model.

@@ -61,11 +61,12 @@ module cunal_logic #(
   assign shot_end = closing & (conversion == READY) & (hit_sync[1:0] == 2'b00);
 
   // CLOCK GATE
-  // All flops but the HIT capture run from gated_clock. The kit's gate
-  // latches its enable while CLK_BUF is low, so SHOT opens it for the first
-  // edge of a shot. VALID and CLEAR are both high only while the conversion
-  // is away from READY, so the enable holds them too. Both counters reload
-  // on the first edges of a shot, so they need no edge after a shot ends.
+  // All flops but the counters and the HIT capture run from gated_clock. The
+  // kit's gate latches its enable while CLK_BUF is low, so SHOT opens it for
+  // the first edge of a shot. VALID and CLEAR are both high only while the
+  // conversion is away from READY, so the enable holds them too. Both counters
+  // reload on the first edges of a shot, so they need no edge after a shot
+  // ends.
   logic gate_enable, gated_clock;
 
   assign gate_enable = SHOT | running | (conversion != READY);
@@ -74,6 +75,37 @@ module cunal_logic #(
     .CLK  (CLK_BUF),
     .GATE (gate_enable),
     .GCLK (gated_clock)
+  );
+
+  // COUNT AND CAPTURE CLOCKS
+  // The counters run from a short branch of their own: a second gate on the
+  // same enable, then one clkbuf_8 for their 16 flops. HIT reaches the 16
+  // capture flops through the same two cells, its gate held open, so the two
+  // paths cancel at every corner and a captured count changes only the count
+  // flops' clock-to-output time after HIT, whose spread from ff to ss fits
+  // the decode's window. The flow must keep these four cells and their loads.
+  logic count_gated, count_clock, hit_gated, capture_clock;
+
+  sky130_fd_sc_hd__dlclkp_1 count_gate (
+    .CLK  (CLK_BUF),
+    .GATE (gate_enable),
+    .GCLK (count_gated)
+  );
+
+  sky130_fd_sc_hd__clkbuf_8 count_buffer (    // 16 count flops and one clock inverter
+    .A (count_gated),
+    .X (count_clock)
+  );
+
+  sky130_fd_sc_hd__dlclkp_1 hit_gate (        // replica of count_gate, always open
+    .CLK  (HIT),
+    .GATE (1'b1),
+    .GCLK (hit_gated)
+  );
+
+  sky130_fd_sc_hd__clkbuf_8 hit_buffer (      // replica of count_buffer, 16 capture flops
+    .A (hit_gated),
+    .X (capture_clock)
   );
 
   always_ff @(posedge gated_clock or negedge RST_N)
@@ -108,32 +140,36 @@ module cunal_logic #(
   // PERIOD COUNTERS
   // The falling register takes the rising count plus one at each falling
   // edge, so it reads n + 1 after the falling edge of period n and changes
-  // one bit at a time like the rising counter.
-  always_ff @(posedge gated_clock or negedge RST_N)
+  // one bit at a time like the rising counter. Both reset to zero, so every
+  // count bit of an edge is the same reset flop, with no set flop behind a
+  // clock inverter, and the bits of a count change together. The reset value
+  // is never read: both load COUNT_START on every edge before a shot runs.
+  always_ff @(posedge count_clock or negedge RST_N)
     if (!RST_N)
-      rise_gray <= COUNT_START;
+      rise_gray <= '0;
     else if (!running)
       rise_gray <= COUNT_START;
     else
       rise_gray <= gray_increment(rise_gray);
 
-  always_ff @(negedge gated_clock or negedge RST_N)
+  always_ff @(negedge count_clock or negedge RST_N)
     if (!RST_N)
-      fall_gray <= COUNT_START;
+      fall_gray <= '0;
     else if (!running)
       fall_gray <= rise_gray;
     else
       fall_gray <= gray_increment(rise_gray);
 
   // HIT CAPTURE
-  // Clocked by HIT itself. Both counts are Gray, so a capture during a step
-  // reads one of the two neighbours, and the decode uses the quiet one.
+  // Clocked by HIT through its replica path. Both counts are Gray, so a
+  // capture during a step reads one of the two neighbours, and the decode
+  // uses the quiet one.
   logic [7:0] rise_captured, fall_captured;
 
-  always_ff @(posedge HIT or negedge RST_N)
+  always_ff @(posedge capture_clock or negedge RST_N)
     if (!RST_N) begin
-      rise_captured <= COUNT_START;
-      fall_captured <= COUNT_START;
+      rise_captured <= '0;
+      fall_captured <= '0;
     end else begin
       rise_captured <= rise_gray;
       fall_captured <= fall_gray;

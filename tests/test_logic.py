@@ -201,21 +201,35 @@ def test_synthesis_counts(tmp_path):
     module = synthesised(tmp_path)
     kinds = Counter(cell["type"] for cell in module["cells"].values())
     flops = {kind: count for kind, count in kinds.items() if re.match(r"sky130_fd_sc_hd__df", kind)}
-    assert flops == {"sky130_fd_sc_hd__dfrtp_1": 126, "sky130_fd_sc_hd__dfrtn_1": 5, "sky130_fd_sc_hd__dfstp_1": 16}
-    assert kinds["sky130_fd_sc_hd__dlclkp_1"] == 1
-    assert sum(kinds.values()) == 670
+    assert flops == {"sky130_fd_sc_hd__dfrtp_1": 135, "sky130_fd_sc_hd__dfrtn_1": 8, "sky130_fd_sc_hd__dfstp_1": 4}
+    assert kinds["sky130_fd_sc_hd__dlclkp_1"] == 3
+    assert kinds["sky130_fd_sc_hd__clkbuf_8"] == 2
+    assert sum(kinds.values()) == 703
     assert not any(kind.startswith("$") for kind in kinds)
 
 
-def test_synthesis_gates_every_clock_flop(tmp_path):
+def test_synthesis_clocks_every_flop_from_its_branch(tmp_path):
     module = synthesised(tmp_path)
     ports = {name: port["bits"] for name, port in module["ports"].items()}
-    gates = [cell for cell in module["cells"].values() if cell["type"] == "sky130_fd_sc_hd__dlclkp_1"]
-    assert len(gates) == 1
-    assert gates[0]["connections"]["CLK"] == ports["CLK_BUF"]
-    gated = gates[0]["connections"]["GCLK"]
+    cells = {cell["attributes"].get("hdlname"): cell for cell in module["cells"].values()}
 
-    # The falling count's preset flops are rising-edge flops behind a clock inverter.
+    # The main gate and the count gate take CLK_BUF and one enable; the replica gate takes HIT, held open.
+    main, count, replica = cells["clock_gate"], cells["count_gate"], cells["hit_gate"]
+    assert main["connections"]["CLK"] == count["connections"]["CLK"] == ports["CLK_BUF"]
+    assert main["connections"]["GATE"] == count["connections"]["GATE"]
+    assert replica["connections"]["CLK"] == ports["HIT"]
+    ties = {tuple(cell["connections"]["HI"]) for cell in module["cells"].values()
+            if cell["type"] == "sky130_fd_sc_hd__conb_1"}
+    assert tuple(replica["connections"]["GATE"]) in ties
+
+    # Each gate's output drives its own clkbuf_8 alone, and each buffer one branch.
+    for gate, buffer in (("count_gate", "count_buffer"), ("hit_gate", "hit_buffer")):
+        assert cells[buffer]["type"] == "sky130_fd_sc_hd__clkbuf_8"
+        assert cells[buffer]["connections"]["A"] == cells[gate]["connections"]["GCLK"]
+    branches = {"gated": main["connections"]["GCLK"], "count": cells["count_buffer"]["connections"]["X"],
+                "capture": cells["hit_buffer"]["connections"]["X"]}
+
+    # A flop behind a clock inverter is counted apart: no count flop may be one.
     inverted = {tuple(cell["connections"]["Y"]): cell["connections"]["A"]
                 for cell in module["cells"].values() if cell["type"] == "sky130_fd_sc_hd__clkinv_1"}
     clocks = Counter()
@@ -223,13 +237,8 @@ def test_synthesis_gates_every_clock_flop(tmp_path):
         for pin in ("CLK", "CLK_N"):
             if cell["type"].startswith("sky130_fd_sc_hd__df") and pin in cell["connections"]:
                 bits = cell["connections"][pin]
-                if bits == gated:
-                    clocks["gated"] += 1
-                elif inverted.get(tuple(bits)) == gated:
-                    clocks["gated, inverted"] += 1
-                elif bits == ports["HIT"]:
-                    clocks["HIT"] += 1
-                else:
-                    clocks["other"] += 1
-    # Only the two captured counts are clocked by HIT.
-    assert clocks == {"gated": 128, "gated, inverted": 3, "HIT": 16}
+                names = [name for name, net in branches.items() if net == bits]
+                names += [f"{name}, inverted" for name, net in branches.items() if inverted.get(tuple(bits)) == net]
+                clocks[names[0] if len(names) == 1 else "other"] += 1
+    # The two counters on the count branch, the two captured counts on HIT's, the rest on the main gate.
+    assert clocks == {"gated": 115, "count": 16, "capture": 16}

@@ -14,6 +14,11 @@ X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 + Y
 X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
 .ends
+
+.subckt sky130_fd_sc_hd__conb_1 VGND VNB VPB VPWR HI LO
+R0 VGND LO sky130_fd_pr__res_generic_po w=480000u l=45000u
+R1 HI VPWR sky130_fd_pr__res_generic_po w=480000u l=45000u
+.ends
 """
 
 LIBERTY = """library (kit) {
@@ -209,6 +214,11 @@ def test_logic_netlist_rejects_bad_designs():
                              "connections": {"A": [2]}}})
     with pytest.raises(PowerError):
         power.logic_netlist(open_pin, kit, "top")
+    # A tie cell may leave its other side open; a cell with inputs may not.
+    tie = {"type": "sky130_fd_sc_hd__conb_1", "port_directions": {"HI": "output"},
+           "connections": {"HI": [3]}}
+    text = power.logic_netlist(design({"t": tie}), kit, "top")
+    assert "x0 VSS VSS VDD VDD IN1 open0_LO sky130_fd_sc_hd__conb_1" in text
     constant = design(ports={"IN": {"direction": "input", "bits": ["0", 3]},
                              "OUT": {"direction": "output", "bits": [5]}})
     with pytest.raises(PowerError):

@@ -90,20 +90,21 @@ def constant_cell(name, pins):
     return "\n".join(text)
 
 
-def kit_like(gate=0.10, root=0.05, leaf=0.07, reset_q=0.30, set_q=0.35, falling_q=0.28, inverter=0.02, setup=0.11):
-    def delay(value):
-        return {"cell_rise": value, "cell_fall": value, "rise_transition": 0.05, "fall_transition": 0.05}
+def kit_like(gate=(0.10, 0.13), buffer=(0.07, 0.08), rising_q=(0.30, 0.30), falling_q=(0.28, 0.28), setup=0.11,
+             hold=-0.03):
+    """Kit cells of constant delays, each a (rising, falling) pair in ns."""
+    def delay(values):
+        return {"cell_rise": values[0], "cell_fall": values[1], "rise_transition": 0.05, "fall_transition": 0.05}
 
+    checks = [("CLK", "setup_rising", {"rise_constraint": setup, "fall_constraint": setup}),
+              ("CLK", "hold_rising", {"rise_constraint": hold, "fall_constraint": hold})]
     cells = [
         constant_cell(words.GATE, {"CLK": (0.002, []), "GCLK": (0, [("CLK", "combinational", delay(gate))])}),
-        constant_cell(words.ROOT, {"A": (0.004, []), "X": (0, [("A", "combinational", delay(root))])}),
-        constant_cell(words.LEAF, {"A": (0.003, []), "X": (0, [("A", "combinational", delay(leaf))])}),
-        constant_cell(words.INVERTER, {"A": (0.002, []), "Y": (0, [("A", "combinational", delay(inverter))])}),
-        constant_cell(words.RESET_FLOP, {"CLK": (0.0018, []), "Q": (0, [("CLK", "rising_edge", delay(reset_q))]),
-                                         "D": (0.002, [("CLK", "setup_rising", {"rise_constraint": setup,
-                                                                                "fall_constraint": setup})])}),
-        constant_cell(words.SET_FLOP, {"CLK": (0.0018, []), "Q": (0, [("CLK", "rising_edge", delay(set_q))])}),
-        constant_cell(words.FALLING_FLOP, {"CLK_N": (0.0018, []), "Q": (0, [("CLK_N", "falling_edge", delay(falling_q))])}),
+        constant_cell(words.BUFFER, {"A": (0.003, []), "X": (0, [("A", "combinational", delay(buffer))])}),
+        constant_cell(words.RISING_FLOP, {"CLK": (0.0018, []), "Q": (0, [("CLK", "rising_edge", delay(rising_q))]),
+                                          "D": (0.002, checks)}),
+        constant_cell(words.FALLING_FLOP, {"CLK_N": (0.0018, []),
+                                           "Q": (0, [("CLK_N", "falling_edge", delay(falling_q))])}),
     ]
     header = SMALL.read_text().split("/*")[0]
     return liberty.Library(header + "\n".join(cells) + "\n}\n", words.CELLS)
@@ -111,25 +112,39 @@ def kit_like(gate=0.10, root=0.05, leaf=0.07, reset_q=0.30, set_q=0.35, falling_
 
 def test_count_delays_add_every_stage():
     found = words.count_delays(kit_like())
-    # Gate, tree root and leaf, the slower of the two rising flops and the capture setup, less the
-    # clkbuf_8 on HIT.
-    assert found["rise"] == pytest.approx((0.10 + 0.05 + 0.07 + 0.35 + 0.11 - 0.07) * 1e-9)
-    # The set flops behind the clock inverter are the slower falling path.
-    assert found["fall"] == pytest.approx((0.10 + 0.05 + 0.07 + 0.02 + 0.35 + 0.11 - 0.07) * 1e-9)
+    # The count branch and HIT's replica of it cancel for the rising count, which changes at its flop's
+    # delay with the capture setup (late) or less the capture hold of -0.03 ns (early).
+    assert found["late"]["rise"] == pytest.approx((0.30 + 0.11) * 1e-9)
+    assert found["early"]["rise"] == pytest.approx((0.30 + 0.03) * 1e-9)
+    # The falling count is clocked by the branch's falling edge, 0.04 ns slower than HIT's rising one.
+    assert found["late"]["fall"] == pytest.approx((0.04 + 0.28 + 0.11) * 1e-9)
+    assert found["early"]["fall"] == pytest.approx((0.04 + 0.28 + 0.03) * 1e-9)
 
 
-def test_count_delays_take_the_slower_flop_either_way():
-    found = words.count_delays(kit_like(reset_q=0.40, set_q=0.20, falling_q=0.45))
-    assert found["rise"] == pytest.approx((0.15 + 0.40 + 0.11) * 1e-9)
-    assert found["fall"] == pytest.approx((0.15 + 0.45 + 0.11) * 1e-9)
+def test_count_delays_take_the_slower_edge_late_and_the_faster_early():
+    for rising_q in ((0.40, 0.20), (0.20, 0.40)):
+        found = words.count_delays(kit_like(rising_q=rising_q, hold=0.05))
+        assert found["late"]["rise"] == pytest.approx((0.40 + 0.11) * 1e-9)
+        assert found["early"]["rise"] == pytest.approx((0.20 - 0.05) * 1e-9)
+
+
+def test_count_delays_without_a_hold_table_fail():
+    library = kit_like()
+    pin = library.cells[words.RISING_FLOP].child("pin", "D")
+    pin.groups = [group for group in pin.groups if group.attributes.get("timing_type") != "hold_rising"]
+    with pytest.raises(LibertyError):
+        words.count_delays(library)
 
 
 def test_count_delays_on_the_kit_follow_the_corner():
     folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "lib"
     found = {corner: words.count_delays(liberty.Library.read(folder / f"sky130_fd_sc_hd__{corner}.lib", words.CELLS))
              for corner in ("ff_100C_1v95", "tt_025C_1v80", "ss_n40C_1v60")}
-    assert 0.5e-9 < found["ff_100C_1v95"]["rise"] < found["tt_025C_1v80"]["rise"] < found["ss_n40C_1v60"]["rise"] < 4e-9
-    assert 0.5e-9 < found["ff_100C_1v95"]["fall"] < found["tt_025C_1v80"]["fall"] < found["ss_n40C_1v60"]["fall"] < 4e-9
+    for end in ("early", "late"):
+        for edge in ("rise", "fall"):
+            delays = [found[corner][end][edge] for corner in ("ff_100C_1v95", "tt_025C_1v80", "ss_n40C_1v60")]
+            assert 0.1e-9 < delays[0] < delays[1] < delays[2] < 4e-9
+            assert found["tt_025C_1v80"]["early"][edge] < found["tt_025C_1v80"]["late"][edge]
 
 
 # SWEEP OUTPUT
@@ -207,10 +222,13 @@ def test_count_delay_range():
 
 # THE SWEEP BENCH ON THE SHIPPED LOGIC
 
-# Delays of the tt block runs (ns): CLK_BUF to P0, photon to DET and to HIT, HIT to the coarse
-# sampling instant, window start behind it, and the kit's count delays.
+# Delays of the tt and ff_hot block runs (ns): CLK_BUF to P0, photon to DET and to HIT, HIT to the
+# coarse sampling instant, window start behind it, and the kit's count delays at their latest change
+# plus setup.
 TT = {"clock_to_p0": 0.2745, "det_delay": 0.1663, "hit_delay": 0.4687, "sample_delay": 0.8371,
-      "window_offset": 0.1496, "rise_delay": 1.077, "fall_delay": 0.934}
+      "window_offset": 0.1496, "rise_delay": 0.609, "fall_delay": 0.450}
+FF = {"clock_to_p0": 0.2853, "det_delay": 0.1573, "hit_delay": 0.3991, "sample_delay": 0.7875,
+      "window_offset": 0.1800, "rise_delay": 0.405, "fall_delay": 0.295}
 
 
 def sweep(tmp_path, parameters=(), delays=TT, shots=48):
@@ -235,15 +253,32 @@ def test_sweep_of_the_shipped_logic_at_tt(tmp_path):
     assert abs(offset) < 2
 
 
+def test_sweep_of_the_shipped_logic_at_the_earliest_changes(tmp_path):
+    # Each count at its earliest change less the capture hold, at tt and at ff_hot.
+    for delays in (dict(TT, rise_delay=0.532, fall_delay=0.371), dict(FF, rise_delay=0.349, fall_delay=0.240)):
+        faults, _ = sweep(tmp_path, shipped(), delays, shots=96)
+        assert faults == {"early_words": 0, "missing_words": 0, "wrong_words": 0}
+
+
 def test_sweep_finds_the_old_change_interval(tmp_path):
     faults, offset = sweep(tmp_path, [("X_RISE", 15), ("FINE_OFFSET", -39)])
     assert faults["wrong_words"] > 20
     assert offset > 400
 
 
+def test_sweep_finds_a_falling_count_read_at_its_change(tmp_path):
+    # X_RISE = 8 with the counts behind the whole clock tree at ff_hot: the falling count's earliest
+    # change less hold, 0.465 ns, lies inside the decode's read window, its latest, 0.592 ns, does not.
+    parameters = [("X_RISE", 8), ("FINE_OFFSET", 108)]
+    faults, _ = sweep(tmp_path, parameters, dict(FF, rise_delay=0.579, fall_delay=0.465), shots=192)
+    assert sum(faults.values()) > 0
+    faults, _ = sweep(tmp_path, parameters, dict(FF, rise_delay=0.676, fall_delay=0.592), shots=192)
+    assert sum(faults.values()) == 0
+
+
 def test_sweep_finds_a_count_delay_past_the_range(tmp_path):
-    # The decode with X_RISE = 8 tolerates 0.48 to 2.56 ns at tt.
-    late = dict(TT, rise_delay=2.75, fall_delay=2.75)
+    # The decode with X_RISE = 5 tolerates -0.28 to 1.76 ns at tt.
+    late = dict(TT, rise_delay=2.0, fall_delay=2.0)
     faults, _ = sweep(tmp_path, shipped(), late, shots=96)
     assert faults["wrong_words"] > 0
 

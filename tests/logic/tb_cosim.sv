@@ -7,7 +7,7 @@ module tb_cosim;
 
   // The channel's tt delays put the coarse instant of a hit 20.3 ns after the
   // fire edge in interval 0, with fifteen fine samples before fold edge 0, and
-  // the rising count reads 4 at the hit. With X_RISE = 8 and FINE_OFFSET = 108
+  // the rising count reads 4 at the hit. With X_RISE = 5 and FINE_OFFSET = 108
   // the word is 4 * 512 + 512 - 15 - 108.
   localparam logic [15:0] ARBC     = 16'hfe01;
   localparam logic [31:0] ARBF     = 32'hffff_8000;
@@ -16,7 +16,7 @@ module tb_cosim;
   logic CLK_BUF = 1'b0, RST_N = 1'b0, SHOT = 1'b0, HIT = 1'b0, DET = 1'b0;
   wire  [22:0] out;
 
-  cunal_cosim #(.X_RISE(8), .FINE_OFFSET(108)) dut (
+  cunal_cosim #(.X_RISE(5), .FINE_OFFSET(108)) dut (
     .in_high ({DET, HIT, SHOT, RST_N, CLK_BUF, ARBC}),
     .in_low  (ARBF),
     .out

@@ -74,8 +74,9 @@ synthesized netlist has no clock buffers after the gate, whose output then swing
 | window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank, `signoff sim` after the coarse element's change |
 | wrap stop against the wrap | 5 ps | -14.7 ps | -52.4 ps | 3.0 ps | `channel`, extracted bank |
 | stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank |
-| words off, early or missing in the photon sweep | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
-| word offset at the kit's count delays | -4 to 4 LSB at tt | 0.0 LSB | +39.0 LSB, printed only | -20.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
+| words off, early or missing in the photon sweep, latest change plus setup and range ends | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
+| the same, earliest change less hold | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
+| word offset at the latest count change | -4 to 4 LSB at tt | 0.0 LSB | +39.0 LSB, printed only | -20.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
 | fold crossings a period | 16 | 16 | 16 | 16 | `fold`, schematic |
 | fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold`, schematic |
 | fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load`, schematic |
@@ -114,34 +115,46 @@ Two build parameters in `mk/logic.mk` tie the decode to the channel's own delays
 
 | parameter | value | set from |
 |---|---|---|
-| `LOGIC_X_RISE` | 8 | fold interval in which the captured rising count changes, centred over tt, ss_cold and ff_hot |
+| `LOGIC_X_RISE` | 5 | fold interval in which the captured rising count changes, centred between the earliest change at ff_hot and the latest at ss_cold |
 | `LOGIC_FINE_OFFSET` | 108 | LSB from the photon to the fine window's start in P0's frame at tt |
 
-The decode reads the rising count in intervals 12 to 3 and the falling count in intervals 4 to 11,
+The decode reads the rising count in intervals 9 to 0 and the falling count in intervals 1 to 8,
 so, seen from the coarse sampling instant, the captured rising count must change between the
-starts of intervals 4 and 12 and the falling count eight intervals later, each less 26 ps for the
-coarse arbiters' error. In delay from the CLK_BUF edge that clocks a count (rising edge for
-the rising count, falling edge for the falling count) to the changed count at the capture flops,
-setup included and HIT's delay to those flops taken off, the routed logic must stay within this
-range. It is the bound that the logic's flow must meet.
+starts of intervals 1 and 9 and the falling count eight intervals later, each less 26 ps for the
+coarse arbiters' error.
 
-| corner | tolerated count delay | kit's count delays, rising and falling | margin |
-|---|---|---|---|
-| tt | 0.50 to 2.53 ns | 1.08, 0.93 ns | 461 ps |
-| ss_cold | 0.43 to 2.46 ns | 2.46, 2.17 ns | 24 ps |
-| ff_hot | 0.57 to 2.60 ns | 0.68, 0.59 ns | 52 ps |
+The counters run from a clock branch of their own, a second dlclkp_1 on the main gate's enable and
+one clkbuf_8 for their 16 flops, and HIT reaches the 16 capture flops through a replica of those
+two cells with its gate held open. The two paths cancel, so the count delay, from the CLK_BUF edge
+that clocks a count (rising edge for the rising count, falling edge for the falling count) to the
+changed count at the capture flops less HIT's delay to them, is the count flops' own
+clock-to-output time against the capture's setup and hold. A captured count can first differ at
+the earliest change less the capture's hold, and has surely changed at the latest change plus
+its setup. The routed logic must keep the first above the low end of this range and the second
+below its high end; it is the bound that the logic's flow must meet, with the four clock cells
+kept as the RTL places them.
 
-The kit's count delays come from its Liberty at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95: the
-clock gate, a clock tree bound of one clkbuf_16 driving eight clkbuf_8 of 17 flops each, the
-slower count flop under the synthesized fanout, and the capture setup, less one clkbuf_8 on HIT.
-The margin is their distance from the nearer end of the range with no allowance for the coarse
-error, so at ss_cold the rising count's delay lies 2 ps past the tolerated range and 24 ps inside
-the decode's own limit. Figures are from the `word_timing` bench in the CI run (block runs on the
-schematic with the extracted bank, logic in Icarus). At ss_cold and ff_hot the margin is thin, so
-a routed clock tree longer than the bound at the slow corner, or no buffer on HIT, reads a count
-at its change. The `word_timing` bench runs the shipped logic in Icarus on each corner's block-run
-delays with the kit's count delays and at both ends of the range, and the `channel` bench clocks
-its logic through the kit's count delays.
+| corner | tolerated count delay | earliest change less hold, rising and falling | latest change plus setup, rising and falling | margin |
+|---|---|---|---|---|
+| tt | -0.28 to 1.75 ns | 0.53, 0.37 ns | 0.61, 0.45 ns | 680 ps |
+| ss_cold | -0.35 to 1.68 ns | 1.08, 0.82 ns | 1.34, 1.08 ns | 363 ps |
+| ff_hot | -0.22 to 1.82 ns | 0.35, 0.24 ns | 0.41, 0.30 ns | 482 ps |
+
+The count delays come from the kit's Liberty at tt_025C_1v80, ss_n40C_1v60 and ff_100C_1v95:
+the gate and clkbuf_8 of the count branch less the same two cells on HIT's branch, and the count
+flop (dfrtp_1 under the rising count's fanout of 8, dfrtn_1 under the falling count's 1) with its
+faster output edge less the capture's hold, or its slower edge plus the capture's setup. The
+margin is the smaller of the earliest change's distance above the low end and the latest
+change's below the high end, with no allowance for the coarse error. The range comes from the
+`word_timing` bench run by `signoff sim` at each corner on the schematic blocks, logic in
+Icarus. The kit's ff_n40C_1v95 and ss_100C_1v60 move these count delays by at most 13 ps and
+133 ps, less than the margins; the blocks were not run at those temperatures for it. The main tree's flops, which read the rising
+count for the shot sequence, take their edge about one clkbuf_16 after the count branch (0.13 ns
+at ff_100C_1v95, 0.36 ns at ss_n40C_1v60, with the tree bound of one clkbuf_16 driving eight
+clkbuf_8), and the count flops' fastest output, 0.32 and 0.94 ns there, clears it with the hold.
+The `word_timing` bench runs the shipped logic in Icarus on each corner's block-run delays with
+each count at its earliest and at its latest change and at both ends of the range, and the
+`channel` bench clocks its logic through the latest change.
 
 ## Sign-off
 
