@@ -343,14 +343,15 @@ Logic and small benches
   output less the capture's hold, which for the falling count's dfrtn_1 at ff_hot is 0.465 ns,
   77 ps inside the decode's limit. With each count also run at its earliest change less hold,
   ``word_timing`` gave 22 faults of 1536 photons at ff_hot (14 wrong, 4 early, 4 missing) and
-  none at tt and ss_cold (``signoff sim``, schematic blocks). No X_RISE served both ends: the
+  none at tt and ss_cold (``signoff sim``, extracted bank). No X_RISE served both ends: the
   earliest change at ff_hot and the latest at ss_cold lay 2.13 ns apart in P0's frame against
   the 2.03 ns that the decode tolerates. Fix: the counters have a clock gate and clkbuf_8 of
   their own, and HIT reaches the capture flops through a replica of the two, so the tree drops
   out and the count delay is the count flops' own; the counters reset to zero, so each count is
   one kind of flop with no set flop behind a clock inverter. The count delays now run from
   0.24 ns to 1.34 ns, X_RISE = 5 centres them, FINE_OFFSET stays 108, and ``word_timing`` gives
-  no fault at the three corners, with margins of 680, 363 and 482 ps (same runs).
+  no fault at the three corners, with margins of 680, 363 and 482 ps (the same runs, and the
+  CI run after the change).
 - **Icarus shim stepping back in time.** The channel first delayed the logic's clock with a 1 ns
   bridge delay, and ngspice's Icarus shim then reported ten time reversals of 2 to 5 ps in a
   one-stop run at tt, which voids the run. The logic's clock is now a pulse source of its own,
@@ -429,8 +430,17 @@ Channel bench
   CI's 120 minutes but not the 90 aimed at; there the step runs at ss_cold and ff_hot stopped, as
   50 periods left the loop unsettled before the step, and the jitter run at tt -20 C passed its
   40 minutes in its bank noise run. The step runs are back at 60 periods before the step and 25
-  after, as in the run before, which settled at every corner. Not fixed: the sign-off work is still about 900
-  core-minutes, two thirds of it in the channel, lock, mismatch and jitter runs.
+  after, as in the run before, which settled at every corner. The next CI run, of 29d073a, cut
+  nothing more and took 3262 s: the channel 41 to 43 minutes a corner, its decks 30 to 35
+  minutes at about 0.13 s a time point, and the lock runs 6 to 11 minutes, with the load again
+  about 14 on the 8 cores. What made these runs faster than the ones before is not known.
+- **Start check missed at tt.** In the CI run of 29d073a the channel at tt stopped on
+  its locked-start check with -1.004 ps of drift against 1 ps, where the run before had passed it.
+  The errors of the nine edges before the window opens read -1.3 ps, about -0.55 ps for the
+  next four and -1.4 to -1.75 ps for the last four, VCN's period mean falls by 0.16 mV over
+  them, and the deck interpolates each crossing between time points 28 to 32 ps apart; whether
+  the step is the loop or the interpolation is not settled. The same run passed the check at
+  ss_cold. Not fixed: the row ``function_typical`` is pending with the figures.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
   50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block

@@ -10,9 +10,9 @@ revision of the plan.
 
 Figures come from the CI run (``.ci/run`` on a clean clone of the second revision, 5485 s on 8
 cores) at tt, ss_cold and ff_hot, and at the temperature ends where a bench runs them. A row
-names the last CI run (7368 s on 8 cores, nine stops in three decks; it failed on two runs'
-time limits) where its figure
-comes from there. A row names its source where a figure is from the first cut, the design notes, the crossed corners or
+names the last CI run (of commit 29d073a, 3262 s on 8 cores, nine stops in three decks; it
+failed because the channel bench at tt stopped on its start check) where its figure comes from
+there. A row names its source where a figure is from the first cut, the design notes, the crossed corners or
 a bench that the CI run stopped before it judged the figure. Each figure names its bench. One
 marked (schematic) is from schematic cells alone, and one marked (extracted bank) is from
 schematic cells with the extracted fine_bank.
@@ -34,9 +34,9 @@ schematic cells with the extracted fine_bank.
      - Coarse arbiters sample the taps through a replica of the fold path, clocked by a
        mid-window coarse_clock element, so k is m or m+1. Signed fine time with carry and
        borrow.
-     - ``fine_bank`` and the ``channel`` bench's block run print ``window_offset_c``. The CI run
-       gave 0.58 at tt, and 0.20 at ss_cold and 0.68 at ff_hot as printed before the bench stopped
-       on its start check (extracted bank). ``tests/logic/tb_decode.sv`` (run by
+     - ``fine_bank`` and the ``channel`` bench's block run print ``window_offset_c``. The last CI
+       run gave 0.20 at ss_cold, and 0.58 at tt and 0.68 at ff_hot as printed before the bench
+       stopped on its start check (extracted bank). ``tests/logic/tb_decode.sv`` (run by
        ``tests/test_logic.py``) checks stops at 0.1 to 0.9 tau and at 5 ps either side of every
        coarse crossing with the coarse bits forced both ways, for c of 0.15, 0.5 and 0.85. The
        ``channel`` boundary stop is placed from delays measured at its own corner (see C5).
@@ -116,17 +116,17 @@ schematic cells with the extracted fine_bank.
      - The whole-channel run needs 20 to 30 minutes on one thread.
      - Minor
      - Channel runs start first; the budget is 25 minutes.
-     - Not met. The nine stops run as three decks side by side. In the last CI run each
-       ``channel`` run took 78 to 87 minutes beside the other benches, its decks 47 to 66 minutes
-       each on one thread, and the whole run took 7368 s (123 minutes) on 8 cores.
+     - Not met against 25 minutes. The nine stops run as three decks side by side. In the last CI
+       run each ``channel`` run took 41 to 43 minutes beside the other benches, its decks 30 to 35
+       minutes each on one thread, and the whole run took 3262 s (54 minutes) on 8 cores.
    * - R12
      - The fold runs 138 periods and ungated logic costs 0.3 to 0.4 mW; the front end had no
        line.
      - Minor
      - Logic clock gated outside a shot, fold counted over 138 periods, total budget 1.45 mW.
-     - ``power`` prints the parts and ``total_mw``. The logic clock is gated (R37). Missed at tt:
-       the locked line and receiver (1.67 mW idle) with the fold and replica over the 137 periods
-       of FOLD_EN (0.50 mW) give 2.17 mW before the logic (run before the clock gate). Pending as
+     - ``power`` prints the parts and ``total_mw``. The logic clock is gated (R37). Missed at tt
+       in the last CI run: 2.34 mW, of which the locked line and receiver draw 1.71 mW idle and a
+       shot 0.56 mW at 250 kHz (extracted bank, logic on kit cells). Pending as
        ``cunal:spec:power``.
    * - R13
      - At 2 ps per element, 8 seeds have a 39% chance of a missing code.
@@ -180,9 +180,8 @@ schematic cells with the extracted fine_bank.
      - Stage 0, as for R16. Stage 1 now sees a tap's edge like every other stage.
      - ``dll_lock`` prints every stage's delay and ``stage_spread_ps`` for the row
        ``stage_spacing`` (2 ps, stage 1 included) at both temperature ends. The last CI run gave
-       2.08 and 2.39 ps at tt, 1.43 and 1.34 ps at ss_cold and 3.59 ps at ff_hot 85 C, where the
-       -20 C run passed its time limit (3.07 ps in the run before) (schematic), with stages 1
-       and 16 off the mean. Open, pending as
+       2.12 and 2.39 ps at tt, 1.44 and 1.36 ps at ss_cold and 3.10 and 3.58 ps at ff_hot
+       (schematic), with stages 1 and 16 off the mean. Open, pending as
        ``cunal:spec:stage_spacing``.
    * - R19
      - At lock the starving n device had 0.09 to 0.16 V of overdrive, the line moved 22 to
@@ -204,7 +203,7 @@ schematic cells with the extracted fine_bank.
        periods before the step, prints ``delay_periods``, and fails unless the 10 periods before
        the step lie within 1 ps of their mean (``measure/dll.py``).
      - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The last CI run gave 0%, 0%
-       and 10.1% overshoot (schematic), with loop gains of 0.07, 0.08 and 0.09 a cycle, so the row
+       and 10.1% overshoot (schematic), with loop gains of 0.068, 0.076 and 0.090 a cycle, so the row
        is missed at ff_hot after the pump's rework. Open, pending as
        ``cunal:spec:stability``. ``tests/test_dll.py``
        (``test_step_from_unsettled_baseline_fails``) checks the baseline and
@@ -268,10 +267,9 @@ schematic cells with the extracted fine_bank.
      - One ``hit_replica``, a copy of one term's path through the fold, between HIT and the
        fine elements. The coarse arbiters take buffered taps.
      - ``fold`` prints ``fold_power_mw``, which no row judges. ``power`` prints the parts for the
-       row ``power`` (2.0 mW). In the CI run it stopped because its transistor-level run of the
-       clock-gated logic takes no shot. The last complete run, before the clock gate, gave 3.47 mW
-       for the fold and replica while a window is open and ``total_mw`` of 3.13 mW at tt (extracted
-       bank). Open, pending as ``cunal:spec:power``.
+       row ``power`` (2.0 mW). In the last CI run the analog side drew 2.90 mW more while a
+       window is open than idle, and ``total_mw`` was 2.34 mW at tt (extracted bank). Open,
+       pending as ``cunal:spec:power``.
    * - R26
      - A unit of one 0.42 um n gate and one 0.42 um p gate gave 8.49 ps against
        T/512 = 8.14 ps, and 0.42 um is the kit's narrowest device.
@@ -329,11 +327,11 @@ schematic cells with the extracted fine_bank.
        the first step. DLL_RST is held low. The bench judges the eight periods before the window
        opens and fails unless their phase error lies within 2 ps of the settle run's static error
        and drifts less than 1 ps.
-     - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps``. In the last CI run tt
-       started locked (-0.49 ps off, -0.07 ps of drift). At ss_cold the bench printed 2.16 ps off
-       and 0.00 ps of drift and stopped on the offset, and at ff_hot 1.18 ps and -3.69 ps and
-       stopped on the drift (extracted bank). The settle run differs from the channel run in its loads and time step. Open, pending
-       as ``cunal:spec:function``. ``tests/test_channel.py``
+     - ``channel`` prints ``start_phase_offset_ps`` and ``start_drift_ps``. In the last CI run
+       ss_cold started locked (-0.07 ps off, 0.28 ps of drift). At tt the bench printed 0.14 ps
+       off and -1.004 ps of drift and stopped on the drift, and at ff_hot 0.53 ps and -4.24 ps
+       (extracted bank). The settle run differs from the channel run in its loads and time step. Open, pending
+       as ``cunal:spec:function`` and ``cunal:spec:function_typical``. ``tests/test_channel.py``
        (``test_start_figures_flat_and_drifting``) checks the two figures.
    * - R32
      - A deck with XSPICE devices runs at trtol = 1, and the same channel deck at trtol = 7
@@ -369,9 +367,9 @@ schematic cells with the extracted fine_bank.
      - Rows of the project's own configuration, ``stray_words`` (at most 0) and
        ``window_offset`` (0.15 to 0.85), on the ``channel`` bench. ``measure/channel.py``
        gives each word to a stop's 45 ns slot or counts it as stray.
-     - ``channel`` at every corner. In the CI run tt gave no stray word and ``window_offset_c`` of
-       0.58. At ss_cold and ff_hot the bench printed no stray word and 0.20 and 0.68 before it
-       stopped on its start check (R31, extracted bank), so both rows are pending there
+     - ``channel`` at every corner. In the last CI run ss_cold gave no stray word and
+       ``window_offset_c`` of 0.20. At tt and ff_hot the bench printed no stray word and 0.58 and
+       0.68 before it stopped on its start check (R31, extracted bank), so both rows are pending there
        (``cunal:spec:stray_words``, ``cunal:spec:window_offset``). ``tests/test_channel.py`` checks
        ``assign`` with stray words and a word before its stop.
    * - R36
@@ -391,10 +389,9 @@ schematic cells with the extracted fine_bank.
        (``sky130_fd_sc_hd__dlclkp_1``).
      - ``tests/test_logic.py`` (``test_synthesis_gates_every_clock_flop``,
        ``test_ungated_clock_fails``) and ``tests/test_power.py``
-       (``test_locked_window_on_a_fold_that_stops``). In the CI run ``power`` stopped because its
-       transistor-level run of the gated logic takes no shot, so no figure shows the gate's saving.
-       The last run before the gate gave ``logic_idle_mw`` of 0.91 mW at tt (extracted bank, logic
-       on kit cells). The row ``power`` is pending (``cunal:spec:power``).
+       (``test_locked_window_on_a_fold_that_stops``). In the last CI run the gated logic drew
+       0.07 mW idle and 0.91 mW more while a shot runs at tt (``logic_idle_mw``,
+       ``logic_window_mw``; extracted bank, logic on kit cells). The row ``power`` is pending (``cunal:spec:power``).
    * - R38
      - ``tests/logic/tb_decode.sv`` held SWAP_ARBF and WRONG_EXPECT ifdefs, planted bugs inside
        a product bench.
@@ -424,11 +421,11 @@ schematic cells with the extracted fine_bank.
      - Budgets of 60 minutes a channel corner, 10 minutes a ``dll_lock`` run and 90 minutes
        for CI on 8 cores. One replica replaces sixteen (R27), ``dll_lock`` runs
        ``.tran 20p 540n`` and ``dll_step`` closes its loop from the open-loop VCN.
-     - Not met. The last CI run took 7368 s (123 minutes) on 8 cores, past CI's 120 minutes.
-       Each ``channel`` run took 78 to 87 minutes, its three decks 47 to 66 minutes each on one
-       thread. With 11 to 17 runs on the 8 cores the ``dll_lock`` run at ff_hot -20 C and four
-       ``jitter`` runs passed their 30 minutes, and the ``dll_lock`` runs that finished took 22
-       to 25 minutes. No row in ``signoff/pending`` holds these times.
+     - Met in the last CI run for CI and the channel: it took 3262 s (54 minutes) on 8 cores,
+       each ``channel`` run 41 to 43 minutes with its three decks 30 to 35 minutes each on one
+       thread, beside the other benches. The ``dll_lock`` runs took 6 to 11 minutes, two of them
+       past 10. The ``jitter`` run at tt -20 C passed its 40 minutes. No row in
+       ``signoff/pending`` holds these times.
    * - R41
      - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
        about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about
@@ -480,8 +477,8 @@ schematic cells with the extracted fine_bank.
      - The channel bench checks the phase error before the fire edge against the static error
        of its own closed-loop settle run at that corner (within 2 ps, drift under 1 ps),
        rather than against the ``dll_lock`` figure. The pump row allows 4 ps.
-     - ``channel``, which passed the start check at tt and stopped on the drift at ss_cold and
-       ff_hot in the CI run (R31), and ``cp`` row ``pump_net_charge``, met at the three corners
+     - ``channel``, which passed the start check at ss_cold and stopped on the drift at tt and
+       ff_hot in the last CI run (R31), and ``cp`` row ``pump_net_charge``, met at the three corners
        (R17).
    * - R46
      - P0 and P16 drove the detector and P1 to P15 did not, which made stage 16 8 to 15 ps
@@ -511,7 +508,8 @@ schematic cells with the extracted fine_bank.
      - ``dll_lock`` at tt with DLL_RST released at 0.05, 0.55 and 0.8 of a period, row
        ``lock_release_phase`` (1000 ns). In the last CI run it locked in 276 ns at 0.05 and 280 ns
        at 0.8, and at 0.55 the line settled at 0.57 of a period with 1.8 ns of phase error, a false
-       lock, within the 600 ns run (schematic). The release runs now stop at 450 ns. The detector's arming is not mended yet. Open, pending as
+       lock, within the 450 ns run (schematic). The detector's arming is not mended yet. Open,
+       pending as
        ``cunal:spec:lock_release_phase``.
    * - R49
      - A unit is 1.5 to 2 fF and narrow first metal about 0.1 fF per um, so one extra micron on
@@ -585,7 +583,7 @@ the channel is wrong. Nothing was simulated in that reading. Each case below hel
        delay and clock to REF at its own corner, and places the ninth stop where the coarse
        interval wraps.
      - Built. The bench prints how far the ninth stop lands from the wrap for the row ``wrap_stop``
-       (5 ps). In the last CI run it missed by -14.7 ps at tt and printed -52.4 ps at ss_cold and
-       3.0 ps at ff_hot before stopping on its start check (extracted bank), because the stop is placed
+       (5 ps). In the last CI run it missed by -52.5 ps at ss_cold and printed -14.7 ps at tt and
+       2.9 ps at ff_hot before stopping on its start check (extracted bank), because the stop is placed
        from the bank run's delays and the arbiter's aperture on ideal taps. Open, pending as
        ``cunal:spec:wrap_stop``.

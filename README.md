@@ -19,12 +19,9 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
 
 ## Results
 
-Figures come from the last CI run (`.ci/run` on a clean clone, 7368 s on 8 cores), unless another
-run is named. That run failed: with 11 to 17 runs on the 8 cores, the lock run at ff_hot -20 C and
-four jitter runs passed their time limits. Its sources differ from these in where the aperture
-search starts, in the lengths of the lock, release-phase and step runs and of the channel decks'
-tails, in the order of the fold rows and in the time limits (design notes, "Sign-off run past the
-CI's two hours"). Leaf cells and the levels above are
+Figures come from the last CI run (`.ci/run` on a clean clone of 29d073a, 3262 s on 8 cores),
+unless another run is named. That run failed on one row: at tt the channel bench stopped on its
+locked-start check (below), which `signoff/pending` now lists. Leaf cells and the levels above are
 simulated from their schematics and hand-written netlists, with estimated wire loads on the long
 nets. The delay bank (`fine_bank`, with its 33 elements, 32 fine arbiters and decoupling) is drawn
 and every bench that uses it simulates its merged extraction. Where a row runs at both
@@ -34,36 +31,34 @@ temperature ends, the two values are given for -20 C and 85 C.
 
 | row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
-| words for nine stops | 9 | 9 | 9, start check failed | 9, start check failed | `channel`, extracted bank |
-| code error, nine stops | 4 LSB | 5.3 LSB | 53.7 LSB, printed only | 10.2 LSB, printed only | `channel`, extracted bank |
+| words for nine stops | 9 | 9, start check failed | 9 | 9, start check failed | `channel`, extracted bank |
+| code error, nine stops | 4 LSB | 4.77 LSB, printed only | 3.14 LSB | 10.18 LSB, printed only | `channel`, extracted bank |
 | jitter, .noise estimate | 6 ps rms | none (time limit), 1.70 ps printed and stopped | 1.18 ps, 1.39 ps | 1.85 ps, 1.81 ps, each printed and stopped | `jitter`, extracted bank |
-| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | none (time limit), 276 ns | `dll_lock`, schematic |
-| static phase error | 15 ps | 2.7 ps, 2.3 ps | 5.1 ps, 0.9 ps | none (time limit), 0.2 ps | `dll_lock`, schematic |
-| line delay at lock | 0.98 to 1.02 T | 0.999 T, 1.001 T | 0.999 T, 1.000 T | none (time limit), 1.000 T | `dll_lock`, schematic |
+| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock`, schematic |
+| static phase error | 15 ps | 2.0 ps, 2.3 ps | 5.2 ps, 1.0 ps | 8.5 ps, 0.1 ps | `dll_lock`, schematic |
+| line delay at lock | 0.98 to 1.02 T | 1.000 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock`, schematic |
 | overshoot after a 30 ps step | 10% | 0% | 0% | 10.1% | `dll_step`, schematic |
 | bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup`, schematic |
 | recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
-| power at 250 kHz | 2.0 mW | fails: 2.17 mW before the logic (below) | | | `power`, extracted bank, run before the clock gate |
+| power at 250 kHz | 2.0 mW | 2.34 mW | | | `power`, extracted bank, logic on kit cells |
 
-At ss_cold and ff_hot the channel bench stops after printing, because its start misses the settle
-run's figure. At ss_cold the phase error before the window opens sits 2.16 ps off it (2 ps
-allowed), and at ff_hot it drifts 3.7 ps over those eight periods (1 ps allowed). At tt the words
-sit 12.8 LSB above the photon times on average. At ss_cold the wrap stop read 63 LSB lower than in
-the CI run before, with the same arbiter codes printed 3 ns after the stop and HIT 3 ps earlier. In both runs the
-fine arbiters' outputs all turn to ones 2 to 3 ns after HIT; the cause of the different word is
-not found yet. The bank step is 19% short at ss_cold, so the last fifth of an interval
-has no fine code of its own. The jitter bench stopped at tt 85 C and at both ff_hot temperatures
-because its clock-side run left the line off lock, so FOLD_P and FOLD_N met near a rail, and at
-tt -20 C it ran past its 30 minutes. The step run overshoots by 10.1% at ff_hot, where the loop
-gain is 0.09 a cycle (0.07 at tt).
+At tt and ff_hot the channel bench stops after printing, because its start misses the settle
+run's figure: the phase error over the periods before the window opens drifts -1.004 ps at
+tt and -4.24 ps at ff_hot (1 ps allowed). At tt the errors of the nine edges before the window
+opens read -1.3 ps, about -0.55 ps for the next four and -1.4 to -1.75 ps for the last four,
+VCN's period mean falls by 0.16 mV over them, and the deck interpolates each crossing between
+time points 28 to 32 ps apart. At tt the words sit 13.2 LSB above the photon times on average, and
+at ff_hot stop 0 reads a fine code with ones at both ends. The bank step is 19% short at
+ss_cold, so the last fifth of an interval has no fine code of its own. The jitter bench stopped
+at tt 85 C and at both ff_hot temperatures because its clock-side run left the line off lock, so
+FOLD_P and FOLD_N met near a rail, and at tt -20 C it ran past its 40 minutes. The step run
+overshoots by 10.1% at ff_hot, where the loop gain is 0.090 a cycle (0.068 at tt).
 
-The power row fails at tt. In the last complete run of the power bench, made before the logic's
-clock gate was added, the locked line and clock receiver drew 1.67 mW idle and the fold and
-replica 3.47 mW while a window is open. FOLD_EN is high for 137 periods a shot, so at 250 kHz the
-fold and replica add 0.50 mW, and these analog parts alone come to 2.17 mW before the logic, the
-front end and the conversion are counted. That run gave 3.13 mW in all. The bench now stops
-without a total, because its transistor-level run of the clock-gated logic takes no shot: the
-synthesized netlist has no clock buffers after the gate, whose output then swings only to 0.86 V.
+The power row fails at tt. The locked line and clock receiver draw 1.71 mW idle and the gated
+logic 0.07 mW. While a window is open the fold and replica add 2.90 mW and the running logic
+0.91 mW; over the 138 periods of a shot, with the conversion and the shot's edges, that is
+2.24 nJ, or 0.56 mW at 250 kHz, for 2.34 mW in all. The logic's power run is a transistor-level
+run of the synthesized netlist on the kit's cells, with one clkbuf_16 in front of its clock pin.
 
 ### Rows of our own
 
@@ -71,9 +66,9 @@ synthesized netlist has no clock buffers after the gate, whose output then swing
 |---|---|---|---|---|---|
 | bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank`, extracted bank |
 | bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank`, extracted bank |
-| window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank, `signoff sim` after the coarse element's change |
-| wrap stop against the wrap | 5 ps | -14.7 ps | -52.4 ps | 3.0 ps | `channel`, extracted bank |
-| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank |
+| window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank |
+| wrap stop against the wrap | 5 ps | -14.7 ps, printed only | -52.5 ps | 2.9 ps, printed only | `channel`, extracted bank |
+| stray words | 0 | 0, printed only | 0 | 0, printed only | `channel`, extracted bank |
 | words off, early or missing in the photon sweep, latest change plus setup and range ends | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | the same, earliest change less hold | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | word offset at the latest count change | -4 to 4 LSB at tt | 0.0 LSB | +39.0 LSB, printed only | -20.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
@@ -81,7 +76,7 @@ synthesized netlist has no clock buffers after the gate, whose output then swing
 | fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold`, schematic |
 | fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load`, schematic |
 | fold kickback of one arbiter | 0.5 ps | 0.01 ps | -0.01 ps | 0.03 ps | `fold_load`, schematic |
-| worst stage against the mean | 2 ps | 2.1 ps, 2.4 ps | 1.4 ps, 1.3 ps | none (time limit), 3.6 ps | `dll_lock`, schematic |
+| worst stage against the mean | 2 ps | 2.1 ps, 2.4 ps | 1.4 ps, 1.4 ps | 3.1 ps, 3.6 ps | `dll_lock`, schematic |
 | detector reset pulse | 200 ps | 123 ps | 173 ps | 99 ps | `pfd`, schematic |
 | detector input skew | 2 ps | 0.17 ps | 0.18 ps | 0.15 ps | `pfd`, schematic |
 | pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp`, schematic |
@@ -97,7 +92,7 @@ its element sigma does not measure the elements yet (7.7e6 and 3.3e5 ps in two t
 7051 ps in one ss_cold sample).
 
 The lock after a DLL_RST release at 0.05 and 0.8 of a period takes 276 and 280 ns at tt; at 0.55
-the line settles at 0.57 of a period with 1.8 ns of phase error, a false lock, within the 600 ns
+the line settles at 0.57 of a period with 1.8 ns of phase error, a false lock, within the 450 ns
 run. `fine_bank.toml` holds the drawn core's own rows: zero DRC
 errors, LVS match, 1,299 merged devices, first-node wire spread of 0.46 units, FOLD_P and FOLD_N
 at 116.9 and 116.8 fF with 1.1 fF between them, and bank jitter of 0.36 to 0.77 ps where its
@@ -146,12 +141,13 @@ flop (dfrtp_1 under the rising count's fanout of 8, dfrtn_1 under the falling co
 faster output edge less the capture's hold, or its slower edge plus the capture's setup. The
 margin is the smaller of the earliest change's distance above the low end and the latest
 change's below the high end, with no allowance for the coarse error. The range comes from the
-`word_timing` bench run by `signoff sim` at each corner on the schematic blocks, logic in
-Icarus. The kit's ff_n40C_1v95 and ss_100C_1v60 move these count delays by at most 13 ps and
-133 ps, less than the margins; the blocks were not run at those temperatures for it. The main tree's flops, which read the rising
-count for the shot sequence, take their edge about one clkbuf_16 after the count branch (0.13 ns
-at ff_100C_1v95, 0.36 ns at ss_n40C_1v60, with the tree bound of one clkbuf_16 driving eight
-clkbuf_8), and the count flops' fastest output, 0.32 and 0.94 ns there, clears it with the hold.
+`word_timing` bench in the CI run of 29d073a (schematic cells with the extracted bank, logic in
+Icarus). The kit's ff_n40C_1v95 and ss_100C_1v60 move these count delays by at most 13 ps and
+133 ps, less than the margins; the blocks were not run at those temperatures for it. The main
+tree's flops, which read the rising count for the shot sequence, take their edge about one
+clkbuf_16 after the count branch (0.13 ns at ff_100C_1v95, 0.36 ns at ss_n40C_1v60, with the tree
+bound of one clkbuf_16 driving eight clkbuf_8), and the count flops' fastest output, 0.32 and
+0.94 ns there, clears it with the hold.
 The `word_timing` bench runs the shipped logic in Icarus on each corner's block-run delays with
 each count at its earliest and at its latest change and at both ends of the range, and the
 `channel` bench clocks its logic through the latest change.
@@ -176,9 +172,10 @@ make channel   # the whole channel at tt: nine stops, their words and code error
 ```
 
 `make signoff` runs `signoff run signoff/cunal.toml`. The three `channel` runs are the long pole.
-In the last CI run each took 78 to 87 minutes beside the other benches, about 23 minutes of
-block runs and then its three decks side by side, 47 to 66 minutes each on one thread, and the
-whole run took 7368 s (123 minutes) on 8 cores, past CI's 120 minutes. Benches that no row uses (`arbiter`, `hit_cases`) run only through
+In the last CI run each took 41 to 43 minutes beside the other benches, about 6 minutes of block
+runs and then its three decks side by side, 30 to 35 minutes each on one thread (about 0.13 s a
+time point), and the whole run took 3262 s (54 minutes) on 8 cores. Benches that no row uses
+(`arbiter`, `hit_cases`) run only through
 `signoff sim`, and `make crossings` runs the block benches at the crossed corners.
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
 `signoff/`, and prints `signoff/pending`.
