@@ -320,10 +320,12 @@ Logic and small benches
   loop instead.
 
 - **Gated clock left unbuffered in the power run.** The netlist that Yosys writes for the power
-  bench hung all 128 flops and about 96 fF of wire on the one dlclkp_1 clock gate (115 flops on
-  the main gate since the counters have a branch of their own), with no clock buffers, so in the transistor-level run the gated clock swings only between 0.01 and 0.86 V and
-  the logic takes no shot. Not fixed: the power netlist needs the clock tree that the routed flow
-  will build.
+  bench hung all 128 flops and about 96 fF of wire on the one dlclkp_1 clock gate, with no clock
+  buffers, so in the transistor-level run the gated clock swung only between 0.01 and 0.86 V and
+  the logic took no shot. Since the counters have a gate and clkbuf_8 of their own, the main
+  gate drives 115 flops, and in the CI run of 29d073a the logic took its shot and the bench gave
+  its total (2.34 mW). Not fixed: the main gate still drives its flops with no buffer, and the
+  power netlist needs the clock tree that the routed flow will build.
 - **Arrival words a period off.** The decode was built with X_RISE = 15 and FINE_OFFSET = -39,
   as if the counts changed on the clock edge and the window started at P0. At tt the coarse
   sampling instant lies 0.84 ns after HIT and P0 0.27 ns after CLK_BUF, so the captured rising
