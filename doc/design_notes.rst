@@ -443,6 +443,13 @@ Channel bench
   them, and the deck interpolates each crossing between time points 28 to 32 ps apart; whether
   the step is the loop or the interpolation is not settled. The same run passed the check at
   ss_cold. Not fixed: the row ``function_typical`` is pending with the figures.
+- **Channel deck killed for memory.** In the CI run of 463d0b3 the kernel's out-of-memory
+  killer ended one of the tt channel decks 8 minutes into sign-off, with 16 ngspice runs holding
+  23.5 GB of the machine's 24 GB, so ngspice left an empty log and tt gave no channel figure. A
+  channel deck holds 2.0 GB from its start: in runs outside CI, 200 and 800 instances of the
+  kit's nfet_01v8 under its continuous models held 175 MB and 640 MB, about 0.78 MB an
+  instance, and a deck has about 2,700. Not fixed: nine decks side by side need about 18 GB
+  before the other benches are counted.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
   50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block

@@ -10,9 +10,9 @@ revision of the plan.
 
 Figures come from the CI run (``.ci/run`` on a clean clone of the second revision, 5485 s on 8
 cores) at tt, ss_cold and ff_hot, and at the temperature ends where a bench runs them. A row
-names the last CI run (of commit 29d073a, 3262 s on 8 cores, nine stops in three decks; it
-failed because the channel bench at tt stopped on its start check) where its figure comes from
-there. A row names its source where a figure is from the first cut, the design notes, the crossed corners or
+that names the last CI run means the run of commit 29d073a (3262 s on 8 cores, nine stops in
+three decks; it failed because the channel bench at tt stopped on its start check). The CI run of 463d0b3 after it changed only documents and passed, with one tt
+channel deck killed for memory (R40). A row names its source where a figure is from the first cut, the design notes, the crossed corners or
 a bench that the CI run stopped before it judged the figure. Each figure names its bench. One
 marked (schematic) is from schematic cells alone, and one marked (extracted bank) is from
 schematic cells with the extracted fine_bank.
@@ -425,7 +425,8 @@ schematic cells with the extracted fine_bank.
        each ``channel`` run 41 to 43 minutes with its three decks 30 to 35 minutes each on one
        thread, beside the other benches. The ``dll_lock`` runs took 6 to 11 minutes, two of them
        past 10. The ``jitter`` run at tt -20 C passed its 40 minutes. No row in
-       ``signoff/pending`` holds these times.
+       ``signoff/pending`` holds these times. Memory is not met: a channel deck holds 2.0 GB, and
+       in the CI run of 463d0b3 the kernel killed one tt deck with 23.5 GB of 24 GB in use.
    * - R41
      - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
        about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about

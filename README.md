@@ -19,9 +19,14 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
 
 ## Results
 
-Figures come from the last CI run (`.ci/run` on a clean clone of 29d073a, 3262 s on 8 cores),
-unless another run is named. That run failed on one row: at tt the channel bench stopped on its
-locked-start check (below), which `signoff/pending` now lists. Leaf cells and the levels above are
+Figures come from the CI run of 29d073a (`.ci/run` on a clean clone, 3262 s on 8 cores), unless
+another run is named. That run failed on one row: at tt the channel bench stopped on its
+locked-start check (below), which `signoff/pending` now lists. The CI run of 463d0b3, which
+changed only documents and that list, passed with both configurations open in 3000 s. In it the
+kernel killed one tt channel deck for memory (a channel deck holds 2.0 GB, and 16 ngspice runs
+held 23.5 GB of the 24 GB), so tt gave no channel figure; at ss_cold and ff_hot its channel
+figures differ from those below by at most 0.1 LSB in code error, 0.2 ps in the wrap stop and
+0.1 ps in start drift. Leaf cells and the levels above are
 simulated from their schematics and hand-written netlists, with estimated wire loads on the long
 nets. The delay bank (`fine_bank`, with its 33 elements, 32 fine arbiters and decoupling) is drawn
 and every bench that uses it simulates its merged extraction. Where a row runs at both
@@ -174,7 +179,9 @@ make channel   # the whole channel at tt: nine stops, their words and code error
 `make signoff` runs `signoff run signoff/cunal.toml`. The three `channel` runs are the long pole.
 In the last CI run each took 41 to 43 minutes beside the other benches, about 6 minutes of block
 runs and then its three decks side by side, 30 to 35 minutes each on one thread (about 0.13 s a
-time point), and the whole run took 3262 s (54 minutes) on 8 cores. Benches that no row uses
+time point), and the whole run took 3262 s (54 minutes) on 8 cores. Memory is the tighter
+bound: each channel deck holds 2.0 GB, about 0.78 MB for each transistor under the kit's
+continuous models, and in the next CI run the kernel killed one for memory. Benches that no row uses
 (`arbiter`, `hit_cases`) run only through
 `signoff sim`, and `make crossings` runs the block benches at the crossed corners.
 `.ci/run` installs what it needs, runs `make test`, then `signoff run` on every configuration in
