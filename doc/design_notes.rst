@@ -450,6 +450,14 @@ Channel bench
   kit's nfet_01v8 under its continuous models held 175 MB and 640 MB, about 0.78 MB an
   instance, and a deck has about 2,700. Not fixed: nine decks side by side need about 18 GB
   before the other benches are counted.
+- **Channel figures move between runs of the same sources.** Three CI runs of the same circuit
+  sources (29d073a and two later commits that changed documents only) gave at tt a start drift
+  of -1.004 and -0.670 ps (the third lost a deck to memory), at ss_cold code errors of 3.137,
+  3.149 and 3.253 LSB with the same start figures, and at ff_hot drifts of -4.24, -4.33 and
+  -4.10 ps; the ss_cold wrap stop sat 0.2 ps apart between two of them. Every ngspice run has
+  one thread and no random source, so the cause is not found; the d_cosim shim's Icarus process
+  is the part that runs beside ngspice. Not fixed. The ss_cold wrap stop's move of 63 LSB
+  between two earlier CI runs may be the same effect.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
   50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block
