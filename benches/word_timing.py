@@ -73,7 +73,7 @@ print(f"change_interval = {(count['late']['rise'] + sample_delay - clock_to_p0) 
 # The margin is taken from the earliest change to the range's low end and from the latest change
 # to its high end, with no allowance for the coarse error.
 edges = words.count_delay_range(x_rise, sample_delay, clock_to_p0, 0.0)
-print(f"count_delay_margin_ps = {min(min(count['early'].values()) - edges[0], edges[1] - max(count['late'].values())) * 1e12:.1f}")
+print(f"count_delay_margin_ps = {words.count_delay_margin(count, *edges) * 1e12:.1f}")
 for name, (rise, fall, photons) in cases.items():
     faults = words.judge(photons, offset)
     totals["earliest" if name == "earliest" else "others"] += sum(faults.values())

@@ -15,7 +15,8 @@ module word_timing;
 
   // CHANNEL DELAYS
   // Times in ns. The count delays run from a CLK_BUF edge to a changed count
-  // at the capture flops, setup included, less HIT to the capture flops.
+  // at the capture flops, less HIT to the capture flops; the bench is run at
+  // each count's earliest change less hold and at its latest plus setup.
   real clock_to_p0, det_delay, hit_delay, sample_delay, window_offset;
   real rise_delay, fall_delay, shift;
   int  shots;

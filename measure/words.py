@@ -84,6 +84,18 @@ def count_delay_range(x_rise, sample_delay, clock_to_p0, margin=0.1):
     return centre - (4 - margin) * TAU, centre + (4 - margin) * TAU
 
 
+def count_delay_margin(count, low, high):
+    """Smallest distance (s) of the count delays from the tolerated range: each count's earliest change
+    less hold above low, and its latest change plus setup below high; negative outside the range."""
+    try:
+        early, late = count["early"].values(), count["late"].values()
+    except (KeyError, AttributeError, TypeError):
+        raise WordError("count delays need early and late values") from None
+    if not early or not late:
+        raise WordError("count delays need early and late values")
+    return min(min(early) - low, high - max(late))
+
+
 # COUNT DELAYS FROM THE LIBERTY
 
 KIT = "sky130_fd_sc_hd__"
@@ -143,11 +155,11 @@ def count_delays(library):
     rising count and falling-edge for the falling count."""
     hit, capture_slew = _branch(library, "rise", CAPTURES)
     found = {"early": {}, "late": {}}
-    for count, flop, pin, kind, fanout in (("rise", RISING_FLOP, "CLK", "rising_edge", RISE_FANOUT),
-                                           ("fall", FALLING_FLOP, "CLK_N", "falling_edge", FALL_FANOUT)):
-        clock, slew = _branch(library, count, COUNT_SINKS)
+    for edge, flop, pin, kind, fanout in (("rise", RISING_FLOP, "CLK", "rising_edge", RISE_FANOUT),
+                                          ("fall", FALLING_FLOP, "CLK_N", "falling_edge", FALL_FANOUT)):
+        clock, slew = _branch(library, edge, COUNT_SINKS)
         for end, delay in _launch(library, flop, pin, kind, slew, fanout, capture_slew).items():
-            found[end][count] = clock + delay - hit
+            found[end][edge] = clock + delay - hit
     return found
 
 

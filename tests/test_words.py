@@ -220,6 +220,24 @@ def test_count_delay_range():
     assert later - low == pytest.approx(TAU)
 
 
+def test_count_delay_margin_takes_the_nearer_end_in_both_orders():
+    # Earliest changes 0.3 and 0.2 ns above a low end of 0.1 ns, latest 0.9 and 0.5 ns below 1.0 ns.
+    count = {"early": {"rise": 0.3e-9, "fall": 0.2e-9}, "late": {"rise": 0.9e-9, "fall": 0.5e-9}}
+    assert words.count_delay_margin(count, 0.1e-9, 1.0e-9) == pytest.approx(0.1e-9)
+    swapped = {"early": {"rise": 0.2e-9, "fall": 0.3e-9}, "late": {"rise": 0.5e-9, "fall": 0.9e-9}}
+    assert words.count_delay_margin(swapped, 0.1e-9, 1.0e-9) == pytest.approx(0.1e-9)
+    # The low end nearer: 0.05 ns from it, and an earliest change below it reads negative.
+    assert words.count_delay_margin(count, 0.15e-9, 1.5e-9) == pytest.approx(0.05e-9)
+    assert words.count_delay_margin(count, 0.25e-9, 1.5e-9) == pytest.approx(-0.05e-9)
+
+
+def test_count_delay_margin_without_both_ends_fails():
+    with pytest.raises(WordError):
+        words.count_delay_margin({"late": {"rise": 0.9e-9}}, 0.1e-9, 1.0e-9)
+    with pytest.raises(WordError):
+        words.count_delay_margin({"early": {}, "late": {"rise": 0.9e-9}}, 0.1e-9, 1.0e-9)
+
+
 # THE SWEEP BENCH ON THE SHIPPED LOGIC
 
 # Delays of the tt and ff_hot block runs (ns): CLK_BUF to P0, photon to DET and to HIT, HIT to the
