@@ -442,7 +442,9 @@ Channel bench
   next four and -1.4 to -1.75 ps for the last four, VCN's period mean falls by 0.16 mV over
   them, and the deck interpolates each crossing between time points 28 to 32 ps apart; whether
   the step is the loop or the interpolation is not settled. The same run passed the check at
-  ss_cold. Not fixed: the row ``function_typical`` is pending with the figures.
+  ss_cold. Not fixed: in the CI run of 64de870, of the same circuit sources, tt passed the check
+  with -0.670 ps of drift, so the row is not listed, but the start sits near its bound there
+  (next note).
 - **Channel deck killed for memory.** In the CI run of 463d0b3 the kernel's out-of-memory
   killer ended one of the tt channel decks 8 minutes into sign-off, with 16 ngspice runs holding
   23.5 GB of the machine's 24 GB, so ngspice left an empty log and tt gave no channel figure. A
@@ -451,7 +453,8 @@ Channel bench
   instance, and a deck has about 2,700. Not fixed: nine decks side by side need about 18 GB
   before the other benches are counted.
 - **Channel figures move between runs of the same sources.** Three CI runs of the same circuit
-  sources (29d073a and two later commits that changed documents only) gave at tt a start drift
+  sources (29d073a and two later commits that changed documents only; schematic cells with the
+  extracted bank) gave at tt a start drift
   of -1.004 and -0.670 ps (the third lost a deck to memory), at ss_cold code errors of 3.137,
   3.149 and 3.253 LSB with the same start figures, and at ff_hot drifts of -4.24, -4.33 and
   -4.10 ps; the ss_cold wrap stop sat 0.2 ps apart between two of them. Every ngspice run has

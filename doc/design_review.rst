@@ -331,7 +331,8 @@ schematic cells with the extracted fine_bank.
        ss_cold started locked (-0.07 ps off, 0.28 ps of drift). At tt the bench printed 0.14 ps
        off and -1.004 ps of drift and stopped on the drift, and at ff_hot 0.53 ps and -4.24 ps
        (extracted bank). The settle run differs from the channel run in its loads and time step. Open, pending
-       as ``cunal:spec:function`` and ``cunal:spec:function_typical``. ``tests/test_channel.py``
+       as ``cunal:spec:function``; in the CI run of 64de870 tt passed the check with -0.670 ps
+       of drift. ``tests/test_channel.py``
        (``test_start_figures_flat_and_drifting``) checks the two figures.
    * - R32
      - A deck with XSPICE devices runs at trtol = 1, and the same channel deck at trtol = 7

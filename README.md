@@ -21,7 +21,7 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
 
 Figures come from the CI run of 29d073a (`.ci/run` on a clean clone, 3262 s on 8 cores), unless
 another run is named. That run failed on one row: at tt the channel bench stopped on its
-locked-start check (below), which `signoff/pending` now lists. The CI run of 463d0b3, which
+locked-start check (below). The CI run of 463d0b3, which
 changed only documents and that list, passed with both configurations open in 3000 s. In it the
 kernel killed one tt channel deck for memory (a channel deck holds 2.0 GB, and 16 ngspice runs
 held 23.5 GB of the 24 GB), so tt gave no channel figure; at ss_cold and ff_hot its channel
@@ -29,7 +29,7 @@ figures differ from those below by at most 0.1 LSB in code error, 0.2 ps in the 
 0.1 ps in start drift. The CI run of 64de870, again documents only, passed in 3005 s with the
 tt channel through its start check (-0.670 ps of drift), code error 4.79 LSB at tt and
 3.25 LSB at ss_cold: the channel's figures move between runs of the same sources (design
-notes). Leaf cells and the levels above are
+notes). `signoff/pending` holds the rows as that run left them. Leaf cells and the levels above are
 simulated from their schematics and hand-written netlists, with estimated wire loads on the long
 nets. The delay bank (`fine_bank`, with its 33 elements, 32 fine arbiters and decoupling) is drawn
 and every bench that uses it simulates its merged extraction. Where a row runs at both
