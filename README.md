@@ -153,7 +153,8 @@ change's below the high end, with no allowance for the coarse error. The range c
 Icarus). The kit's ff_n40C_1v95 and ss_100C_1v60 move these count delays by at most 13 ps and
 133 ps, less than the margins; the blocks were not run at those temperatures for it. The main
 tree's flops, which read the rising count for the shot sequence, take their edge about one
-clkbuf_16 after the count branch (0.13 ns at ff_100C_1v95, 0.36 ns at ss_n40C_1v60, with the tree
+clkbuf_16 after the count branch (0.13 ns at ff_100C_1v95, 0.36 ns at ss_n40C_1v60, from the
+kit's Liberty with the tree
 bound of one clkbuf_16 driving eight clkbuf_8), and the count flops' fastest output, 0.32 and
 0.94 ns there, clears it with the hold.
 The `word_timing` bench runs the shipped logic in Icarus on each corner's block-run delays with
