@@ -71,9 +71,14 @@ logic_out = ["dll_rst_d", "hold_d", "fold_en_d", "clear_d", "arm_d", "laser_d", 
 root = spice.Path.cwd()
 
 
-def deck(times, fire_edge):
+def deck(times, fire_edge, judge_start=False):
     # VALID follows HIT by six clock edges at most, 25.0 ns, and HIT the stop by about 0.6 ns.
     end = times[-1] + 27e-9
+    # The deck that judges the start runs at the settle run's charge tolerance until the window opens,
+    # as the start is judged to a picosecond, and at ngspice's default from there, which takes about
+    # half the time points.
+    tolerance = f".option trtol=1 {blocks.FINE_CHARGE}" if judge_start else ".option trtol=1"
+    until_open = f"stop when v(fold_en) > {VDD / 2}\nrun\noption chgtol=1e-14\ndelete all\nresume" if judge_start else "run"
     # SHOT half a period after the logic's clock edge fire_edge - 8. The logic takes it on the next
     # edge and raises LASER on the eighth edge from there.
     shot = CLOCK_START + (fire_edge - 7.5) * PERIOD + clock_to_buffer + logic_delay["rise"]
@@ -124,13 +129,13 @@ cd3 fold_en 0 5f
 cd4 clear 0 5f
 cd5 arm 0 5f
 
-.option trtol=1
+{tolerance}
 .tran 50p {end:.6e}
 .control
 set wr_singlescale
 set wr_vecnames
 save laser valid hit det anode dll_rst fold_en xc.vcn xc.p0 xc.p16 xc.cck xc.c0 xc.c8 {" ".join(word)} {" ".join(arbc)} {" ".join(arbf)}
-run
+{until_open}
 wrdata words.txt laser valid hit det {" ".join(word)}
 wrdata arbiters.txt hit dll_rst fold_en xc.vcn {" ".join(arbc)} {" ".join(arbf)}
 wrdata taps.txt xc.p0 xc.p16 xc.cck xc.c0 xc.c8
@@ -144,7 +149,8 @@ folders = [FOLDER / f"deck{number}" for number in range(len(groups))]
 
 def start_deck(number, wrap=None):
     times = [stop_time(index, wrap) for index in groups[number]]
-    return pool.submit(spice.run, deck(times, FIRE_EDGES[number]), "channel", ["vcn_end_v"], folders[number])
+    return pool.submit(spice.run, deck(times, FIRE_EDGES[number], number == 0), "channel", ["vcn_end_v"],
+                       folders[number])
 
 
 runs = {number: start_deck(number) for number, group in enumerate(groups) if WRAP_STOP not in group}
@@ -190,6 +196,8 @@ before = start_errors[start_edges < opening[0]]
 start_offset, start_drift = channel.start_figures(before, settled_error)
 at_fire = start_errors[start_edges < fire][-1]
 print(f"settled_phase_error_ps = {settled_error * 1e12:.3f}")
+print(f"settle_legs = {lock['settle_legs']}")
+print(f"settle_drift_ps = {lock['settle_drift'] * 1e12:.3f}")
 print(f"start_phase_offset_ps = {start_offset * 1e12:.3f}")
 print(f"start_drift_ps = {start_drift * 1e12:.3f}")
 print(f"fire_phase_offset_ps = {(at_fire - settled_error) * 1e12:.3f}")

@@ -391,8 +391,11 @@ Channel bench
   which leaves the idle state at zero.
 - **Phase step when the window opens.** In the 2-stop run at tt the phase error moved from about
   -0.7 ps to -6.3 ps as FOLD_EN rose and recovered to a new level near -3.4 ps over some ten
-  periods, because the fold's switching loads the taps and the supply. The first stop then sees
-  part of that step. The fold's tap load is not yet made independent of FOLD_EN.
+  periods, which was taken for the fold's switching loading the taps. In the nine-stop run at tt
+  outside CI from the locked start (next notes), the first deck read -1.38 to -1.67 ps before the
+  opening and -1.15 to -2.38 ps over the 30 periods after it, read at ngspice's default charge
+  tolerance; the earlier step came with a start 5 ps off lock, at that tolerance. The fold's tap
+  load is not made independent of FOLD_EN.
 - **Repeated time in the channel's tables.** Near a clock breakpoint ngspice took steps below
   the printed precision of ``wrdata``, so a time appeared up to four times and the reader, which
   asked for strictly rising time, stopped the tt channel run of the CI run after all its
@@ -436,15 +439,30 @@ Channel bench
   nothing more and took 3262 s: the channel 41 to 43 minutes a corner, its decks 30 to 35
   minutes at about 0.13 s a time point, and the lock runs 6 to 11 minutes, with the load again
   about 14 on the 8 cores. What made these runs faster than the ones before is not known.
-- **Start check missed at tt.** In the CI run of 29d073a the channel at tt stopped on
-  its locked-start check with -1.004 ps of drift against 1 ps, where the run before had passed it.
-  The errors of the nine edges before the window opens read -1.3 ps, about -0.55 ps for the
-  next four and -1.4 to -1.75 ps for the last four, VCN's period mean falls by 0.16 mV over
-  them, and the deck interpolates each crossing between time points 28 to 32 ps apart; whether
-  the step is the loop or the interpolation is not settled. The same run passed the check at
-  ss_cold. Not fixed: in the CI run of 64de870, of the same circuit sources, tt passed the check
-  with -0.670 ps of drift, so the row is not listed, but the start sits near its bound there
-  (next note).
+- **Start check missed at tt.** In the CI run of 29d073a the channel at tt stopped on its
+  locked-start check with -1.004 ps of drift against 1 ps, and later runs of the same sources
+  passed it with -0.670 and -0.298 ps. Two causes, found in 42 ns runs of the first tt deck
+  outside CI (schematic cells, extracted bank). First, the settle run left the coarse buffers
+  unloaded, while in the channel each drives two coarse arbiter inputs, which raises its input
+  load on the tap: run at 5 ps steps, the channel started 5.3 ps off the settle run's phase
+  error (-6.61 ps against -1.32 ps) and drifted 5.6 ps in the periods before the window opens,
+  while the settle run carried on from its own end state stayed within 0.05 ps. Second, at
+  ngspice's default charge tolerance (1e-14 C, more than the 9 fC that a tap swings) the deck
+  hid this: its phase error sat 3 to 5 ps off the 5 ps run and moved by up to 3.7 ps from one
+  period to the next, so the start check read numerical error. Fixed: the line's decks (the
+  open-loop search, the settle run, the line run of the mismatch bench) carry the sixteen coarse
+  arbiters with their clock low; the settle run and the first deck up to the window's opening
+  run at 1e-15 C, where the 42 ns run read within 0.6 ps of the 5 ps run and at most 0.13 ps
+  apart from period to period; the settle run goes on in legs of eleven periods from its own end state
+  while its phase error drifts by more than 0.5 ps (at most three legs). The 60 ns run at tt
+  from that start read 0.13 ps off the settle run's figure and -0.30 ps of drift. With the
+  co-simulated logic in the deck, ngspice reports the pause before the tolerance changes with a
+  ``doAnalyses`` line that names the iteration limit, which stopped the first whole-channel
+  runs as an error; the run reader now passes that line only where it follows the deck's own
+  stop condition. ``signoff sim`` runs of the whole channel outside CI then started at tt
+  -0.07 ps off the settle run's figure with 0.008 ps of drift (settle run drift -0.40 ps, no
+  further leg) and at ss_cold 0.11 ps off with -0.09 ps. The DLL lock, step and jitter benches
+  still leave the coarse buffers unloaded.
 - **Channel deck killed for memory.** In the CI run of 463d0b3 the kernel's out-of-memory
   killer ended one of the tt channel decks 8 minutes into sign-off, with 16 ngspice runs holding
   23.5 GB of the machine's 24 GB, so ngspice left an empty log and tt gave no channel figure. A
@@ -453,14 +471,11 @@ Channel bench
   instance, and a deck has about 2,700. Not fixed: nine decks side by side need about 18 GB
   before the other benches are counted.
 - **Channel figures move between runs of the same sources.** Three CI runs of the same circuit
-  sources (29d073a and two later commits that changed documents only; schematic cells with the
-  extracted bank) gave at tt a start drift
-  of -1.004 and -0.670 ps (the third lost a deck to memory), at ss_cold code errors of 3.137,
-  3.149 and 3.253 LSB with the same start figures, and at ff_hot drifts of -4.24, -4.33 and
-  -4.10 ps; the ss_cold wrap stop sat 0.2 ps apart between two of them. Every ngspice run has
-  one thread and no random source, so the cause is not found; the d_cosim shim's Icarus process
-  is the part that runs beside ngspice. Not fixed. The ss_cold wrap stop's move of 63 LSB
-  between two earlier CI runs may be the same effect.
+  sources gave at tt a start drift of -1.004, -0.670 and -0.298 ps, and at ff_hot -4.24, -4.33
+  and -4.10 ps. Magic writes the bank's parasitic capacitors in another order each run (the
+  same 8,385 capacitors), ngspice sums them in that order, and the deck's time steps, so its
+  edges, follow the rounding. The same deck twice on one machine gave the same tables.
+  Fixed: ``layout/netlist.py`` sorts the capacitors by nodes and value and numbers them anew.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
   50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block

@@ -55,8 +55,30 @@ def ports(schematic):
     return match[1].split()
 
 
+def capacitors(lines):
+    """Magic writes the parasitic capacitors in an order that changes from run to run, and ngspice's
+    sums, so its time steps and the channel's figures, follow that order. Each capacitor's nodes are
+    put in order, the capacitors sorted by nodes and value and numbered anew, in the place of the
+    first."""
+    found = [index for index, line in enumerate(lines) if line[:1] and line[0] in "Cc"]
+    if not found:
+        return lines
+    kept = []
+    for index in found:
+        words = lines[index].split()
+        if len(words) != 4:
+            raise SystemExit(f"not a two-node capacitor: {lines[index]}")
+        kept.append((*sorted(words[1:3]), number(words[3]), words[3]))
+    kept.sort()
+    ordered = [f"C{index} {first} {second} {value}" for index, (first, second, _, value) in enumerate(kept)]
+    skipped = set(found)
+    rest = [line for index, line in enumerate(lines) if index not in skipped]
+    return rest[:found[0]] + ordered + rest[found[0]:]
+
+
 def rewrite(text, names):
-    """The schematic's port order, and each merged count as the kit's mult as well as m."""
+    """The schematic's port order, each merged count as the kit's mult as well as m, and the
+    capacitors in a fixed order."""
     header = re.compile(r"^\.subckt\s+(\S+)\s*(.*)$", re.I)
     lines = []
     for line in joined(text):
@@ -71,7 +93,7 @@ def rewrite(text, names):
         elif line[:1] in "Xx":
             line = re.sub(r"\bM=(\d+)", r"mult=\1 m=\1", line)
         lines.append(line)
-    return "\n".join(lines) + "\n"
+    return "\n".join(capacitors(lines)) + "\n"
 
 
 def floating(text):

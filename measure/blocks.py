@@ -4,12 +4,36 @@ from measure import spice
 
 PERIOD = 1.0 / 240e6
 
+# Charge tolerance of the runs whose phase error is judged to a picosecond. ngspice's default, 1e-14 C,
+# passes most steps across a tap edge unchecked, as a tap swings about 9 fC: at the default the channel
+# at tt read its phase error 3 to 5 ps off a run at 5 ps steps and up to 3.7 ps apart from period
+# to period, and at 1e-15 C within 0.6 ps of it and at most 0.13 ps apart.
+FINE_CHARGE = "chgtol=1e-15"
+
+# The settle run goes on while its phase error drifts by more than this over the kept periods, half
+# of what the channel allows its start, and at most this many times. At ss_cold the loop closes
+# some 6 mV from the open-loop VCN, and its error closes a tenth of what is left each period.
+SETTLE_DRIFT = 0.5e-12
+SETTLE_LEGS = 3
+
 TAPS = [f"p{k}" for k in range(16)]
 
 
 def coarse_buffers(taps=TAPS):
     """The coarse tap buffer that every tap drives, C(k) being tap k inverted."""
     return "\n".join(f"xcb{k} {tap} c{k} vdd 0 tap_buffer" for k, tap in enumerate(taps))
+
+
+def coarse_arbiters(clock="cck"):
+    """The sixteen coarse arbiters, arbiter k taking C(k+8) against C(k), as the channel wires them."""
+    return "\n".join(f"xca{k} {clock} c{(k + 8) % 16} c{k} arbc{k} vdd 0 arbiter" for k in range(16))
+
+
+def idle_coarse_load():
+    """The coarse arbiters with their clock low, as they rest before a hit, and the clock's wire. Their
+    inputs load the coarse buffers, whose input load on each tap follows, which moves the line's delay
+    by about 5 ps at tt against unloaded buffers."""
+    return f"{coarse_arbiters()}\nvcck cck 0 0\ncwck cck 0 60f"
 
 
 def lock_deck():
@@ -52,6 +76,7 @@ xbias vdd 0 ib ibfe bias
 xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b rst ib vdd 0 dll
 xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
 {coarse_buffers()}
+{idle_coarse_load()}
 vrst rst 0 0
 vforce vcn 0 {vdd}
 .option trtol=1
@@ -130,17 +155,27 @@ vtrig trig 0 pwl(0 0 {pulses})"""
 # (IB_FE feeds the front end in the channel and nothing in the settle run), and nets that are ports
 # of the channel, which keep their names outside it.
 OUTSIDE = {"clk", "clk_src", "vdd", "fold_en", "dll_rst", "ib_fe"}
-PORTS = {"clk_buf"}
+PORTS = {"clk_buf"} | {f"arbc{k}" for k in range(16)}
 
 
-def locked_start(prefix, state):
-    """Initial conditions that put every node of the reference, line and fold where the settle run left them,
-    one clock edge before it would go on, so the loop starts locked with its edges in flight."""
-    nodes = [f"v({name if name in PORTS else prefix + '.' + name})={value:.6g}"
-             for name, value in sorted(state.items()) if name not in OUTSIDE]
+# Nets that the settle run drives from sources, which a run going on from its state leaves to them.
+SETTLE_SOURCES = {"clk_src", "vdd", "fold_en", "dll_rst", "cck"}
+
+
+def initial_conditions(values):
+    """.ic lines of eight nodes each, in the order of the node names."""
+    nodes = [f"{node}={value:.6g}" for node, value in sorted(values.items())]
     if not nodes:
         raise spice.SimulationError("no state to start from")
     return "\n".join(".ic " + " ".join(nodes[index:index + 8]) for index in range(0, len(nodes), 8))
+
+
+def locked_start(prefix, state):
+    """Initial conditions that put every node of the reference, line, fold and coarse arbiters where the
+    settle run left them, one clock edge before it would go on, so the loop starts locked with its
+    edges in flight."""
+    return initial_conditions({f"v({name if name in PORTS else prefix + '.' + name})": value
+                               for name, value in state.items() if name not in OUTSIDE})
 
 
 def lock_vcn():
@@ -171,7 +206,6 @@ def bank_deck(vcn, trigger, start=1e-9):
     hit_time = trigger
     half = float(spice.environment()["SIGNOFF_VDD"]) / 2
     arbf = " ".join(f"arbf{i}" for i in range(32))
-    coarse = "\n".join(f"xca{k} cck c{(k + 8) % 16} c{k} arbc{k} vdd 0 arbiter" for k in range(16))
     fine = "\n".join(f"meas tran tk{i} when v(xbank.k{i})={half} rise=1 td=$&hit" for i in range(32))
     return f"""delay bank, hit replica and fold on ideal taps
 {spice.head(["fold", "fine_bank"])}
@@ -181,7 +215,7 @@ vvcn vcn 0 {vcn}
 {ideal_taps(start)}
 xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
 {coarse_buffers()}
-{coarse}
+{coarse_arbiters()}
 {spad([hit_time])}
 vhold hold_src 0 pwl(0 {{vdd}} 0.5n {{vdd}} 0.55n 0)
 rhold hold_src hold 100
@@ -262,6 +296,7 @@ xbias vdd 0 ib ibfe bias
 xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b rst ib vdd 0 dll
 xfold {" ".join(TAPS)} en fold_p fold_n vdd 0 fold
 {coarse_buffers()}
+{idle_coarse_load()}
 vrst rst 0 0
 vforce vcn 0 {vcn}
 .option trtol=1
@@ -352,15 +387,20 @@ rck ck_src ck 50
 """
 
 
-def settle_deck(vcn, periods=50, kept=11):
-    """The reference, line and fold with the channel's own instance and net names, closed-loop from an
-    open-loop VCN, run until the static phase error has settled. Every node is kept over the last periods,
-    so the state at the end, just before a clock edge, can start another run locked."""
-    end = 1e-9 + periods * PERIOD
+def settle_deck(vcn, periods=50, kept=11, state=None):
+    """The reference, line, fold and coarse arbiters with the channel's own instance and net names,
+    closed-loop from an open-loop VCN, run until the static phase error has settled. Every node is kept
+    over the last periods, so the state at the end, just before a clock edge, can start another run
+    locked. Given the state that a settle run left, the run goes on from there, its clock edges from
+    zero."""
+    first = 0.0 if state else 1e-9
+    end = first + periods * PERIOD
+    start = (initial_conditions({f"v({name})": value for name, value in state.items() if name not in SETTLE_SOURCES})
+             if state else f".ic v(vcn)={vcn:.5f}")
     return f"""closed-loop lock with the channel's names
 {spice.head(["dll", "fold"])}
 vdd vdd 0 {{vdd}}
-vclk clk_src 0 pulse(0 {{vdd}} 1n 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
+vclk clk_src 0 pulse(0 {{vdd}} {first:.6e} 30p 30p {PERIOD / 2 - 30e-12} {PERIOD})
 rclk clk_src clk 50
 vfold_en fold_en 0 0
 vdll_rst dll_rst 0 0
@@ -372,10 +412,11 @@ cwref ref 0 20f
 xdll ref {" ".join(TAPS)} p16 vcn vbn_b vbp_b dll_rst ib_cp vdd 0 dll
 xfold {" ".join(TAPS)} fold_en fold_p fold_n vdd 0 fold
 {coarse_buffers()}
-.ic v(vcn)={vcn:.5f}
-.option trtol=1
+{idle_coarse_load()}
+{start}
+.option trtol=1 {FINE_CHARGE}
 .save all
-.tran 5p {end:.6e} {end - kept * PERIOD:.6e}
+.tran 50p {end:.6e} {end - kept * PERIOD:.6e}
 .control
 run
 set filetype=binary
@@ -449,33 +490,45 @@ echo "coarse_crossing_ps = $&coarse_crossing_ps"
 """
 
 
-def settled_lock(settled=10):
+def settled_lock(settled=10, legs=SETTLE_LEGS, drift=SETTLE_DRIFT):
     """The open-loop VCN search, then the closed loop from there: the locked VCN, the static phase error of
     the last periods, the delays from a clock edge and from a CLK_BUF edge to P0's rising edge, and every
-    node's voltage at the end of the run, which is the instant a clock edge starts."""
+    node's voltage at the end of the run, which is the instant a clock edge starts. While the phase
+    error still drifts over the kept periods by more than the bound, the loop goes on from where it
+    stands for as many periods again, at most legs times."""
     import numpy as np
-    from measure import dll
+    from measure import channel, dll
 
     vdd = float(spice.environment()["SIGNOFF_VDD"])
     folder = spice.Path(spice.environment()["SIGNOFF_DIR"])
     lock = lock_vcn()
-    spice.run(settle_deck(lock["vcn_lock_v"], kept=settled + 1), "settle", [])
-    signals = dll.read_raw(folder / "settle.raw")
-    time = dll.signal(signals, "time")
-    edges, errors = dll.phase_errors(time, dll.signal(signals, "p0"), dll.signal(signals, "p16"), vdd / 2, time[0])
-    if len(errors) < settled - 1:
-        raise spice.SimulationError(f"settle run kept {len(errors)} periods, expected {settled}")
+    deck = settle_deck(lock["vcn_lock_v"], kept=settled + 1)
+    for leg in range(legs + 1):
+        spice.run(deck, "settle", [])
+        signals = dll.read_raw(folder / "settle.raw")
+        time = dll.signal(signals, "time")
+        edges, errors = dll.phase_errors(time, dll.signal(signals, "p0"), dll.signal(signals, "p16"), vdd / 2,
+                                         time[0])
+        if len(errors) < settled - 1:
+            raise spice.SimulationError(f"settle run kept {len(errors)} periods, expected {settled}")
+        state = {name: float(values[-1]) for name, values in signals.items()
+                 if name != "time" and "#" not in name and not name.startswith("i(")}
+        _, moved = channel.start_figures(errors, 0.0)
+        if abs(moved) <= drift:
+            break
+        deck = settle_deck(None, periods=settled + 1, kept=settled + 1, state=state)
+    first = 0.0 if leg else 1e-9
     p0_edges = dll.crossings(time, dll.signal(signals, "p0"), vdd / 2)
     buffered = dll.crossings(time, dll.signal(signals, "clk_buf"), vdd / 2)
     buffered = buffered[buffered + PERIOD < time[-1]]
     clocks = time[0] + PERIOD * np.arange(0.5, settled + 1)
-    clocks = 1e-9 + PERIOD * np.ceil((clocks - 1e-9) / PERIOD)
+    clocks = first + PERIOD * np.ceil((clocks - first) / PERIOD)
     clocks = clocks[clocks + PERIOD < time[-1]]
-    state = {name: float(values[-1]) for name, values in signals.items()
-             if name != "time" and "#" not in name and not name.startswith("i(")}
     return {"vcn": float(np.mean(dll.signal(signals, "vcn"))),
             "phase_error": float(np.mean(errors)),
             "phase_drift": float(np.max(errors) - np.min(errors)),
+            "settle_drift": moved,
+            "settle_legs": leg,
             "clock_to_p0": float(np.median([dll.first_after(p0_edges, clock) - clock for clock in clocks])),
             "clock_buf_to_p0": float(np.median([dll.first_after(p0_edges, edge - PERIOD / 2) - edge for edge in buffered])),
             "open_loop_vcn": lock["vcn_lock_v"],

@@ -7,6 +7,9 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*\b(line|card|model)\b|simulation\(s\) aborted|doAnalyses:", re.M)
+# A pause that the deck asks for with 'stop when': ngspice reports the condition, then a line from
+# doAnalyses (with XSPICE devices in the circuit it names the iteration limit), then the interrupt.
+PAUSE = re.compile(r"^\d+ ?: condition met: stop .*\n\s*doAnalyses: .*\n\s*run simulation interrupted$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -57,6 +60,11 @@ def figures(text, wanted):
     return found
 
 
+def failed(log):
+    """Whether an ngspice log reports an error, a pause that the deck asked for aside."""
+    return bool(ERROR.search(PAUSE.sub("", log)))
+
+
 def run(deck, name, wanted, folder=None):
     """Run one deck in the bench's folder, or in a folder of its own, and return its figures."""
     folder = Path(folder or environment()["SIGNOFF_DIR"])
@@ -67,7 +75,7 @@ def run(deck, name, wanted, folder=None):
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or ERROR.search(log):
+    if result.returncode != 0 or failed(log):
         tail = "\n".join(log.splitlines()[-15:])
         raise SimulationError(f"{name}: ngspice failed\n{tail}")
     return figures(log, wanted)

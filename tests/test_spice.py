@@ -1,4 +1,5 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -118,6 +119,41 @@ def test_locked_start_moves_the_state_into_the_channel(signoff_environment):
     assert "clk)" not in text.replace("clk_buf", "") and "fold_en" not in text and "ib_fe" not in text
 
 
+def test_locked_start_keeps_arbiter_outputs_outside(signoff_environment):
+    # The coarse arbiters' outputs are ports of the channel; their inner nodes and clock are not.
+    state = {"arbc3": 1.8, "arbc12": 0.0, "cck": 0.0, "xca3.out_p": 1.8}
+    text = blocks.locked_start("xc", state)
+    assert "v(arbc3)=1.8" in text and "v(arbc12)=0" in text
+    assert "v(xc.cck)=0" in text and "v(xc.xca3.out_p)=1.8" in text
+
+
+def test_coarse_arbiters_wired_as_the_channel(signoff_environment):
+    lines = blocks.coarse_arbiters().splitlines()
+    assert len(lines) == 16
+    # Arbiter k takes C(k+8) against C(k), so arbiter 8 takes C0 against C8.
+    assert lines[0] == "xca0 cck c8 c0 arbc0 vdd 0 arbiter"
+    assert lines[8] == "xca8 cck c0 c8 arbc8 vdd 0 arbiter"
+    idle = blocks.idle_coarse_load()
+    assert "vcck cck 0 0" in idle and idle.count(" arbiter") == 16
+    channel = (Path(__file__).parents[1] / "spice" / "cunal.spice").read_text()
+    assert "xca8 CCK C0 C8 ARBC8 VDD VSS arbiter" in channel
+
+
+def test_settle_deck_from_open_loop_and_from_its_own_state(signoff_environment):
+    first = blocks.settle_deck(0.81234, periods=50, kept=11)
+    assert ".ic v(vcn)=0.81234" in first and "pulse(0 {vdd} 1.000000e-09 " in first
+    assert first.count(" arbiter") == 16 and "vcck cck 0 0" in first
+    end = 1e-9 + 50 * blocks.PERIOD
+    assert f".tran 50p {end:.6e} {end - 11 * blocks.PERIOD:.6e}" in first
+    state = {"vcn": 0.8191, "p3": 1.62, "clk": 0.5, "clk_src": 1.8, "vdd": 1.8, "cck": 0.0, "dll_rst": 0.0}
+    going_on = blocks.settle_deck(None, periods=11, kept=11, state=state)
+    assert "v(vcn)=0.8191" in going_on and "v(p3)=1.62" in going_on and "v(clk)=0.5" in going_on
+    # nets driven by the run's own sources are left to them
+    assert "v(clk_src)" not in going_on and "v(vdd)" not in going_on and "v(cck)" not in going_on
+    assert "pulse(0 {vdd} 0.000000e+00 " in going_on
+    assert f".tran 50p {11 * blocks.PERIOD:.6e} 0.000000e+00" in going_on
+
+
 def test_locked_start_needs_a_state(signoff_environment):
     with pytest.raises(SimulationError):
         blocks.locked_start("xc", {"clk": 1.0, "ib_fe": 0.0})
@@ -190,6 +226,52 @@ echo "crossing_s = $&crossing"
 """
     with pytest.raises(SimulationError, match="ngspice failed"):
         spice.run(deck, "measure", ["crossing_s"])
+
+
+def test_run_through_a_pause_that_the_deck_asks_for(signoff_environment):
+    ngspice()
+    deck = """paused and resumed
+v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
+r1 a b 1k
+c1 b 0 1p
+.tran 10p 20n
+.control
+stop when time > 8n
+run
+option chgtol=1e-14
+delete all
+resume
+meas tran late find v(b) at=18n
+echo "late_v = $&late"
+.endc
+.end
+"""
+    found = spice.run(deck, "pause", ["late_v"])
+    assert "condition met" in (signoff_environment / "pause.log").read_text()
+    # The same run without the pause reads the same, 0.63 V a time constant into the second fall.
+    plain = deck.replace("stop when time > 8n\n", "").replace("option chgtol=1e-14\ndelete all\nresume\n", "")
+    assert found["late_v"] == pytest.approx(spice.run(plain, "plain", ["late_v"])["late_v"], abs=1e-3)
+    assert found["late_v"] == pytest.approx(0.63, abs=0.01)
+
+
+PAUSED = """78: condition met: stop  when v(fold_en) > 0.9
+doAnalyses: Too many iterations without convergence
+
+run simulation interrupted
+"""
+
+
+def test_requested_pause_is_not_an_error():
+    assert not spice.failed("Note: a line\n" + PAUSED + "vcn_end_v = 0.819\n")
+
+
+def test_analysis_error_without_a_pause_fails():
+    assert spice.failed("doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n")
+
+
+def test_analysis_error_after_a_pause_fails():
+    assert spice.failed(PAUSED + "vcn = 0.8\ndoAnalyses: Timestep too small\n")
+    assert spice.failed(PAUSED + "Error: no such vector v(xc.p0)\n")
 
 
 def test_run_outside_signoff_fails(monkeypatch):
