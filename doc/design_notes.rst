@@ -476,6 +476,8 @@ Channel bench
   same 8,385 capacitors), ngspice sums them in that order, and the deck's time steps, so its
   edges, follow the rounding. The same deck twice on one machine gave the same tables.
   Fixed: ``layout/netlist.py`` sorts the capacitors by nodes and value and numbers them anew.
+  The CI run of 56e6a29 then printed every channel figure of the ``signoff sim`` runs outside
+  CI, to the last digit.
 - **Faster solver settings that were not taken.** In runs outside CI at tt (schematic cells,
   extracted bank), an explicit trtol of 7 gave the same 4,943 time points as the default in
   50 ns of the channel, because the XSPICE devices hold it at 1. The deck sets 1 as the block

@@ -35,7 +35,7 @@ schematic cells with the extracted fine_bank.
        mid-window coarse_clock element, so k is m or m+1. Signed fine time with carry and
        borrow.
      - ``fine_bank`` and the ``channel`` bench's block run print ``window_offset_c``.
-       ``signoff sim`` runs of the whole channel outside CI gave 0.576, 0.203 and 0.678 at tt,
+       The CI run of 56e6a29 and ``signoff sim`` runs outside CI gave 0.576, 0.203 and 0.678 at tt,
        ss_cold and ff_hot (extracted bank). ``tests/logic/tb_decode.sv`` (run by
        ``tests/test_logic.py``) checks stops at 0.1 to 0.9 tau and at 5 ps either side of every
        coarse crossing with the coarse bits forced both ways, for c of 0.15, 0.5 and 0.85. The
@@ -331,8 +331,9 @@ schematic cells with the extracted fine_bank.
        The bench judges the eight periods before the window opens and fails unless their phase
        error lies within 2 ps of the settle run's static error and drifts less than 1 ps.
      - ``channel`` prints ``start_phase_offset_ps``, ``start_drift_ps``, ``settle_legs`` and
-       ``settle_drift_ps``. In ``signoff sim`` runs outside CI (extracted bank) tt started
-       -0.07 ps off with 0.008 ps of drift and ss_cold 0.11 ps off with -0.09 ps. Before the
+       ``settle_drift_ps``. In the CI run of 56e6a29 (extracted bank) tt started -0.07 ps off
+       with 0.008 ps of drift, ss_cold 0.11 ps off with -0.09 ps and ff_hot 0.14 ps off with
+       -0.04 ps, after 0, 2 and 2 further settle legs. Before the
        arbiters and the tolerance, CI runs of the same sources read -1.004, -0.670 and -0.298 ps
        of drift at tt and about -4.2 ps at ff_hot (design notes). ``tests/test_channel.py``
        (``test_start_figures_flat_and_drifting``) checks the two figures and
@@ -372,7 +373,7 @@ schematic cells with the extracted fine_bank.
      - Rows of the project's own configuration, ``stray_words`` (at most 0) and
        ``window_offset`` (0.15 to 0.85), on the ``channel`` bench. ``measure/channel.py``
        gives each word to a stop's 45 ns slot or counts it as stray.
-     - ``channel`` at every corner. ``signoff sim`` runs of the whole channel outside CI gave no
+     - ``channel`` at every corner. The CI run of 56e6a29 and ``signoff sim`` runs outside CI gave no
        stray word at any corner and ``window_offset_c`` of 0.576, 0.203 and 0.678 at tt, ss_cold
        and ff_hot (extracted bank). ``tests/test_channel.py`` checks
        ``assign`` with stray words and a word before its stop.
@@ -429,8 +430,11 @@ schematic cells with the extracted fine_bank.
        each ``channel`` run 41 to 43 minutes with its three decks 30 to 35 minutes each on one
        thread, beside the other benches. The ``dll_lock`` runs took 6 to 11 minutes, two of them
        past 10. The ``jitter`` run at tt -20 C passed its 40 minutes. No row in
-       ``signoff/pending`` holds these times. Memory is not met: a channel deck holds 2.0 GB, and
-       in the CI run of 463d0b3 the kernel killed one tt deck with 23.5 GB of 24 GB in use.
+       ``signoff/pending`` holds these times. The CI run of 56e6a29, with the coarse arbiters in
+       the settle runs and the first deck's fine start (R31), took 3495 s, each ``channel`` run 45
+       to 50 minutes. Memory is not met: a channel deck holds 2.0 GB; in the CI run of 463d0b3
+       the kernel killed one tt deck with 23.5 GB of 24 GB in use, and in that of 56e6a29 the
+       runs reached 22 GB with no kill.
    * - R41
      - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
        about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about
@@ -482,8 +486,8 @@ schematic cells with the extracted fine_bank.
      - The channel bench checks the phase error before the fire edge against the static error
        of its own closed-loop settle run at that corner (within 2 ps, drift under 1 ps),
        rather than against the ``dll_lock`` figure. The pump row allows 4 ps.
-     - ``channel``, which passed the start check at the three corners in ``signoff sim`` runs
-       outside CI (R31), and ``cp`` row ``pump_net_charge``, met at the three corners in the last
+     - ``channel``, which passed the start check at the three corners in the CI run of
+       56e6a29 (R31), and ``cp`` row ``pump_net_charge``, met at the three corners in the last
        CI run (R17).
    * - R46
      - P0 and P16 drove the detector and P1 to P15 did not, which made stage 16 8 to 15 ps
@@ -588,7 +592,7 @@ the channel is wrong. Nothing was simulated in that reading. Each case below hel
        delay and clock to REF at its own corner, and places the ninth stop where the coarse
        interval wraps.
      - Built. The bench prints how far the ninth stop lands from the wrap for the row ``wrap_stop``
-       (5 ps). In ``signoff sim`` runs of the whole channel outside CI it missed by -14.7 ps at tt
+       (5 ps). In the CI run of 56e6a29 it missed by -14.7 ps at tt
        and -52.4 ps at ss_cold and met it with 2.2 ps at ff_hot (extracted bank), because the stop is placed
        from the bank run's delays and the arbiter's aperture on ideal taps. Open, pending as
        ``cunal:spec:wrap_stop``.

@@ -20,23 +20,25 @@ into 32 steps. StrongARM arbiters clocked by the delayed hit sample the DLL's ph
 ## Results
 
 Figures come from the CI run of 29d073a (`.ci/run` on a clean clone, 3262 s on 8 cores), unless
-another run is named. The rows of the `channel` bench come from `signoff sim` runs outside CI of
-the present sources, in which the channel starts from a settle run that carries the coarse
-arbiters' load and the bank's extraction lists its capacitors in a fixed order (design notes):
-two builds gave the same netlist, and one deck run twice on one machine the same tables. A
-channel deck holds 2.0 GB, and in the CI run of 463d0b3 the kernel killed one for memory with
-23.5 GB of the 24 GB in use. `signoff/pending` holds the rows as these runs left them. Leaf
-cells and the levels above are simulated from their schematics and hand-written netlists, with estimated wire loads on the long
-nets. The delay bank (`fine_bank`, with its 33 elements, 32 fine arbiters and decoupling) is drawn
-and every bench that uses it simulates its merged extraction. Where a row runs at both
-temperature ends, the two values are given for -20 C and 85 C.
+another run is named. The rows of the `channel` bench come from the CI run of 56e6a29 (3495 s),
+which gave the figures of `signoff sim` runs outside CI of the same sources, in which the channel
+starts from a settle run that carries the coarse arbiters' load and the bank's extraction lists
+its capacitors in a fixed order (design notes): two builds gave the same netlist, and one deck run
+twice on one machine the same tables. A channel deck holds 2.0 GB: in the CI run of 463d0b3 the
+kernel killed one for memory with 23.5 GB of the 24 GB in use, and in that of 56e6a29 the nine
+decks ran with 22 GB in use and no kill. `signoff/pending` holds the rows as these runs left them.
+Leaf cells and the levels above are simulated from their schematics and hand-written netlists,
+with estimated wire loads on the long nets. The delay bank (`fine_bank`, with its 33 elements, 32
+fine arbiters and decoupling) is drawn and every bench that uses it simulates its merged
+extraction. Where a row runs at both temperature ends, the two values are given for -20 C and
+85 C.
 
 ### Rows of the specification
 
 | row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
-| words for nine stops | 9 | 9 | 9 | 9 | `channel`, extracted bank, `signoff sim` outside CI |
-| code error, nine stops | 4 LSB | 4.76 LSB | 2.95 LSB | 10.26 LSB | `channel`, extracted bank, `signoff sim` outside CI |
+| words for nine stops | 9 | 9 | 9 | 9 | `channel`, extracted bank, CI run of 56e6a29 |
+| code error, nine stops | 4 LSB | 4.76 LSB | 2.95 LSB | 10.26 LSB | `channel`, extracted bank, CI run of 56e6a29 |
 | jitter, .noise estimate | 6 ps rms | none (time limit), 1.70 ps printed and stopped | 1.18 ps, 1.39 ps | 1.85 ps, 1.81 ps, each printed and stopped | `jitter`, extracted bank |
 | lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock`, schematic |
 | static phase error | 15 ps | 2.0 ps, 2.3 ps | 5.2 ps, 1.0 ps | 8.5 ps, 0.1 ps | `dll_lock`, schematic |
@@ -46,8 +48,7 @@ temperature ends, the two values are given for -20 C and 85 C.
 | recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
 | power at 250 kHz | 2.0 mW | 2.34 mW | | | `power`, extracted bank, logic on kit cells |
 
-The channel rows come from `signoff sim` runs of the whole channel outside CI, of the sources
-that the CI run below was made from. The channel starts locked at every corner: the phase error
+The channel starts locked at every corner: the phase error
 over the periods before the window opens sits -0.07, 0.11 and 0.14 ps off the settle run's
 figure and drifts 0.008, -0.09 and -0.04 ps at tt, ss_cold and ff_hot (2 ps and 1 ps allowed).
 At tt the words sit 13.2 LSB above the photon times on average, and at ff_hot stop 0 reads a
@@ -70,8 +71,8 @@ run of the synthesized netlist on the kit's cells, with one clkbuf_16 in front o
 | bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank`, extracted bank |
 | bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank`, extracted bank |
 | window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank |
-| wrap stop against the wrap | 5 ps | -14.7 ps | -52.4 ps | 2.2 ps | `channel`, extracted bank, `signoff sim` outside CI |
-| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank, `signoff sim` outside CI |
+| wrap stop against the wrap | 5 ps | -14.7 ps | -52.4 ps | 2.2 ps | `channel`, extracted bank, CI run of 56e6a29 |
+| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank, CI run of 56e6a29 |
 | words off, early or missing in the photon sweep, latest change plus setup and range ends | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | the same, earliest change less hold | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | word offset at the latest count change | -4 to 4 LSB at tt | 0.0 LSB | +39.0 LSB, printed only | -20.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
