@@ -23,9 +23,9 @@ xrx clk ref vdd 0 clk_rx
 xdll ref p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 vcn vbnb vbpb rst ibcp vdd 0 dll
 
 * NEXT STAGES
-* The front end mirrors IB_FE with a diode and 13 um of p gates.
-xfed ibfe ibfe vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xfeg vdd ibfe vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=13 nf=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* The front end mirrors IB_FE with a diode and 52 um of p gates.
+xfed ibfe ibfe vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfeg vdd ibfe vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=52 nf=1 ad=15.08 as=15.08 pd=104.58 ps=104.58
 
 * REF drives the logic clock buffer and its wire besides stage 0.
 xclkbuf ref clkbuf vdd 0 tap_buffer

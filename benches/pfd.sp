@@ -25,7 +25,7 @@ xl16 p16 vdd 0 tap_load
 * DETECTOR AND ITS PUMP
 xpfd p0 p16 inc dec rst vdd 0 pfd
 xbias vdd 0 ibcp ibfe bias
-xfed ibfe ibfe vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfed ibfe ibfe vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcp inc dec vcn ibcp rst vdd 0 cp
 
 .save v(inc) v(dec) v(vdd) v(p0) v(p16) v(xpfd.refd) v(xpfd.fbd) v(xpfd.armed)

@@ -500,3 +500,26 @@ Channel bench
   FOLD_N both rest low for long stretches of the line run, so their difference meets zero with
   no slope, and the bench takes those points as crossings. Not fixed: the cause of the resting
   rails is not found, and the row stays pending.
+
+Crossed corners
+~~~~~~~~~~~~~~~
+
+- **Loop rang at tt with low passives, and overshot 10% at ff_hot.** At tt_rc_low the step bench
+  stopped because the ten periods before the step wandered 1.6 ps about their mean. The
+  acquisition had overshot by 121 ps after an error of -737 ps and still rang. After the 30 ps
+  step the error rose for four periods to 9 ps before it decayed, so near lock the loop moves
+  about 0.3 of an error a cycle there, against the 0.07 that the bench reads from the first
+  period. The response lags because the line's bias nodes load the vtoi diodes with the 36 n
+  and 36 p starving gates, and because the detector samples once a period. The low-passive
+  corner raises the gain through vtoi's resistor and the control capacitor.
+  Tried (``dll_step``, schematic; overshoot at ff_hot and tt_rc_low): the VBN and VBP branches
+  of vtoi at four times the current, 5.8% and 1.7%, for about 0.6 mW; the VBP branch alone at
+  twice, 11.9% and 2.4%; the control capacitor at 1.5 times its area, 5.7% and 0.6%, and at
+  twice, 3.1% and 1.4%, but with the smaller gain the loop at ss_cold was still 7 to 10 ps off
+  after 60 periods, so that bench stopped there. The VBN and VBP branches now run at twice the
+  current, about 0.2 mW more, which gave 7.3% and 3.8%, and 0% at ss_cold.
+- **Front-end bias settled in 1314 ns at ss_rc_low.** On the slow ramp IB_FE came within 5%
+  of its final value only once the supply passed about 1.56 V. The front end's mirror diode,
+  a 1/2 um pfet at 2.5 uA, left the bias cell's output device too little of the supply at ss
+  and -20 C, so that device sat in triode. The diode and its five copies are four times as wide, with the
+  ratios kept, and the bias settles in 73 ns there (``startup``, schematic).

@@ -1,4 +1,4 @@
-CROSSING_BENCHES ?= startup pfd cp dll_lock fold arbiter fold_load fine_bank recharge hit_cases
+CROSSING_BENCHES ?= dll_lock fine_bank dll_step fold fold_load word_timing startup cp pfd arbiter recharge hit_cases
 
 .PHONY: crossings
 

@@ -38,10 +38,10 @@ C {lab_pin.sym} 20 220 0 1 {name=l10 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 0 120 0 0 {name=l11 sig_type=std_logic lab=VSS}
 N -40 -120 -40 -330 {}
 N -40 -330 1040 -330 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MPN W=6.5 L=0.5 nf=1 mult=1 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {copy of MP0} 370 -208 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MND W=2 L=0.5 nf=1 mult=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {VBN diode, one n unit} 370 -8 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MPN W=6.5 L=0.5 nf=1 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {two copies of MP0 for the VBN pole} 370 -208 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MND W=2 L=0.5 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {VBN diode, two n units} 370 -8 0 0 0.25 0.25 {}
 N 320 -230 320 -290 {}
 N 320 -200 350 -200 {}
 N 350 -200 350 -250 {}
@@ -59,10 +59,10 @@ N 280 0 260 0 {}
 N 260 0 260 -100 {}
 N 260 -100 320 -100 {}
 C {lab_pin.sym} 260 -100 0 0 {name=l14 sig_type=std_logic lab=VBN}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MPD W=6.5 L=0.5 nf=1 mult=2 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-T {VBP diode, two p units for the VBP pole} 670 -208 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNP W=2 L=0.5 nf=1 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {copy of MND, two units} 670 -8 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -200 0 0 {name=MPD W=6.5 L=0.5 nf=1 mult=4 ad=1.885 as=1.885 pd=13.58 ps=13.58 nrd=0.0446 nrs=0.0446 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {VBP diode, four p units for the VBP pole} 670 -208 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNP W=2 L=0.5 nf=1 mult=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {copy of MND, four units} 670 -8 0 0 0.25 0.25 {}
 N 620 -230 620 -290 {}
 N 620 -200 650 -200 {}
 N 650 -200 650 -250 {}
