@@ -169,9 +169,10 @@ schematic cells with the extracted fine_bank.
        ``pump_net_charge`` (4 ps) and ``mismatch_pct`` for ``pump_current_match`` (2%). Both are
        met in the CI run (schematic): net charge 0.26, 1.65 and 1.79 ps and mismatch 0.83%, 0.75%
        and 1.30% at tt, ss_cold and ff_hot. The rows run at the three corners only. The design
-       notes give 7.1 ps of net charge at ff_hot -20 C, and the crossed corners give 7.07 ps at
-       ff_cold_high, 5.01 ps at ff_hot_low and a mismatch of 2.40% at ff_rc_high. These cases are
-       open and not in ``signoff/pending``. The amplifier's step response (``amp_overshoot_pct``,
+       row ``pump_net_charge_ends`` holds the net charge at both temperature and supply ends of
+       every corner and is missed in the CI run of 0247dba at 4.79 to 7.07 ps in five of its twelve
+       points (pending as ``cunal:spec:pump_net_charge_ends``); the crossed corners add 11.7 ps at
+       ss_rc_low (pending as ``crossings:pump_net_charge:ss_rc_low``). The amplifier's step response (``amp_overshoot_pct``,
        ``amp_settle_ns``) is printed and judged by no row.
    * - R18
      - Stage 1 was driven by REF's sharp edge and took 229 ps against 258 ps for stages 2 to 16
@@ -202,10 +203,9 @@ schematic cells with the extracted fine_bank.
      - The bench searches its own corner's open-loop VCN, closes the loop from there for 60
        periods before the step, prints ``delay_periods``, and fails unless the 10 periods before
        the step lie within 1 ps of their mean (``measure/dll.py``).
-     - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot. The last CI run gave 0%, 0%
-       and 10.1% overshoot (schematic), with loop gains of 0.068, 0.076 and 0.090 a cycle, so the row
-       is missed at ff_hot after the pump's rework. Open, pending as
-       ``cunal:spec:stability``. ``tests/test_dll.py``
+     - ``dll_step`` row ``stability`` (10%) at tt, ss_cold and ff_hot, met in the CI run of 0247dba
+       at 6.8%, 0% and 5.9% (schematic) once vtoi's VBN and VBP branches ran at twice the current,
+       and at 0% to 3.6% at the crossed corners. ``tests/test_dll.py``
        (``test_step_from_unsettled_baseline_fails``) checks the baseline and
        ``test_step_figures_known_answers`` the figures of a synthetic locked line.
    * - R21
@@ -220,8 +220,9 @@ schematic cells with the extracted fine_bank.
      - ``startup`` rows ``startup`` (500 ns), ``bias_pump_current`` (8 to 16 uA) and
        ``bias_front_end_current`` (1.6 to 2.8 uA) at tt, ss_cold and ff_hot, all met in the CI run
        (schematic). The bias settles in 70, 75 and 67 ns, IB_CP is 9.7 to 14.2 uA and IB_FE 1.73 to
-       2.61 uA. At the crossed corner ss_rc_low the slow ramp settles in 1314 ns. That case is
-       open, its cause is not found, and it is not in ``signoff/pending``.
+       2.61 uA. At the crossed corner ss_rc_low the slow ramp settled in 1314 ns, because the front
+       end's mirror diode left the bias output in triode; with that mirror four times as wide it
+       settles in 73 ns (crossed corners, outside CI).
    * - R22
      - The dual-rail AOI22 levels had 115 to 186 ps rising edges at ss_cold, so the fold
        stopped toggling there and 12 of its 16 crossings were both rails touching 0 V. At tt
@@ -465,10 +466,12 @@ schematic cells with the extracted fine_bank.
      - Serious
      - Only vtoi's gate on VCN, and the control capacitor in ``cp`` sized for a loop gain of
        0.15 a cycle at tt.
-     - ``dll_step`` prints ``loop_gain``, 0.07 a cycle at tt, below the 0.1 to 0.4 aimed at and not
-       retuned yet (noted under ``cunal:spec:stability``). ``dll_lock`` row ``lock_time`` is met in
-       the CI run at 272 to 426 ns (schematic), and with the reset released at 0.05 and 0.8 of a
-       period the loop locks in 276 and 280 ns at tt.
+     - ``dll_step`` prints ``loop_gain`` from the first period after the step, 0.04 to 0.11 a
+       cycle. The design notes (crossed corners) show that the response peaks some periods later,
+       so the loop moves about 0.3 of an error a cycle near lock at tt_rc_low; the gain is not
+       retuned. ``dll_lock`` row ``lock_time`` is met in the CI run of 0247dba at 226 to 442 ns
+       (schematic), and with the reset released at 0.05, 0.55 and 0.8 of a period the loop locks in
+       251 to 255 ns at tt.
    * - R44
      - A fired fine arbiter keeps its input pair on until CLEAR, so a crossing at sample 30
        drove 15 to 30 fF more than one at sample 1 and arrived 5 to 10 ps later at ss_cold.
@@ -515,11 +518,11 @@ schematic cells with the extracted fine_bank.
      - The detector's P16 side is live from the release of DLL_RST, its P0 side is held until
        the first P16 edge arms it, and that edge sets DEC (``pfd``).
      - ``dll_lock`` at tt with DLL_RST released at 0.05, 0.55 and 0.8 of a period, row
-       ``lock_release_phase`` (1000 ns). In the last CI run it locked in 276 ns at 0.05 and 280 ns
-       at 0.8, and at 0.55 the line settled at 0.57 of a period with 1.8 ns of phase error, a false
-       lock, within the 450 ns run (schematic). The detector's arming is not mended yet. Open,
-       pending as
-       ``cunal:spec:lock_release_phase``.
+       ``lock_release_phase`` (1000 ns), met in the CI run of 0247dba at 251, 251 and 255 ns
+       (schematic). Before vtoi's bias branches were doubled the release at 0.55 ended in a false
+       lock at 0.57 of a period with 1.8 ns of phase error; the detector's arming itself was not
+       changed. At the crossed corner ss_hot the release at 0.8 is still off lock at 450 ns
+       (listed as ``crossings:lock_release_phase:ss_hot``).
    * - R49
      - A unit is 1.5 to 2 fF and narrow first metal about 0.1 fF per um, so one extra micron on
        one element's net is 5 to 7% of a step, and four point-symmetric groups cannot be formed

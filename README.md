@@ -37,67 +37,73 @@ extraction. Where a row runs at both temperature ends, the two values are given 
 
 | row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
-| words for nine stops | 9 | 9 | 9 | 9 | `channel`, extracted bank, CI run of 56e6a29 |
-| code error, nine stops | 4 LSB | 4.76 LSB | 2.95 LSB | 10.26 LSB | `channel`, extracted bank, CI run of 56e6a29 |
-| jitter, .noise estimate | 6 ps rms | none (time limit), 1.70 ps printed and stopped | 1.18 ps, 1.39 ps | 1.85 ps, 1.81 ps, each printed and stopped | `jitter`, extracted bank |
-| lock time from power-up | 1000 ns | 272 ns, 272 ns | 426 ns, 367 ns | 280 ns, 276 ns | `dll_lock`, schematic |
-| static phase error | 15 ps | 2.0 ps, 2.3 ps | 5.2 ps, 1.0 ps | 8.5 ps, 0.1 ps | `dll_lock`, schematic |
-| line delay at lock | 0.98 to 1.02 T | 1.000 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock`, schematic |
-| overshoot after a 30 ps step | 10% | 0% | 0% | 10.1% | `dll_step`, schematic |
-| bias settling after the supply ramp | 500 ns | 70 ns | 75 ns | 67 ns | `startup`, schematic |
-| recharge, trigger to armed level | 20 ns | 6.7 ns, 6.2 ns | 9.3 ns, 8.1 ns | 4.9 ns, 4.7 ns | `recharge`, schematic |
-| power at 250 kHz | 2.0 mW | 2.34 mW | | | `power`, extracted bank, logic on kit cells |
+| words for nine stops | 9 | 9 | 9 | 9 | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
+| code error, nine stops | 4 LSB | 4.12 LSB | 3.17 LSB | 10.26 LSB | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
+| jitter, .noise estimate | 6 ps rms | none, stopped off lock | none (phase 0 off its switching point), 1.40 ps | none, stopped off lock | `jitter`, extracted bank, CI run of 0247dba |
+| lock time from power-up | 1000 ns | 263 ns, 242 ns | 442 ns, 384 ns | 226 ns, 230 ns | `dll_lock`, schematic, CI run of 0247dba |
+| static phase error | 15 ps | 2.0 ps, 2.3 ps | 5.7 ps, 1.4 ps | 7.9 ps, 0.1 ps | `dll_lock`, schematic, CI run of 0247dba |
+| line delay at lock | 0.98 to 1.02 T | 0.999 T, 1.001 T | 0.999 T, 1.000 T | 1.002 T, 1.000 T | `dll_lock`, schematic, CI run of 0247dba |
+| overshoot after a 30 ps step | 10% | 6.8% | 0% | 5.9% | `dll_step`, schematic, CI run of 0247dba |
+| bias settling after the supply ramp | 500 ns | 73 ns | 91 ns | 67 ns | `startup`, schematic, CI run of 0247dba |
+| recharge, trigger to armed level | 20 ns | 5.2 ns, 4.8 ns | 7.8 ns, 6.6 ns | 3.7 ns, 3.4 ns | `recharge`, schematic, CI run of 0247dba |
+| power at 250 kHz | 2.0 mW | 2.54 mW | | | `power`, extracted bank, logic on kit cells, CI run of 0247dba |
 
-The channel starts locked at every corner: the phase error
-over the periods before the window opens sits -0.07, 0.11 and 0.14 ps off the settle run's
-figure and drifts 0.008, -0.09 and -0.04 ps at tt, ss_cold and ff_hot (2 ps and 1 ps allowed).
-At tt the words sit 13.2 LSB above the photon times on average, and at ff_hot stop 0 reads a
-fine code with ones at both ends and lies 10 LSB below the other stops' mean. The bank step is 19% short at
-ss_cold, so the last fifth of an interval has no fine code of its own. The jitter bench stopped
-at tt 85 C and at both ff_hot temperatures because its clock-side run left the line off lock, so
-FOLD_P and FOLD_N met near a rail, and at tt -20 C it ran past its 40 minutes. The step run
-overshoots by 10.1% at ff_hot, where the loop gain is 0.090 a cycle (0.068 at tt).
+The channel starts locked at every corner: the phase error over the periods before the window
+opens sits 0.05 and 0.00 ps off the settle run's figure and drifts -0.07 and 0.08 ps at tt and
+ss_cold (CI run of 0247dba), and 0.14 ps off with a drift of -0.04 ps at ff_hot (CI run of
+56e6a29), against 2 ps and 1 ps allowed. In the CI run of 0247dba the ff_hot channel deck was
+killed for memory while other runs shared the machine, so its ff_hot figures are from the run
+before vtoi's bias branches were doubled. At tt the words sit 14.9 LSB above the photon times on
+average, and the stops at 0.21 and 0.45 of a period lie +4.1 and -3.8 LSB from that mean. At
+ff_hot stop 0 read a fine code with ones at both ends and lay 10 LSB below the other stops' mean.
+The bank step is 19% short at ss_cold, so the last fifth of an interval has no fine code of its
+own. The jitter bench stopped at tt and ff_hot at both temperature ends because its clock-side
+run left the line off lock, so FOLD_P and FOLD_N met near a rail, and at ss_cold -20 C because
+its bank noise run found phase 0 off its switching point. The step run overshoots by at most
+6.8% (tt); vtoi's VBN and VBP branches run at twice the current so that the line's bias follows
+VCN within the loop's response (design notes, crossed corners).
 
-The power row fails at tt. The locked line and clock receiver draw 1.71 mW idle and the gated
-logic 0.07 mW. While a window is open the fold and replica add 2.90 mW and the running logic
-0.91 mW; over the 138 periods of a shot, with the conversion and the shot's edges, that is
-2.24 nJ, or 0.56 mW at 250 kHz, for 2.34 mW in all. The logic's power run is a transistor-level
+The power row fails at tt, at 2.54 mW, 0.2 mW of it from vtoi's doubled bias branches. In the CI
+run of 29d073a the locked line and clock receiver drew 1.71 mW idle and the gated logic 0.07 mW.
+While a window is open the fold and replica add 2.90 mW and the running logic 0.91 mW; over the
+138 periods of a shot, with the conversion and the shot's edges, that is 2.24 nJ, or 0.56 mW at
+250 kHz, for 2.34 mW in all then. The logic's power run is a transistor-level
 run of the synthesized netlist on the kit's cells, with one clkbuf_16 in front of its clock pin.
 
 ### Rows of our own
 
 | row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
-| bank step against T/512 | 1% | +10.5% | -19.4% | +20.0% | `fine_bank`, extracted bank |
-| bank span against tau | 0.5 LSB | +3.4 LSB | -6.2 LSB | +6.4 LSB | `fine_bank`, extracted bank |
-| window offset c | 0.15 to 0.85 | 0.58 | 0.21 | 0.69 | `fine_bank`, extracted bank |
-| wrap stop against the wrap | 5 ps | -14.7 ps | -52.4 ps | 2.2 ps | `channel`, extracted bank, CI run of 56e6a29 |
-| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank, CI run of 56e6a29 |
+| bank step against T/512 | 1% | +10.5% | -19.3% | +19.5% | `fine_bank`, extracted bank, CI run of 0247dba |
+| bank span against tau | 0.5 LSB | +3.3 LSB | -6.2 LSB | +6.2 LSB | `fine_bank`, extracted bank, CI run of 0247dba |
+| window offset c | 0.15 to 0.85 | 0.58 | 0.20 | 0.68 | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
+| wrap stop against the wrap | 5 ps | -13.8 ps | -52.0 ps | 2.2 ps | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
+| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
 | words off, early or missing in the photon sweep, latest change plus setup and range ends | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | the same, earliest change less hold | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
-| word offset at the latest count change | -4 to 4 LSB at tt | 0.0 LSB | +39.0 LSB, printed only | -20.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
+| word offset at the latest count change | -4 to 4 LSB at tt | +2.0 LSB | +41.0 LSB, printed only | -18.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
 | fold crossings a period | 16 | 16 | 16 | 16 | `fold`, schematic |
 | fold crossing levels | 0.7 to 1.1 V | 0.90 V | 0.80 to 0.82 V | 1.03 V | `fold`, schematic |
 | fold crossing shift, all arbiters fired | 2 ps | -0.21 ps | -0.20 ps | -0.29 ps | `fold_load`, schematic |
 | fold kickback of one arbiter | 0.5 ps | 0.01 ps | -0.01 ps | 0.03 ps | `fold_load`, schematic |
-| worst stage against the mean | 2 ps | 2.1 ps, 2.4 ps | 1.4 ps, 1.4 ps | 3.1 ps, 3.6 ps | `dll_lock`, schematic |
+| worst stage against the mean | 2 ps | 2.1 ps, 2.3 ps | 1.4 ps, 1.3 ps | 3.0 ps, 3.5 ps | `dll_lock`, schematic, CI run of 0247dba |
 | detector reset pulse | 200 ps | 123 ps | 173 ps | 99 ps | `pfd`, schematic |
 | detector input skew | 2 ps | 0.17 ps | 0.18 ps | 0.15 ps | `pfd`, schematic |
-| pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp`, schematic |
+| pump net charge at lock | 4 ps | 0.26 ps | 1.65 ps | 1.79 ps | `cp`, schematic, CI run of 0247dba |
+| the same at both temperature and supply ends | 4 ps | 0.27 to 5.87 ps | 0.69 to 4.79 ps | 0.60 to 7.07 ps | `cp`, schematic, CI run of 0247dba |
 | pump up against down | 2% | 0.83% | 0.75% | 1.30% | `cp`, schematic |
-| IB_CP after start-up | 8 to 16 uA | 11.5 uA | 9.7 uA | 14.2 uA | `startup`, schematic |
-| IB_FE after start-up | 1.6 to 2.8 uA | 2.08 uA | 1.73 uA | 2.61 uA | `startup`, schematic |
-| stage sigma, 8 samples | 2 ps | 1.6 to 3.2 ps | 1.3 to 3.2 ps | | `mismatch`, extracted bank |
-| element sigma, 8 samples | 2 ps | 5.2 to 17.8 ps in six, two broken (below) | 4.2 to 24.5 ps in seven, one broken | | `mismatch`, extracted bank |
+| IB_CP after start-up | 8 to 16 uA | 11.5 uA | 9.7 uA | 14.2 uA | `startup`, schematic, CI run of 0247dba |
+| IB_FE after start-up | 1.6 to 2.8 uA | 2.10 uA | 1.74 uA | 2.62 uA | `startup`, schematic, CI run of 0247dba |
+| stage sigma, 8 samples | 2 ps | 1.6 to 3.1 ps | 1.3 to 3.1 ps | | `mismatch`, extracted bank, CI run of 0247dba |
+| element sigma, 8 samples | 2 ps | 5.2 to 15.2 ps in seven, one broken (below) | 4.2 to 18.6 ps in seven, one broken | | `mismatch`, extracted bank, CI run of 0247dba |
 
 The mismatch bench turns each fine arbiter's offset into time through the fold slew at its
-crossings, which reads from 2.5e-6 to 40 V/ns across samples in this run and the one before, so
-its element sigma does not measure the elements yet (7.7e6 and 3.3e5 ps in two tt samples and
-7051 ps in one ss_cold sample).
+crossings, which has read from 2.5e-6 to 40 V/ns across samples in earlier runs, so its element
+sigma does not measure the elements yet (2.4e5 ps in one tt sample and 8347 ps in one ss_cold
+sample of the CI run of 0247dba).
 
-The lock after a DLL_RST release at 0.05 and 0.8 of a period takes 276 and 280 ns at tt; at 0.55
-the line settles at 0.57 of a period with 1.8 ns of phase error, a false lock, within the 450 ns
-run. `fine_bank.toml` holds the drawn core's own rows: zero DRC
+The lock after a DLL_RST release at 0.05, 0.55 and 0.8 of a period takes 251, 251 and 255 ns at
+tt (CI run of 0247dba). `fine_bank.toml` holds the drawn core's own rows: zero DRC
 errors, LVS match, 1,299 merged devices, first-node wire spread of 0.46 units, FOLD_P and FOLD_N
 at 116.9 and 116.8 fF with 1.1 fF between them, and bank jitter of 0.36 to 0.77 ps where its
 bench finished (extracted). The crossed corners are in `doc/crossed_corners.rst`, the design
