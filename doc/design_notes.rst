@@ -523,3 +523,8 @@ Crossed corners
   a 1/2 um pfet at 2.5 uA, left the bias cell's output device too little of the supply at ss
   and -20 C, so that device sat in triode. The diode and its five copies are four times as wide, with the
   ratios kept, and the bias settles in 73 ns there (``startup``, schematic).
+- **Channel deck killed for memory at ff_hot.** In the CI runs of 0247dba and 3080a1e (the
+  second with nothing else on the machine) the kernel killed the first ff_hot channel deck, each
+  time just after its pause when FOLD_EN rises, with nine decks of about 2 GB each on 23 GB.
+  The run of 56e6a29 had reached 22 GB and passed. Not fixed: the cause of the extra memory at
+  that point is not found; running fewer decks at once is the fix to try first.

@@ -51,9 +51,9 @@ extraction. Where a row runs at both temperature ends, the two values are given 
 The channel starts locked at every corner: the phase error over the periods before the window
 opens sits 0.05 and 0.00 ps off the settle run's figure and drifts -0.07 and 0.08 ps at tt and
 ss_cold (CI run of 0247dba), and 0.14 ps off with a drift of -0.04 ps at ff_hot (CI run of
-56e6a29), against 2 ps and 1 ps allowed. In the CI run of 0247dba the ff_hot channel deck was
-killed for memory while other runs shared the machine, so its ff_hot figures are from the run
-before vtoi's bias branches were doubled. At tt the words sit 14.9 LSB above the photon times on
+56e6a29), against 2 ps and 1 ps allowed. In the CI runs of 0247dba and 3080a1e the first ff_hot
+channel deck was killed for memory, each time just after its pause at FOLD_EN, so the ff_hot
+figures are from the run before vtoi's bias branches were doubled, and CI does not pass. At tt the words sit 14.9 LSB above the photon times on
 average, and the stops at 0.21 and 0.45 of a period lie +4.1 and -3.8 LSB from that mean. At
 ff_hot stop 0 read a fine code with ones at both ends and lay 10 LSB below the other stops' mean.
 The bank step is 19% short at ss_cold, so the last fifth of an interval has no fine code of its
