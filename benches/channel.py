@@ -38,13 +38,18 @@ clock_to_buffer = lock["clock_to_p0"] - lock["clock_buf_to_p0"]
 
 # STOPS
 # The clock's first edge starts at zero, where the settle run left its own clock, so the channel
-# starts locked. The nine stops run as three decks side by side, three stops a deck. The first deck
-# judges the start on the edges before the window opens, because opening it moves the phase error
-# by a few ps, so its SHOT comes late enough to leave eight of them and it fires on clock edge 16.
-# The other decks fire on edge 8. Stops in a deck lie 10 periods apart, the first in period 0,
-# which leaves a period over the eight clock edges that the logic takes from HIT to re-arming the
-# hit latch. Eight stops lie at eight fine phases, and the last at the wrap.
-FIRE_EDGES = [16, 8, 8]
+# starts locked. The nine stops run as three decks side by side, three stops a deck, each firing on
+# clock edge 8. Stops in a deck lie 10 periods apart, the first in period 0, which leaves a period
+# over the eight clock edges that the logic takes from HIT to re-arming the hit latch. Eight stops
+# lie at eight fine phases, and the last at the wrap.
+# A deck of its own judges the start on the edges before the window opens, because opening it moves
+# the phase error by a few ps, so its SHOT comes late enough to leave eight of them: it fires on edge
+# 16, holds no stop and ends two periods after the window opens, on edge 11. It runs at the settle
+# run's charge tolerance, as the start is judged to a picosecond; the stop decks run at ngspice's
+# default, which takes about half the time points.
+FIRE_EDGES = [8, 8, 8]
+START_FIRE_EDGE = 16
+START_END_EDGE = 11
 PHASES = [0.55, 0.93, 0.31, 0.69, 0.07, 0.45, 0.83, 0.21]
 SPACING = 10
 GROUP = 3
@@ -71,14 +76,8 @@ logic_out = ["dll_rst_d", "hold_d", "fold_en_d", "clear_d", "arm_d", "laser_d", 
 root = spice.Path.cwd()
 
 
-def deck(times, fire_edge, judge_start=False):
-    # VALID follows HIT by six clock edges at most, 25.0 ns, and HIT the stop by about 0.6 ns.
-    end = times[-1] + 27e-9
-    # The deck that judges the start runs at the settle run's charge tolerance until the window opens,
-    # as the start is judged to a picosecond, and at ngspice's default from there, which takes about
-    # half the time points.
-    tolerance = f".option trtol=1 {blocks.FINE_CHARGE}" if judge_start else ".option trtol=1"
-    until_open = f"stop when v(fold_en) > {VDD / 2}\nrun\noption chgtol=1e-14\ndelete all\nresume" if judge_start else "run"
+def deck(times, fire_edge, end, fine=False):
+    tolerance = f".option trtol=1 {blocks.FINE_CHARGE}" if fine else ".option trtol=1"
     # SHOT half a period after the logic's clock edge fire_edge - 8. The logic takes it on the next
     # edge and raises LASER on the eighth edge from there.
     shot = CLOCK_START + (fire_edge - 7.5) * PERIOD + clock_to_buffer + logic_delay["rise"]
@@ -135,7 +134,7 @@ cd5 arm 0 5f
 set wr_singlescale
 set wr_vecnames
 save laser valid hit det anode dll_rst fold_en xc.vcn xc.p0 xc.p16 xc.cck xc.c0 xc.c8 {" ".join(word)} {" ".join(arbc)} {" ".join(arbf)}
-{until_open}
+run
 wrdata words.txt laser valid hit det {" ".join(word)}
 wrdata arbiters.txt hit dll_rst fold_en xc.vcn {" ".join(arbc)} {" ".join(arbf)}
 wrdata taps.txt xc.p0 xc.p16 xc.cck xc.c0 xc.c8
@@ -147,19 +146,26 @@ echo "vcn_end_v = $&vcn_end"
 folders = [FOLDER / f"deck{number}" for number in range(len(groups))]
 
 
-def start_deck(number, wrap=None):
+def stop_deck(number, wrap=None):
     times = [stop_time(index, wrap) for index in groups[number]]
-    return pool.submit(spice.run, deck(times, FIRE_EDGES[number], number == 0), "channel", ["vcn_end_v"],
+    # VALID follows HIT by six clock edges at most, 25.0 ns, and HIT the stop by about 0.6 ns.
+    return pool.submit(spice.run, deck(times, FIRE_EDGES[number], times[-1] + 27e-9), "channel", ["vcn_end_v"],
                        folders[number])
 
 
-runs = {number: start_deck(number) for number, group in enumerate(groups) if WRAP_STOP not in group}
+# The start run goes first beside two stop decks and the bank run, and the wrap deck waits for the
+# start run, so that no more than three whole channels run at once at a corner.
+start_folder = FOLDER / "start"
+start_run = pool.submit(spice.run, deck([], START_FIRE_EDGE, CLOCK_START + START_END_EDGE * PERIOD, fine=True),
+                        "channel", ["vcn_end_v"], start_folder)
+runs = {number: stop_deck(number) for number, group in enumerate(groups) if WRAP_STOP not in group}
 delays = bank_run.result()
 aperture = aperture_run.result()["aperture_ps"]
 # The last stop's trigger lies where its coarse clock, plus the arbiter's aperture, meets the crossing
 # of the coarse buffers of P0 and P8.
 wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
-runs.update({number: start_deck(number, wrap) for number, group in enumerate(groups) if WRAP_STOP in group})
+start_run.result()
+runs.update({number: stop_deck(number, wrap) for number, group in enumerate(groups) if WRAP_STOP in group})
 for run in runs.values():
     run.result()
 pool.shutdown()
@@ -182,25 +188,21 @@ for group, edge, folder in zip(groups, FIRE_EDGES, folders):
     samples = channel.read_table(folder / "arbiters.txt")
     fires.update({index: fire for index in group})
     arbiters.update({index: samples for index in group})
-fire = fires[0]
 
 # LOCKED START
-# Only the first deck has locked periods before the window opens.
-taps = channel.read_table(folders[0] / "taps.txt")
+taps = channel.read_table(start_folder / "taps.txt")
 start_edges, start_errors = dll.phase_errors(taps["time"], taps["xc.p0"], taps["xc.p16"], VDD / 2,
                                              CLOCK_START + PERIOD)
-opening = channel.rising_edges(arbiters[0]["time"], arbiters[0]["fold_en"], VDD / 2)
+window = channel.read_table(start_folder / "arbiters.txt")
+opening = channel.rising_edges(window["time"], window["fold_en"], VDD / 2)
 if opening.size == 0:
-    raise SystemExit("the window never opened")
-before = start_errors[start_edges < opening[0]]
-start_offset, start_drift = channel.start_figures(before, settled_error)
-at_fire = start_errors[start_edges < fire][-1]
+    raise SystemExit("the window never opened in the start run")
+start_offset, start_drift = channel.start_figures(start_errors[start_edges < opening[0]], settled_error)
 print(f"settled_phase_error_ps = {settled_error * 1e12:.3f}")
 print(f"settle_legs = {lock['settle_legs']}")
 print(f"settle_drift_ps = {lock['settle_drift'] * 1e12:.3f}")
 print(f"start_phase_offset_ps = {start_offset * 1e12:.3f}")
 print(f"start_drift_ps = {start_drift * 1e12:.3f}")
-print(f"fire_phase_offset_ps = {(at_fire - settled_error) * 1e12:.3f}")
 
 # WRAP STOP
 if len(stops) > 8:

@@ -523,8 +523,21 @@ Crossed corners
   a 1/2 um pfet at 2.5 uA, left the bias cell's output device too little of the supply at ss
   and -20 C, so that device sat in triode. The diode and its five copies are four times as wide, with the
   ratios kept, and the bias settles in 73 ns there (``startup``, schematic).
-- **Channel deck killed for memory at ff_hot.** In the CI runs of 0247dba and 3080a1e (the
-  second with nothing else on the machine) the kernel killed the first ff_hot channel deck, each
-  time just after its pause when FOLD_EN rises, with nine decks of about 2 GB each on 23 GB.
-  The run of 56e6a29 had reached 22 GB and passed. Not fixed: the cause of the extra memory at
-  that point is not found; running fewer decks at once is the fix to try first.
+- **First ff_hot channel deck ended at its resume.** In the CI run of 0247dba, with the crossing
+  runs on the machine, the kernel killed the first ff_hot channel deck for memory. In the CI run
+  of 3080a1e, with nothing else on the machine, the same deck ended without a message of its own
+  just after its pause when FOLD_EN rises, where it switched to ngspice's default charge
+  tolerance and resumed: its log ends with the pause, ngspice returned an error, and ff_hot gave
+  no channel figure; the CI run of 10a031c failed as well, on a verdict whose failed items were
+  not read here. Outside CI (ff_hot, schematic cells, extracted bank) the same deck ended the same
+  way in one of seven runs, that one without the tolerance change, and the other six ran through
+  with words 250, 5567 and 10365. Runs without the pause gave the same words, but at a fixed
+  charge tolerance only 1e-15 C kept the start's phase error flat: 2, 3 and 5e-15 C and the
+  default drifted -2.3, -4.0, -4.4 and -8.5 ps over the nine periods before the window opens,
+  against 0.03 ps at 1e-15 C, which took 31 minutes against 20 for the paused deck. Fixed: no
+  deck pauses. A start run of its own, at 1e-15 C, fires on clock edge 16 with no stop and ends
+  on edge 11, two periods after the window opens; the three stop
+  decks run at the default and fire on edge 8, so the first is eight periods shorter. The start
+  run takes a worker before the stop decks and the wrap deck waits for it, so that no more than
+  three whole channels run at once at a corner. The phase error at the fire edge is no longer
+  printed.

@@ -326,8 +326,8 @@ schematic cells with the extracted fine_bank.
      - The channel starts from every node of a closed-loop settle run of the reference, line,
        fold and coarse arbiters at the same corner (the arbiters' inputs load the coarse buffers
        as in the channel), taken as a clock edge starts, so the edges in flight are there from
-       the first step. DLL_RST is held low. The settle run, and the first deck until its window
-       opens, run at a charge tolerance of 1e-15 C; the settle run goes on from its own end in
+       the first step. DLL_RST is held low. The settle run, and a start run of the whole channel
+       that ends two periods after its window opens, run at a charge tolerance of 1e-15 C; the settle run goes on from its own end in
        legs of eleven periods while its phase error drifts by more than 0.5 ps, three at most.
        The bench judges the eight periods before the window opens and fails unless their phase
        error lies within 2 ps of the settle run's static error and drifts less than 1 ps.
@@ -338,8 +338,8 @@ schematic cells with the extracted fine_bank.
        arbiters and the tolerance, CI runs of the same sources read -1.004, -0.670 and -0.298 ps
        of drift at tt and about -4.2 ps at ff_hot (design notes). ``tests/test_channel.py``
        (``test_start_figures_flat_and_drifting``) checks the two figures and
-       ``tests/test_spice.py`` the settle deck, the arbiters' wiring and ports, and the pause
-       before the first deck's tolerance changes.
+       ``tests/test_spice.py`` the settle deck, the arbiters' wiring and ports, and the run
+       reader's error lines.
    * - R32
      - A deck with XSPICE devices runs at trtol = 1, and the same channel deck at trtol = 7
        moved HIT by 14.6 ps and CCK by 13.4 ps, while the analog-only timing decks ran at 7.

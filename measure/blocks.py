@@ -143,12 +143,13 @@ echo "line_trials = $&trials"
 def spad(triggers):
     """Front-end supply and the SPAD bench model, fired at each trigger time by a 100 ps pulse."""
     pulses = " ".join(f"{t:.6e} 0 {t + 20e-12:.6e} 1 {t + 120e-12:.6e} 1 {t + 140e-12:.6e} 0" for t in triggers)
+    source = f"pwl(0 0 {pulses})" if triggers else "0"
     return f""".include {spice.Path.cwd()}/benches/spad.spice
 vfe vdd_fe 0 {{vdd_fe}}
 vspad spad_bias 0 23
 rspad spad_bias cathode 50
 xspad cathode anode trig spad
-vtrig trig 0 pwl(0 0 {pulses})"""
+vtrig trig 0 {source}"""
 
 
 # Nets of the settle run that the channel drives from its own sources or logic or loads otherwise

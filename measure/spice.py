@@ -7,9 +7,6 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR = re.compile(r"^(Error|ERROR)\b|\berror\b.*\b(line|card|model)\b|simulation\(s\) aborted|doAnalyses:", re.M)
-# A pause that the deck asks for with 'stop when': ngspice reports the condition, then a line from
-# doAnalyses (with XSPICE devices in the circuit it names the iteration limit), then the interrupt.
-PAUSE = re.compile(r"^\d+ ?: condition met: stop .*\n\s*doAnalyses: .*\n\s*run simulation interrupted$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -61,8 +58,8 @@ def figures(text, wanted):
 
 
 def failed(log):
-    """Whether an ngspice log reports an error, a pause that the deck asked for aside."""
-    return bool(ERROR.search(PAUSE.sub("", log)))
+    """Whether an ngspice log reports an error."""
+    return bool(ERROR.search(log))
 
 
 def run(deck, name, wanted, folder=None):

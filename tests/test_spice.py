@@ -99,6 +99,10 @@ def test_spad_pulses_at_each_trigger(signoff_environment):
     assert "xspad cathode anode trig spad" in text
 
 
+def test_spad_without_a_trigger_holds_its_trigger_low(signoff_environment):
+    assert "vtrig trig 0 0\n" in blocks.spad([]) + "\n"
+
+
 def test_ideal_taps_in_order_and_complementary(signoff_environment):
     lines = blocks.ideal_taps(1e-9).splitlines()
     sources = [line for line in lines if line.startswith("vtap")]
@@ -228,50 +232,11 @@ echo "crossing_s = $&crossing"
         spice.run(deck, "measure", ["crossing_s"])
 
 
-def test_run_through_a_pause_that_the_deck_asks_for(signoff_environment):
-    ngspice()
-    deck = """paused and resumed
-v1 a 0 pulse(0 1 1n 1n 1n 5n 10n)
-r1 a b 1k
-c1 b 0 1p
-.tran 10p 20n
-.control
-stop when time > 8n
-run
-option chgtol=1e-14
-delete all
-resume
-meas tran late find v(b) at=18n
-echo "late_v = $&late"
-.endc
-.end
-"""
-    found = spice.run(deck, "pause", ["late_v"])
-    assert "condition met" in (signoff_environment / "pause.log").read_text()
-    # The same run without the pause reads the same, 0.63 V a time constant into the second fall.
-    plain = deck.replace("stop when time > 8n\n", "").replace("option chgtol=1e-14\ndelete all\nresume\n", "")
-    assert found["late_v"] == pytest.approx(spice.run(plain, "plain", ["late_v"])["late_v"], abs=1e-3)
-    assert found["late_v"] == pytest.approx(0.63, abs=0.01)
-
-
-PAUSED = """78: condition met: stop  when v(fold_en) > 0.9
-doAnalyses: Too many iterations without convergence
-
-run simulation interrupted
-"""
-
-
-def test_requested_pause_is_not_an_error():
-    assert not spice.failed("Note: a line\n" + PAUSED + "vcn_end_v = 0.819\n")
-
-
-def test_analysis_error_without_a_pause_fails():
+def test_analysis_error_fails():
     assert spice.failed("doAnalyses: Too many iterations without convergence\n\nrun simulation interrupted\n")
-
-
-def test_analysis_error_after_a_pause_fails():
-    assert spice.failed(PAUSED + "vcn = 0.8\ndoAnalyses: Timestep too small\n")
-    assert spice.failed(PAUSED + "Error: no such vector v(xc.p0)\n")
+    assert spice.failed("vcn = 0.8\ndoAnalyses: Timestep too small\n")
+    assert spice.failed("Error: no such vector v(xc.p0)\n")
+    assert not spice.failed("Note: Simulation executed from .control section\nvcn_end_v = 0.819\n")
 
 
 def test_run_outside_signoff_fails(monkeypatch):
