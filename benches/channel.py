@@ -21,7 +21,7 @@ START_DRIFT = 1e-12
 # 15 to 0, where the decoded period must step. The aperture needs nothing else and runs alongside the
 # lock, and the bank run alongside the decks that hold no wrap stop.
 count = int(sys.argv[1]) if len(sys.argv) > 1 else 9
-pool = ThreadPoolExecutor(4)
+pool = ThreadPoolExecutor(2)
 aperture_run = pool.submit(spice.run, blocks.aperture_deck(), "aperture", ["aperture_ps"], FOLDER / "aperture")
 lock = blocks.settled_lock(SETTLED)
 vcn, settled_error, clock_to_p0 = lock["vcn"], lock["phase_error"], lock["clock_to_p0"]
@@ -38,7 +38,7 @@ clock_to_buffer = lock["clock_to_p0"] - lock["clock_buf_to_p0"]
 
 # STOPS
 # The clock's first edge starts at zero, where the settle run left its own clock, so the channel
-# starts locked. The nine stops run as three decks side by side, three stops a deck, each firing on
+# starts locked. The nine stops run as three decks, three stops a deck, each firing on
 # clock edge 8. Stops in a deck lie 10 periods apart, the first in period 0, which leaves a period
 # over the eight clock edges that the logic takes from HIT to re-arming the hit latch. Eight stops
 # lie at eight fine phases, and the last at the wrap.
@@ -149,26 +149,29 @@ folders = [FOLDER / f"deck{number}" for number in range(len(groups))]
 def stop_deck(number, wrap=None):
     times = [stop_time(index, wrap) for index in groups[number]]
     # VALID follows HIT by six clock edges at most, 25.0 ns, and HIT the stop by about 0.6 ns.
-    return pool.submit(spice.run, deck(times, FIRE_EDGES[number], times[-1] + 27e-9), "channel", ["vcn_end_v"],
-                       folders[number])
+    return channels.submit(spice.run, deck(times, FIRE_EDGES[number], times[-1] + 27e-9), "channel", ["vcn_end_v"],
+                           folders[number])
 
 
-# The start run goes first beside two stop decks and the bank run, and the wrap deck waits for the
-# start run, so that no more than three whole channels run at once at a corner.
+# A whole-channel run holds about 2 GB, and the three corners run side by side with the other
+# benches on 24 GB, so no more than two of them run at once at a corner: the start run and the
+# first stop deck, then the others in turn.
+channels = ThreadPoolExecutor(2)
 start_folder = FOLDER / "start"
-start_run = pool.submit(spice.run, deck([], START_FIRE_EDGE, CLOCK_START + START_END_EDGE * PERIOD, fine=True),
-                        "channel", ["vcn_end_v"], start_folder)
+start_run = channels.submit(spice.run, deck([], START_FIRE_EDGE, CLOCK_START + START_END_EDGE * PERIOD, fine=True),
+                            "channel", ["vcn_end_v"], start_folder)
 runs = {number: stop_deck(number) for number, group in enumerate(groups) if WRAP_STOP not in group}
 delays = bank_run.result()
 aperture = aperture_run.result()["aperture_ps"]
 # The last stop's trigger lies where its coarse clock, plus the arbiter's aperture, meets the crossing
 # of the coarse buffers of P0 and P8.
 wrap = 1e-12 * (delays["coarse_delay_ps"] - delays["cck_delay_ps"] - delays["hit_delay_ps"] - aperture) + clock_to_p0
-start_run.result()
 runs.update({number: stop_deck(number, wrap) for number, group in enumerate(groups) if WRAP_STOP in group})
+start_run.result()
 for run in runs.values():
     run.result()
 pool.shutdown()
+channels.shutdown()
 stops = [stop_time(index, wrap) for index in indices]
 
 # WORDS AND FIRE EDGE OF EACH DECK

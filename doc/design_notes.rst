@@ -537,7 +537,10 @@ Crossed corners
   against 0.03 ps at 1e-15 C, which took 31 minutes against 20 for the paused deck. Fixed: no
   deck pauses. A start run of its own, at 1e-15 C, fires on clock edge 16 with no stop and ends
   on edge 11, two periods after the window opens; the three stop
-  decks run at the default and fire on edge 8, so the first is eight periods shorter. The start
-  run takes a worker before the stop decks and the wrap deck waits for it, so that no more than
-  three whole channels run at once at a corner. The phase error at the fire edge is no longer
-  printed.
+  decks run at the default and fire on edge 8, so the first is eight periods shorter. The phase error
+  at the fire edge is no longer printed. With three whole channels at once at a corner (the start
+  run and two stop decks, the wrap deck after the start run), the CI run of 62a4f92 lost the
+  second ff_hot stop deck to the kernel's out-of-memory killer 51 minutes in, with eight channel
+  runs of 2.0 GB, two bank runs of 1.6 GB and three line runs of the other benches holding
+  22.4 GB of 24 GB; the run was stopped there. Fixed: no more than two whole channels run at once
+  at a corner, the start run and the first stop deck and then the others in turn.
