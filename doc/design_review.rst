@@ -435,7 +435,10 @@ schematic cells with the extracted fine_bank.
        the settle runs and the first deck's fine start (R31), took 3495 s, each ``channel`` run 45
        to 50 minutes. Memory is not met: a channel deck holds 2.0 GB; in the CI run of 463d0b3
        the kernel killed one tt deck with 23.5 GB of 24 GB in use, and in that of 56e6a29 the
-       runs reached 22 GB with no kill.
+       runs reached 22 GB with no kill. The CI run of d76e149, with a start run of its own and
+       no more than two whole-channel runs at once at a corner, took 3528 s, each ``channel``
+       run 53 to 58 minutes, with memory at most 21.7 GB (sampled every 30 s); the run of
+       62a4f92 before it, with three at once, lost an ff_hot deck to the out-of-memory killer.
    * - R41
      - When HIT_F fires all 33 elements, their long starving devices give up about 200 fC,
        about 45 mV on a tri-stated VCN, so step 0 comes out about 28% short and the span about

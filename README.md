@@ -37,8 +37,8 @@ extraction. Where a row runs at both temperature ends, the two values are given 
 
 | row | limit | tt | ss_cold | ff_hot | bench and netlist (CI run) |
 |---|---|---|---|---|---|
-| words for nine stops | 9 | 9 | 9 | 9 | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
-| code error, nine stops | 4 LSB | 4.12 LSB | 3.17 LSB | 10.26 LSB | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
+| words for nine stops | 9 | 9 | 9 | 9 | `channel`, extracted bank, CI run of d76e149 |
+| code error, nine stops | 4 LSB | 4.12 LSB | 3.17 LSB | 2.73 LSB | `channel`, extracted bank, CI run of d76e149 |
 | jitter, .noise estimate | 6 ps rms | none, stopped off lock | none (phase 0 off its switching point), 1.40 ps | none, stopped off lock | `jitter`, extracted bank, CI run of 0247dba |
 | lock time from power-up | 1000 ns | 263 ns, 242 ns | 442 ns, 384 ns | 226 ns, 230 ns | `dll_lock`, schematic, CI run of 0247dba |
 | static phase error | 15 ps | 2.0 ps, 2.3 ps | 5.7 ps, 1.4 ps | 7.9 ps, 0.1 ps | `dll_lock`, schematic, CI run of 0247dba |
@@ -48,14 +48,15 @@ extraction. Where a row runs at both temperature ends, the two values are given 
 | recharge, trigger to armed level | 20 ns | 5.2 ns, 4.8 ns | 7.8 ns, 6.6 ns | 3.7 ns, 3.4 ns | `recharge`, schematic, CI run of 0247dba |
 | power at 250 kHz | 2.0 mW | 2.54 mW | | | `power`, extracted bank, logic on kit cells, CI run of 0247dba |
 
-The channel starts locked at every corner: the phase error over the periods before the window
-opens sits 0.05 and 0.00 ps off the settle run's figure and drifts -0.07 and 0.08 ps at tt and
-ss_cold (CI run of 0247dba), and 0.14 ps off with a drift of -0.04 ps at ff_hot (CI run of
-56e6a29), against 2 ps and 1 ps allowed. In the CI runs of 0247dba and 3080a1e the first ff_hot
-channel deck was killed for memory, each time just after its pause at FOLD_EN, so the ff_hot
-figures are from the run before vtoi's bias branches were doubled, and CI does not pass. At tt the words sit 14.9 LSB above the photon times on
-average, and the stops at 0.21 and 0.45 of a period lie +4.1 and -3.8 LSB from that mean. At
-ff_hot stop 0 read a fine code with ones at both ends and lay 10 LSB below the other stops' mean.
+The channel starts locked at every corner: in a start run of its own at the settle run's charge
+tolerance, the phase error over the periods before the window opens sits 0.05, 0.00 and 0.10 ps
+off the settle run's figure and drifts -0.07, 0.08 and 0.03 ps at tt, ss_cold and ff_hot (CI run
+of d76e149), against 2 ps and 1 ps allowed. That CI run took 3528 s on a clean clone with an
+empty HOME, with each corner's `channel` run taking 53 to 58 minutes and no more than two
+whole-channel runs of 2.0 GB at once at a corner; memory reached 21.7 GB of 24 GB. The first
+ff_hot deck of earlier runs ended at its pause and resume, which no deck uses now (design
+notes). At tt the words sit 14.9 LSB above the photon times on
+average, and the stops at 0.21 and 0.45 of a period lie +4.1 and -3.8 LSB from that mean. 
 The bank step is 19% short at ss_cold, so the last fifth of an interval has no fine code of its
 own. The jitter bench stopped at tt and ff_hot at both temperature ends because its clock-side
 run left the line off lock, so FOLD_P and FOLD_N met near a rail, and at ss_cold -20 C because
@@ -76,9 +77,9 @@ run of the synthesized netlist on the kit's cells, with one clkbuf_16 in front o
 |---|---|---|---|---|---|
 | bank step against T/512 | 1% | +10.5% | -19.3% | +19.5% | `fine_bank`, extracted bank, CI run of 0247dba |
 | bank span against tau | 0.5 LSB | +3.3 LSB | -6.2 LSB | +6.2 LSB | `fine_bank`, extracted bank, CI run of 0247dba |
-| window offset c | 0.15 to 0.85 | 0.58 | 0.20 | 0.68 | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
-| wrap stop against the wrap | 5 ps | -13.8 ps | -52.0 ps | 2.2 ps | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
-| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank, CI runs of 0247dba (tt, ss_cold) and 56e6a29 (ff_hot) |
+| window offset c | 0.15 to 0.85 | 0.58 | 0.20 | 0.68 | `channel`, extracted bank, CI run of d76e149 |
+| wrap stop against the wrap | 5 ps | -13.8 ps | -52.0 ps | 2.7 ps | `channel`, extracted bank, CI run of d76e149 |
+| stray words | 0 | 0 | 0 | 0 | `channel`, extracted bank, CI run of d76e149 |
 | words off, early or missing in the photon sweep, latest change plus setup and range ends | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | the same, earliest change less hold | 0 | 0 | 0 | 0 | `word_timing`, extracted bank, logic in Icarus |
 | word offset at the latest count change | -4 to 4 LSB at tt | +2.0 LSB | +41.0 LSB, printed only | -18.0 LSB, printed only | `word_timing`, extracted bank, logic in Icarus |
