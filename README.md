@@ -51,9 +51,9 @@ extraction. Where a row runs at both temperature ends, the two values are given 
 The channel starts locked at every corner: in a start run of its own at the settle run's charge
 tolerance, the phase error over the periods before the window opens sits 0.05, 0.00 and 0.10 ps
 off the settle run's figure and drifts -0.07, 0.08 and 0.03 ps at tt, ss_cold and ff_hot (CI run
-of d76e149), against 2 ps and 1 ps allowed. That CI run took 3528 s on a clean clone with an
+of d76e149, extracted bank), against 2 ps and 1 ps allowed. That CI run took 3528 s on a clean clone with an
 empty HOME, with each corner's `channel` run taking 53 to 58 minutes and no more than two
-whole-channel runs of 2.0 GB at once at a corner; memory reached 21.7 GB of 24 GB. The first
+whole-channel runs of 2.0 GB at once at a corner; memory reached 21.7 GB of 24 GB (`free`, read every 30 s beside the run). The first
 ff_hot deck of earlier runs ended at its pause and resume, which no deck uses now (design
 notes). At tt the words sit 14.9 LSB above the photon times on
 average, and the stops at 0.21 and 0.45 of a period lie +4.1 and -3.8 LSB from that mean. 
